@@ -1,49 +1,140 @@
-OTA loop gain with the biquad network as load
+OTA loop gain with the biquad network, quantizer sum and DACs as load
 .param code=7
 .param tb3={floor(code/8)} tb2={floor(code/4)-2*floor(code/8)} tb1={floor(code/2)-2*floor(code/4)} tb0={code-2*floor(code/2)}
 
-* supplies and references
+.include $ROOT/circuits/sab.spice
+.include $ROOT/circuits/dac.spice
+.include $ROOT/circuits/eld_dac.spice
+
+* supplies, trim code and references
 Vdda vdda 0 {vdd}
-Vcmo vcmo_s 0 {vdd/2}
-Rcmo vcmo_s vcmo 10k
-Ibn vdda ibn 10u
-Vcmi vcmi 0 {0.35*vdd/1.2}
-Rip vcmi vip 100
-Rin vcmi vin 100
+Vddd vddd 0 {vddd}
 Vt3 t3 0 {tb3*vdd}
 Vt2 t2 0 {tb2*vdd}
 Vt1 t1 0 {tb1*vdd}
 Vt0 t0 0 {tb0*vdd}
+Vcmo vcmo_s 0 {vdd/2}
+Vcmi vcmi 0 {0.35*vdd/1.2}
 
-* network and OTA, loop broken at the OTA inputs
-.include $ROOT/circuits/sab.spice
+* static DAC controls
+Vsel sel 0 0
+Vckd ckd_s 0 {vddd}
+Rckd ckd_s ckd 50
+Vrst rst_n 0 0
+
+* differential loop, broken at the OTA inputs
+Ibn vdda ibn 10u
+Rcmo vcmo_s vcmo 10k
+Rip vcmi vip 100
+Rin vcmi vin 100
 Xnet vip vin vgp vgn outp outn t3 t2 t1 t0 0 sab_network
 Vinjp gp vgp dc 0 ac 0.5
 Vinjn gn vgn dc 0 ac 0.5 180
 Xota gp gn outp outn vcmo ibn t3 t2 t1 t0 vdda 0 ota
-
-* quantizer sum
+Idac vdda ibdac 10u
+Xdac sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n vgp vgn ibdac vdda vddd 0 dac
 XRSP outp qp 0 rppd w=1u l=15.4u b=0
 XRSN outn qn 0 rppd w=1u l=15.4u b=0
+Ield vdda ibeld 10u
+Xeld sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n qp qn ibeld vdda vddd 0 eld_dac
 Cqp qp 0 200f
 Cqn qn 0 200f
 
+* DC servo, bench only: it holds the outputs balanced in the operating point against the
+* DAC's odd unit, and its 1e9 s time constant takes it out of every ac frequency
+Esense esense 0 outp outn 1
+Rservo esense servo 1e9
+Cservo servo 0 1
+Gservop vgp 0 servo 0 1m
+Gservon 0 vgn servo 0 1m
+
+* common-mode loop, broken between the CMFB diode and the load gates
+Ibn2 vdda ibn2 10u
+Rcmo2 vcmo_s vcmo2 10k
+Rip2 vcmi vip2 100
+Rin2 vcmi vin2 100
+Xnet2 vip2 vin2 vgp2 vgn2 outp2 outn2 t3 t2 t1 t0 0 sab_network
+Xcore2 vgp2 vgn2 outp2 outn2 cmg ibn2 t3 t2 t1 t0 vdda 0 ota_core
+Xcmfb2 outp2 outn2 vcmo2 cmd ibn2 vdda 0 ota_cmfb
+Vinjc cmg cmd dc 0 ac 1
+Iinjc 0 cmd dc 0 ac 0
+Cw2p outp2 0 10f
+Cw2n outn2 0 10f
+Idac2 vdda ibdac2 10u
+Xdac2 sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n vgp2 vgn2 ibdac2 vdda vddd 0 dac
+XRSP2 outp2 qp2 0 rppd w=1u l=15.4u b=0
+XRSN2 outn2 qn2 0 rppd w=1u l=15.4u b=0
+Ield2 vdda ibeld2 10u
+Xeld2 sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n qp2 qn2 ibeld2 vdda vddd 0 eld_dac
+Cqp2 qp2 0 200f
+Cqn2 qn2 0 200f
+
+* DC servo, bench only: it holds the outputs balanced in the operating point against the
+* DAC's odd unit, and its 1e9 s time constant takes it out of every ac frequency
+Esense2 esense2 0 outp2 outn2 1
+Rservo2 esense2 servo2 1e9
+Cservo2 servo2 0 1
+Gservop2 vgp2 0 servo2 0 1m
+Gservon2 0 vgn2 servo2 0 1m
+
 .control
+save outp outn vgp vgn gp gn cmg cmd i(vinjc) i(vdda)
+
+* operating point
 op
-print v(outp) v(outn) v(vgp) v(xota.xcore.x1) v(xota.cmc) v(xota.xcore.tail) i(vdda)
+let vocm = (v(outp)+v(outn))/2
+let idd_ua = -i(vdda)*1e6
+echo "vocm_v = $&vocm"
+echo "idd_bench_ua = $&idd_ua"
+
 ac dec 40 1e3 10e9
+
+* open-loop gain of the OTA
 let a = (v(outp)-v(outn))/(v(gp)-v(gn))
-let t = -(v(vgp)-v(vgn))/(v(gp)-v(gn))
 let adb = db(a)
+meas ac ugb_hz when adb=0 fall=1
+let ugb_mhz = ugb_hz/1e6
+echo "ugb_mhz = $&ugb_mhz"
+
+* differential return ratio
+let t = -(v(vgp)-v(vgn))/(v(gp)-v(gn))
 let tdb = db(t)
 let tph = cph(t)*180/pi
-meas ac ugb_hz when adb=0 fall=1
-meas ac fc when tdb=0 cross=last
-meas ac phfc find tph at=fc
-let pm_deg = 180 + phfc - 360*floor((180+phfc)/360)
-print pm_deg
-let ugb_mhz = ugb_hz/1e6
-print ugb_mhz
+
+* phase margin at the highest crossing above 30 MHz
+meas ac f_cross when tdb=0 cross=last from=30e6
+meas ac ph_cross find tph at=f_cross
+let pm_deg = 180 + ph_cross - 360*floor((180 + ph_cross)/360)
+echo "pm_deg = $&pm_deg"
+
+* Take the gain margin where the return ratio turns positive (phase -180) below 3 MHz.
+* The largest |T| there is the C1 path rising towards the crossing, not the C2 - C1 region.
+meas ac f_pos when tph=-180 cross=1 to=3e6
+meas ac t_pos find tdb at=f_pos
+let lf_gm_db = -t_pos
+echo "lf_gm_db = $&lf_gm_db"
+
+* common-mode return ratio by voltage and current injection
+* The load gates are no open circuit at a few hundred MHz, so voltage injection alone
+* reads high there. The two runs are combined as T = (Tv Ti - 1)/(Tv + Ti + 2).
+let tv = -v(cmd)/v(cmg)
+alter @vinjc[acmag] = 0
+alter @iinjc[acmag] = 1
+ac dec 40 1e3 10e9
+let iforward = -i(vinjc)
+let ti = (1 - iforward)/iforward
+let tcm = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tcmdb = db(tcm)
+let tcmph = cph(tcm)*180/pi
+meas ac f_cm when tcmdb=0 cross=last
+meas ac ph_cm find tcmph at=f_cm
+let cm_pm_deg = 180 + ph_cm - 360*floor((180 + ph_cm)/360)
+let f_cm_mhz = f_cm/1e6
+echo "f_cm_mhz = $&f_cm_mhz"
+echo "cm_pm_deg = $&cm_pm_deg"
+
+wrdata ota_loop_cm.txt tcmdb tcmph
+setplot ac1
 wrdata ota_loop.txt tdb tph adb
 .endc
 .end

@@ -42,12 +42,13 @@ XMA4 adiode adiode vssa vssa sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.
 XCC amid vdda cap_cmim w=20u l=20u
 
 * reference current and its copies
-* W/L = 1.25: large overdrive for matching and a low amid at ff
-XMR0 vr amid vdda vdda sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* W/L = 1.2 over 120 um^2: overdrive for headroom, area for flicker, because every DAC
+* unit carries the copies' noise
+XMR0 vr amid vdda vdda sg13_lv_pmos w=12u l=10u ng=2 as=4.080p ad=2.280p ps=25.36u pd=12.76u
 * copies of MR0
-XMR1 ibdac amid vdda vdda sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMR2 ibeld amid vdda vdda sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMR3 ibflash amid vdda vdda sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMR1 ibdac amid vdda vdda sg13_lv_pmos w=12u l=10u ng=2 as=4.080p ad=2.280p ps=25.36u pd=12.76u
+XMR2 ibeld amid vdda vdda sg13_lv_pmos w=12u l=10u ng=2 as=4.080p ad=2.280p ps=25.36u pd=12.76u
+XMR3 ibflash amid vdda vdda sg13_lv_pmos w=12u l=10u ng=2 as=4.080p ad=2.280p ps=25.36u pd=12.76u
 * 40 kOhm
 XRREF vr vssa vssa rppd w=1u l=154u b=0
 

@@ -4,30 +4,42 @@
 
 * sink mirror reference
 * 14 fingers against 3 in each unit: 2.14 uA a unit from 10 uA
-XMKR nb nb vssa vssa sg13_lv_nmos w=9.8u l=10u ng=14 as=2.072p ad=1.862p ps=17.12u pd=15.12u
+XMKR ib ib vssa vssa sg13_lv_nmos w=9.8u l=10u ng=14 as=2.072p ad=1.862p ps=17.12u pd=15.12u
 
 * source mirror reference
 * same fingers as the sink reference: 10 uA into the PMOS diode
-XMKP pb nb vssa vssa sg13_lv_nmos w=9.8u l=10u ng=14 as=2.072p ad=1.862p ps=17.12u pd=15.12u
+XMKP pb ib vssa vssa sg13_lv_nmos w=9.8u l=10u ng=14 as=2.072p ad=1.862p ps=17.12u pd=15.12u
 * 14 fingers against 3 in each unit, as on the sink side
 XMSR pb pb vdda vdda sg13_lv_pmos w=49.0u l=10u ng=14 as=10.36p ad=9.31p ps=61.92u pd=54.32u
 
+* clock phases and reset, shared by the units
+* 1u / 2u: each phase drives 30 gates and the wire across the array
+XMCKNN ckn ckd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCKNP ckn ckd vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* same as XMCKNN
+XMCKPN ckp ckn vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* same as XMCKNP
+XMCKPP ckp ckn vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xrst rst_n rst vddd vssa dac_inv
+Cw_ckn ckn vssa 15f
+Cw_ckp ckp vssa 15f
+
 * units, bit 1 in reset on even units and 0 on odd ones
-Xu0 sel0 ckd rst_n vddd outp outn pb nb vdda vddd vssa dac_unit
-Xu1 sel1 ckd vddd rst_n outp outn pb nb vdda vddd vssa dac_unit
-Xu2 sel2 ckd rst_n vddd outp outn pb nb vdda vddd vssa dac_unit
-Xu3 sel3 ckd vddd rst_n outp outn pb nb vdda vddd vssa dac_unit
-Xu4 sel4 ckd rst_n vddd outp outn pb nb vdda vddd vssa dac_unit
-Xu5 sel5 ckd vddd rst_n outp outn pb nb vdda vddd vssa dac_unit
-Xu6 sel6 ckd rst_n vddd outp outn pb nb vdda vddd vssa dac_unit
-Xu7 sel7 ckd vddd rst_n outp outn pb nb vdda vddd vssa dac_unit
-Xu8 sel8 ckd rst_n vddd outp outn pb nb vdda vddd vssa dac_unit
-Xu9 sel9 ckd vddd rst_n outp outn pb nb vdda vddd vssa dac_unit
-Xu10 sel10 ckd rst_n vddd outp outn pb nb vdda vddd vssa dac_unit
-Xu11 sel11 ckd vddd rst_n outp outn pb nb vdda vddd vssa dac_unit
-Xu12 sel12 ckd rst_n vddd outp outn pb nb vdda vddd vssa dac_unit
-Xu13 sel13 ckd vddd rst_n outp outn pb nb vdda vddd vssa dac_unit
-Xu14 sel14 ckd rst_n vddd outp outn pb nb vdda vddd vssa dac_unit
+Xu0 sel0 vddd rst ckn ckp outp outn pb ib vdda vddd vssa dac_unit
+Xu1 sel1 rst_n vssa ckn ckp outp outn pb ib vdda vddd vssa dac_unit
+Xu2 sel2 vddd rst ckn ckp outp outn pb ib vdda vddd vssa dac_unit
+Xu3 sel3 rst_n vssa ckn ckp outp outn pb ib vdda vddd vssa dac_unit
+Xu4 sel4 vddd rst ckn ckp outp outn pb ib vdda vddd vssa dac_unit
+Xu5 sel5 rst_n vssa ckn ckp outp outn pb ib vdda vddd vssa dac_unit
+Xu6 sel6 vddd rst ckn ckp outp outn pb ib vdda vddd vssa dac_unit
+Xu7 sel7 rst_n vssa ckn ckp outp outn pb ib vdda vddd vssa dac_unit
+Xu8 sel8 vddd rst ckn ckp outp outn pb ib vdda vddd vssa dac_unit
+Xu9 sel9 rst_n vssa ckn ckp outp outn pb ib vdda vddd vssa dac_unit
+Xu10 sel10 vddd rst ckn ckp outp outn pb ib vdda vddd vssa dac_unit
+Xu11 sel11 rst_n vssa ckn ckp outp outn pb ib vdda vddd vssa dac_unit
+Xu12 sel12 vddd rst ckn ckp outp outn pb ib vdda vddd vssa dac_unit
+Xu13 sel13 rst_n vssa ckn ckp outp outn pb ib vdda vddd vssa dac_unit
+Xu14 sel14 vddd rst ckn ckp outp outn pb ib vdda vddd vssa dac_unit
 
 * wire estimates
 Cw_sel0 sel0 vssa 3f

@@ -1,0 +1,98 @@
+Loop pulse response of the biquad
+.param code=7
+.param tb3={floor(code/8)} tb2={floor(code/4)-2*floor(code/8)} tb1={floor(code/2)-2*floor(code/4)} tb0={code-2*floor(code/2)}
+
+.include $ROOT/circuits/sab.spice
+.include $ROOT/circuits/dac.spice
+.include $ROOT/circuits/eld_dac.spice
+
+* supplies, trim code and reference
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Vt3 t3 0 {tb3*vdd}
+Vt2 t2 0 {tb2*vdd}
+Vt1 t1 0 {tb1*vdd}
+Vt0 t0 0 {tb0*vdd}
+Vref vref_s 0 0.4
+Rref vref_s vref 1k
+Cref vref 0 10p
+
+* clock and reset through their source impedances
+Vclk clk_s 0 pulse(0 {vddd} 25n 100p 100p 12.4n 25n)
+Rclk clk_s clk 50
+Vrst rst_s 0 pwl(0 0 60n 0 60.1n {vddd})
+Rrst rst_s rst_n 50
+
+* Hold the reset pattern (even units 1) and pulse unit 7 for the cycle latched at 112.5 ns.
+Vhi hi_s 0 {vddd}
+Rhi hi_s hi 1k
+Vlo lo_s 0 0
+Rlo lo_s lo 1k
+Vpulse pulse_s 0 pwl(0 0 103n 0 103.1n {vddd} 128n {vddd} 128.1n 0)
+Rpulse pulse_s pulse 1k
+
+* Balance the odd unit with the input so that the biquad starts near rest.
+Vcm cm_s 0 {0.35*vdd/1.2}
+Vip vip_s cm_s {0.25/15}
+Vin vin_s cm_s {-0.25/15}
+Rip vip_s vip 100
+Rin vin_s vin 100
+
+* blocks
+Xbias vref ibn ibdac ibeld ibflash vcmo vcmi vdda 0 bias
+Xclk clk ckq ckd vddd 0 clkgen
+Xsab vip vin vgp vgn outp outn t3 t2 t1 t0 vcmo ibn vdda 0 sab
+Xdac hi lo hi lo hi lo hi pulse hi lo hi lo hi lo hi ckd rst_n vgp vgn ibdac vdda vddd 0 dac
+XRSP outp qp 0 rppd w=1u l=15.4u b=0
+XRSN outn qn 0 rppd w=1u l=15.4u b=0
+Xeld hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi ckd rst_n qp qn ibeld vdda vddd 0 eld_dac
+LOAD_QUANTIZER
+
+* start the DAC latches in their reset pattern
+.ic v(xdac.xu0.xcell.m)={vddd}
+.ic v(xdac.xu1.xcell.m)=0
+.ic v(xdac.xu2.xcell.m)={vddd}
+.ic v(xdac.xu3.xcell.m)=0
+.ic v(xdac.xu4.xcell.m)={vddd}
+.ic v(xdac.xu5.xcell.m)=0
+.ic v(xdac.xu6.xcell.m)={vddd}
+.ic v(xdac.xu7.xcell.m)=0
+.ic v(xdac.xu8.xcell.m)={vddd}
+.ic v(xdac.xu9.xcell.m)=0
+.ic v(xdac.xu10.xcell.m)={vddd}
+.ic v(xdac.xu11.xcell.m)=0
+.ic v(xdac.xu12.xcell.m)={vddd}
+.ic v(xdac.xu13.xcell.m)=0
+.ic v(xdac.xu14.xcell.m)={vddd}
+.ic v(xeld.xu0.xcell.m)={vddd}
+.ic v(xeld.xu1.xcell.m)=0
+.ic v(xeld.xu2.xcell.m)={vddd}
+.ic v(xeld.xu3.xcell.m)=0
+.ic v(xeld.xu4.xcell.m)={vddd}
+.ic v(xeld.xu5.xcell.m)=0
+.ic v(xeld.xu6.xcell.m)={vddd}
+.ic v(xeld.xu7.xcell.m)=0
+.ic v(xeld.xu8.xcell.m)={vddd}
+.ic v(xeld.xu9.xcell.m)=0
+.ic v(xeld.xu10.xcell.m)={vddd}
+.ic v(xeld.xu11.xcell.m)=0
+.ic v(xeld.xu12.xcell.m)={vddd}
+.ic v(xeld.xu13.xcell.m)=0
+.ic v(xeld.xu14.xcell.m)={vddd}
+
+* DC servo, bench only: it balances the outputs in the operating point and, with its
+* 1e9 s time constant, stays frozen through the transient
+Esense esense 0 outp outn 1
+Rservo esense servo 1e9
+Cservo servo 0 1
+Gservop vgp 0 servo 0 1m
+Gservon 0 vgn servo 0 1m
+
+.control
+save qp qn ckq
+tran 0.25n 340n
+let diff = v(qp) - v(qn)
+linearize diff ckq
+wrdata pulse.txt diff ckq
+.endc
+.end
