@@ -17,14 +17,12 @@ PERIOD = 25e-9
 PULSE_CYCLE = 4
 QUANTIZER_FULL_SCALE = 0.3
 PULSE_STEP = 2 / 15
-QUANTIZER_LOAD = """Cqp qp 0 200f
-Cqn qn 0 200f"""
 
 
 def run_code(code, header, netlist, folder):
     """Simulate the pulse response at one trim code and return l[n] for n = 1..9."""
     body = (ROOT / "benches" / "coeff.spice").read_text()
-    body = body.replace("$ROOT", str(ROOT)).replace("LOAD_QUANTIZER", QUANTIZER_LOAD)
+    body = body.replace("$ROOT", str(ROOT))
     body = body.replace(".param code=7", f".param code={code}")
     title, rest = body.split("\n", 1)
     deck = folder / f"coeff_{code}.sp"

@@ -5,6 +5,7 @@ Loop pulse response of the biquad
 .include $ROOT/circuits/sab.spice
 .include $ROOT/circuits/dac.spice
 .include $ROOT/circuits/eld_dac.spice
+.include $ROOT/circuits/flash.spice
 
 * supplies, trim code and reference
 Vdda vdda 0 {vdd}
@@ -46,7 +47,7 @@ Xdac hi lo hi lo hi lo hi pulse hi lo hi lo hi lo hi ckd rst_n vgp vgn ibdac vdd
 XRSP outp qp 0 rppd w=1u l=15.4u b=0
 XRSN outn qn 0 rppd w=1u l=15.4u b=0
 Xeld hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi ckd rst_n qp qn ibeld vdda vddd 0 eld_dac
-LOAD_QUANTIZER
+Xflash qp qn ckq ibflash vcmo d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 vdda vddd 0 flash
 
 * start the DAC latches in their reset pattern
 .ic v(xdac.xu0.xcell.m)={vddd}

@@ -7,6 +7,7 @@ comp: StrongARM decision time at 1 mV overdrive
 Vvdda vdda 0 {vdd}
 Vvddd vddd 0 {vddd}
 Vdut vdut 0 {vddd}
+Vvssa vssa 0 0
 
 * clock, 40 MHz through 50 Ohm
 Vck ckdrv 0 PULSE(0 {vddd} 5n 100p 100p 12.4n 25n)
@@ -22,9 +23,9 @@ XRsinp0 sinp0 inp0 vssa rppd w=1u l=15.3u b=0
 XRsinn0 sinn0 inn0 vssa rppd w=1u l=15.3u b=0
 
 * threshold 0, centre tap
+* The ladder's centre is tied to vcmo through 20 kOhm, and both reference pins share that tap.
 Vref0 sref0 0 {vcm}
-XRrefp0 sref0 refp0 vssa rppd w=1u l=1.67u b=0
-XRrefn0 sref0 refn0 vssa rppd w=1u l=1.67u b=0
+XRref0 sref0 ref0 vssa rppd w=1u l=77.6u b=0
 
 * threshold +280 mV, inputs through R_S
 Einp14 sinp14 0 VOL = 'vcm + tap7 + v(od)/2'
@@ -33,15 +34,14 @@ XRsinp14 sinp14 inp14 vssa rppd w=1u l=15.3u b=0
 XRsinn14 sinn14 inn14 vssa rppd w=1u l=15.3u b=0
 
 * threshold +280 mV, outer taps seven segments from the centre
+* Each sees the 20 kOhm centre tie plus seven 500 Ohm segments, 23.5 kOhm.
 Vrefp14 srefp14 0 {vcm + tap7}
 Vrefn14 srefn14 0 {vcm - tap7}
-XRrefp14 srefp14 refp14 vssa rppd w=1u l=13.35u b=0
-XRrefn14 srefn14 refn14 vssa rppd w=1u l=13.35u b=0
-
-Vvssa vssa 0 0
+XRrefp14 srefp14 refp14 vssa rppd w=1u l=91.2u b=0
+XRrefn14 srefn14 refn14 vssa rppd w=1u l=91.2u b=0
 
 * devices under test
-Xdut0 inp0 inn0 refp0 refn0 ck q0 qb0 vdut vssa comparator
+Xdut0 inp0 inn0 ref0 ref0 ck q0 qb0 vdut vssa comparator
 Xdut14 inp14 inn14 refp14 refn14 ck q14 qb14 vddd vssa comparator
 
 * flip-flop inputs and wire on every output
@@ -67,60 +67,58 @@ XMp dn d vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 .ic v(q0)=0 v(q14)=0
 
 .control
-save vddd ck q0 qb0 q14 qb14 inp0 inn0 refp0 refn0 inp14 inn14 refp14 refn14 i(vdut)
-tran 5p 95n
+save vddd ck q0 qb0 q14 qb14 i(vdut)
+* Cap the step at 5 ps: the decision times are read from the first sample past mid-rail.
+tran 5p 95n 0 5p
 
 * thresholds
 let half = v(vddd)[0]/2
 let hi = v(vddd)[0]*0.9
 let lo = v(vddd)[0]*0.1
 
-* edges of the four decisions
-meas tran tck1 when v(ck)=$&half rise=1
-meas tran tck2 when v(ck)=$&half rise=2
-meas tran tck3 when v(ck)=$&half rise=3
-meas tran tck4 when v(ck)=$&half rise=4
-
-* check each decision lands on the right output
+* Search each decision in its own high phase with vector masks, not meas, so that a missing
+* edge gives a large time instead of a failed measure.
+let worst = 0
 let fail = 0
 foreach dut 0 14
-  let qa = 0
-  let qc = 0
-  meas tran qa find v(q$dut) at=15n
-  meas tran qc find v(q$dut) at=40n
-  meas tran qd find v(q$dut) at=65n
-  meas tran qe find v(q$dut) at=90n
-  if qa < $&hi
-    let fail = fail + 1
-  end
-  if qc > $&lo
-    let fail = fail + 1
-  end
-  if qd < $&hi
-    let fail = fail + 1
-  end
-  if qe > $&lo
-    let fail = fail + 1
-  end
-  echo "threshold $dut levels" $&qa $&qc $&qd $&qe
-end
+  let k = 0
+  while k < 4
+    let tstart = 1n + k*25n
+    let tstop = tstart + 13n
+    let window = (time ge tstart) and (time lt tstop)
 
-* decision times, q for +1 mV and qb for -1 mV
-let worst = 0
-foreach dut 0 14
-  meas tran tq1 when v(q$dut)=$&half rise=1
-  meas tran tqb2 when v(qb$dut)=$&half rise=1
-  meas tran tq3 when v(q$dut)=$&half rise=2
-  meas tran tqb4 when v(qb$dut)=$&half rise=2
-  let d1 = tq1 - tck1
-  let d2 = tqb2 - tck2
-  let d3 = tq3 - tck3
-  let d4 = tqb4 - tck4
-  echo "threshold $dut decisions (ns)" $&d1 $&d2 $&d3 $&d4
-  let worst = max(worst, d1)
-  let worst = max(worst, d2)
-  let worst = max(worst, d3)
-  let worst = max(worst, d4)
+    * clock edge at the pin
+    let ckhigh = window and (v(ck) gt half)
+    let tck = vecmin(time + 1 - ckhigh)
+
+    * winning and losing outputs, q for +1 mV and qb for -1 mV
+    if k eq 0 or k eq 2
+      let winner = v(q$dut)
+      let loser = v(qb$dut)
+    else
+      let winner = v(qb$dut)
+      let loser = v(q$dut)
+    end
+
+    * winner must start low and end high, loser the reverse
+    let before = window and (time lt tck - 1n)
+    let after = window and (time gt tstop - 1n)
+    let wstart = vecmax(winner*before)
+    let wend = vecmin(winner + 10*(1 - after))
+    let lend = vecmax(loser*after)
+    if wstart > lo or wend < hi or lend > lo
+      let fail = fail + 1
+    end
+
+    * first sample past mid-rail
+    let rose = window and (time gt tck) and (winner gt half)
+    let tdec = vecmin(time + 1 - rose) - tck
+    if tdec > worst
+      let worst = tdec
+    end
+    echo "threshold $dut decision $&k: $&tdec s, winner $&wstart V to $&wend V, loser $&lend V"
+    let k = k + 1
+  end
 end
 
 * flag a wrong or missing decision
@@ -128,6 +126,7 @@ if fail > 0
   let worst = 1
 end
 let t_dec = worst*1e9
+echo "decision failures = $&fail"
 echo "t_dec_ns = $&t_dec"
 
 * supply current of one comparator

@@ -5,6 +5,7 @@ OTA loop gain with the biquad network, quantizer sum and DACs as load
 .include $ROOT/circuits/sab.spice
 .include $ROOT/circuits/dac.spice
 .include $ROOT/circuits/eld_dac.spice
+.include $ROOT/circuits/flash.spice
 
 * supplies, trim code and references
 Vdda vdda 0 {vdd}
@@ -21,6 +22,8 @@ Vsel sel 0 0
 Vckd ckd_s 0 {vddd}
 Rckd ckd_s ckd 50
 Vrst rst_n 0 0
+Vckq ckq_s 0 0
+Rckq ckq_s ckq 50
 
 * differential loop, broken at the OTA inputs
 Ibn vdda ibn 10u
@@ -37,8 +40,8 @@ XRSP outp qp 0 rppd w=1u l=15.4u b=0
 XRSN outn qn 0 rppd w=1u l=15.4u b=0
 Ield vdda ibeld 10u
 Xeld sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n qp qn ibeld vdda vddd 0 eld_dac
-Cqp qp 0 200f
-Cqn qn 0 200f
+Iflash vdda ibflash 10u
+Xflash qp qn ckq ibflash vcmo d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 vdda vddd 0 flash
 
 * DC servo, bench only: it holds the outputs balanced in the operating point against the
 * DAC's odd unit, and its 1e9 s time constant takes it out of every ac frequency
@@ -66,8 +69,8 @@ XRSP2 outp2 qp2 0 rppd w=1u l=15.4u b=0
 XRSN2 outn2 qn2 0 rppd w=1u l=15.4u b=0
 Ield2 vdda ibeld2 10u
 Xeld2 sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n qp2 qn2 ibeld2 vdda vddd 0 eld_dac
-Cqp2 qp2 0 200f
-Cqn2 qn2 0 200f
+Iflash2 vdda ibflash2 10u
+Xflash2 qp2 qn2 ckq ibflash2 vcmo2 e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 vdda vddd 0 flash
 
 * DC servo, bench only: it holds the outputs balanced in the operating point against the
 * DAC's odd unit, and its 1e9 s time constant takes it out of every ac frequency

@@ -2,25 +2,39 @@
 
 .subckt comparator inp inn refp refn ck q qb vddd vssa
 
-* tail
-* W = 8 um: keeps the tail's drop small at the 0.54 V input common mode
-XMtail tail ck vssa vssa sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-
 * signal and reference pairs
+* The clocked switches sit between the pairs and the latch, not in a common tail. With a tail the
+* gates were bootstrapped by a tail node swinging from about 0.7 V to ground, and the kickback
+* through unequal source impedances moved the +-280 mV thresholds by 5 to over 20 mV. With the
+* sources grounded the channels stay formed through reset.
 * W L = 3.2 um^2: 2.8 mV Vt sigma each, about 5.6 mV input offset for the four devices
-XMsigp dx inp tail vssa sg13_lv_nmos w=8u l=0.4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-* same as XMsigp: the pairs must match so that the threshold is refp - refn
-XMsign dy inn tail vssa sg13_lv_nmos w=8u l=0.4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMsigp dx inp vssa vssa sg13_lv_nmos w=8u l=0.4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* same as XMsigp, the pairs must match so that the threshold is refp - refn
+XMsign dy inn vssa vssa sg13_lv_nmos w=8u l=0.4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 * same as XMsigp
-XMrefp dy refp tail vssa sg13_lv_nmos w=8u l=0.4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMrefp dy refp vssa vssa sg13_lv_nmos w=8u l=0.4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 * same as XMsigp
-XMrefn dx refn tail vssa sg13_lv_nmos w=8u l=0.4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMrefn dx refn vssa vssa sg13_lv_nmos w=8u l=0.4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+
+* clocked switches
+* W = 4 um: in series with the pair, half its width, so the switch adds little to the discharge
+XMswx sx ck dx vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* same as XMswx
+XMswy sy ck dy vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* drain capacitors
+* 100 fF holds the step on dx and dy to a few tens of mV when the switches close and sx and sy
+* dump their charge. The step reaches the gates through Cgd, and without these capacitors the
+* kickback still shifted the +280 mV threshold by more than 1 mV at ss_cold.
+XCdx dx vssa cap_cmim w=8.16u l=8.16u
+* same as XCdx
+XCdy dy vssa cap_cmim w=8.16u l=8.16u
 
 * cross-coupled latch
 * W = 2 um: regeneration speed against the load of the SR latch
-XMlatn1 outx outy dx vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlatn1 outx outy sx vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * same as XMlatn1
-XMlatn2 outy outx dy vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlatn2 outy outx sy vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * W = 2 um: pulls the winning side back to vddd fast
 XMlatp1 outx outy vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * same as XMlatp1
@@ -32,9 +46,9 @@ XMpreox outx ck vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 * same as XMpreox
 XMpreoy outy ck vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * same as XMpreox
-XMpredx dx ck vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpredx sx ck vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * same as XMpreox
-XMpredy dy ck vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpredy sy ck vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output buffers
 * Two inverters a side give outx and outy the same load whatever the state of the SR

@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""Boxcar error of a 128-cycle transistor run"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import boxcar  # noqa: E402
+
+CYCLES = 128
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+
+    # derive the deck from the sine run: phase 0, 128 cycles and the reset
+    body = (ROOT / "benches" / "mod_sine.spice").read_text().replace("$ROOT", str(ROOT))
+    stop = f"{(CYCLES + 2 + 3) * 25e-3:.3f}u"
+    for old, new in ((".param phase=-90", ".param phase=0"), ("5.875u", stop)):
+        if old not in body:
+            raise RuntimeError(f"benches/mod_sine.spice has no '{old}'")
+        body = body.replace(old, new)
+    title, rest = body.split("\n", 1)
+    deck = folder / "mod_boxcar.sp"
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
+
+    # simulate
+    print(f"mod_boxcar: {CYCLES} cycles to {stop}", flush=True)
+    log = folder / "mod_boxcar.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "Error" in text or "aborted" in text or "too small" in text:
+        raise RuntimeError(f"ngspice failed, see {log}")
+    for line in text.splitlines():
+        if line.startswith("p_analog_mw"):
+            print(line.strip())
+
+    # measure
+    run = boxcar.boxcar_error(str(folder / "mod_run.txt"), vdd=vddd, skip_cycles=2)
+    print(f"cycles = {run.cycles}")
+    print(f"err_pct = {run.err_pct:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, boxcar.BoxcarError, KeyError, OSError) as failure:
+        print(f"mod_boxcar: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,90 @@
+Modulator converting a -3 dBFS 100 kHz sine
+.param phase=-90 code=9
+.param tb3={floor(code/8)} tb2={floor(code/4)-2*floor(code/8)} tb1={floor(code/2)-2*floor(code/4)} tb0={code-2*floor(code/2)}
+.param amplitude={0.25*10**(-3/20)}
+
+.include $ROOT/circuits/sab.spice
+.include $ROOT/circuits/flash.spice
+.include $ROOT/circuits/dac.spice
+.include $ROOT/circuits/eld_dac.spice
+.include $ROOT/circuits/modulator.spice
+
+* supplies, trim code and reference
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Vt3 t3 0 {tb3*vdd}
+Vt2 t2 0 {tb2*vdd}
+Vt1 t1 0 {tb1*vdd}
+Vt0 t0 0 {tb0*vdd}
+Vref vref_s 0 0.4
+Rref vref_s vref 1k
+Cref vref 0 10p
+
+* clock, rising edges at k * 25 ns, and reset for the first two of them
+Vclk clk_s 0 pulse(0 {vddd} 25n 100p 100p 12.4n 25n)
+Rclk clk_s clk 50
+Vrst rst_s 0 pwl(0 0 55n 0 55.1n {vddd})
+Rrst rst_s rst_n 50
+
+* Drive the sine around the modulator's own vcmi through 100 Ohm a side.
+Ecm cm 0 vcmi 0 1
+Vip vip_s cm sin(0 {amplitude} 100k 0 0 {phase})
+Vin vin_s cm sin(0 {amplitude} 100k 0 0 {phase+180})
+Rip vip_s vip 100
+Rin vin_s vin 100
+
+Xmod vip vin clk rst_n vref t3 t2 t1 t0 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14
++ vcmi vdda vddd 0 modulator
+
+* start the loop at rest: outputs balanced, DAC latches in their reset pattern
+.ic v(xmod.outp)={vdd/2} v(xmod.outn)={vdd/2}
+.ic v(xmod.xdac.xu0.xcell.m)={vddd}
+.ic v(xmod.xdac.xu1.xcell.m)=0
+.ic v(xmod.xdac.xu2.xcell.m)={vddd}
+.ic v(xmod.xdac.xu3.xcell.m)=0
+.ic v(xmod.xdac.xu4.xcell.m)={vddd}
+.ic v(xmod.xdac.xu5.xcell.m)=0
+.ic v(xmod.xdac.xu6.xcell.m)={vddd}
+.ic v(xmod.xdac.xu7.xcell.m)=0
+.ic v(xmod.xdac.xu8.xcell.m)={vddd}
+.ic v(xmod.xdac.xu9.xcell.m)=0
+.ic v(xmod.xdac.xu10.xcell.m)={vddd}
+.ic v(xmod.xdac.xu11.xcell.m)=0
+.ic v(xmod.xdac.xu12.xcell.m)={vddd}
+.ic v(xmod.xdac.xu13.xcell.m)=0
+.ic v(xmod.xdac.xu14.xcell.m)={vddd}
+.ic v(xmod.xeld.xu0.xcell.m)={vddd}
+.ic v(xmod.xeld.xu1.xcell.m)=0
+.ic v(xmod.xeld.xu2.xcell.m)={vddd}
+.ic v(xmod.xeld.xu3.xcell.m)=0
+.ic v(xmod.xeld.xu4.xcell.m)={vddd}
+.ic v(xmod.xeld.xu5.xcell.m)=0
+.ic v(xmod.xeld.xu6.xcell.m)={vddd}
+.ic v(xmod.xeld.xu7.xcell.m)=0
+.ic v(xmod.xeld.xu8.xcell.m)={vddd}
+.ic v(xmod.xeld.xu9.xcell.m)=0
+.ic v(xmod.xeld.xu10.xcell.m)={vddd}
+.ic v(xmod.xeld.xu11.xcell.m)=0
+.ic v(xmod.xeld.xu12.xcell.m)={vddd}
+.ic v(xmod.xeld.xu13.xcell.m)=0
+.ic v(xmod.xeld.xu14.xcell.m)={vddd}
+
+.control
+save vip vin clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 i(vdda) i(vddd)
+let stop = 5.875u
+tran 0.25n 5.875u
+
+* analog power after the reset
+let start = 75e-9
+meas tran idda avg i(vdda) from=$&start to=$&stop
+meas tran iddd avg i(vddd) from=$&start to=$&stop
+let p_analog_mw = -(idda*v(vdda)[0] + iddd*v(vddd)[0])*1e3
+echo "p_analog_mw = $&p_analog_mw"
+
+* record for the boxcar measurement
+linearize vip vin clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14
+set wr_singlescale
+set wr_vecnames
+wrdata mod_run.txt vip vin clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14
+.endc
+.end
