@@ -1,5 +1,5 @@
 Modulator converting a -3 dBFS 100 kHz sine
-.param phase=-90 code=9
+.param phase=-90 code=7
 .param tb3={floor(code/8)} tb2={floor(code/4)-2*floor(code/8)} tb1={floor(code/2)-2*floor(code/4)} tb0={code-2*floor(code/2)}
 .param amplitude={0.25*10**(-3/20)}
 

@@ -80,7 +80,36 @@ Cservo2 servo2 0 1
 Gservop2 vgp2 0 servo2 0 1m
 Gservon2 0 vgn2 servo2 0 1m
 
+* passive spread, bench only, for the trim code
+Vrtest rtest 0 1
+XRtest rtest 0 0 rppd w=1u l=30u b=0
+Vctest ctest 0 dc 0 ac 1
+XCtest ctest 0 cap_cmim w=40u l=40u
+
 .control
+* Set the code that trims R x C back to typical (code 7 there), as the coeff search does.
+op
+let rtest = -1/i(vrtest)
+let vt = v(vdda)
+set rtest = "$&rtest"
+set vt = "$&vt"
+ac lin 1 1e6 1e6
+let ctest = imag(-i(vctest))/(2*pi*1e6)
+let spread = $rtest*ctest/(7777.5*2.4064e-12)
+let code = floor(30*(1.02/spread - 0.7867) + 0.5)
+let code = (code gt 15)*15 + (code le 15)*code
+let code = (code gt 0)*code
+echo "spread = $&spread"
+echo "code = $&code"
+let bit3 = floor(code/8)
+let bit2 = floor(code/4) - 2*bit3
+let bit1 = floor(code/2) - 4*bit3 - 2*bit2
+let bit0 = code - 8*bit3 - 4*bit2 - 2*bit1
+alter vt3 = $&bit3*$vt
+alter vt2 = $&bit2*$vt
+alter vt1 = $&bit1*$vt
+alter vt0 = $&bit0*$vt
+
 save outp outn vgp vgn gp gn cmg cmd i(vinjc) i(vdda)
 
 * operating point
@@ -107,7 +136,7 @@ let tph = cph(t)*180/pi
 * phase margin at the highest crossing above 30 MHz
 meas ac f_cross when tdb=0 cross=last from=30e6
 meas ac ph_cross find tph at=f_cross
-let pm_deg = 180 + ph_cross - 360*floor((180 + ph_cross)/360)
+let pm_deg = 180 + ph_cross - 360*floor((360 + ph_cross)/360)
 echo "pm_deg = $&pm_deg"
 
 * Take the gain margin where the return ratio turns positive (phase -180) below 3 MHz.
@@ -126,18 +155,18 @@ alter @iinjc[acmag] = 1
 ac dec 40 1e3 10e9
 let iforward = -i(vinjc)
 let ti = (1 - iforward)/iforward
-let tcm = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tcm = (ac2.tv*ti - 1)/(ac2.tv + ti + 2)
 let tcmdb = db(tcm)
 let tcmph = cph(tcm)*180/pi
 meas ac f_cm when tcmdb=0 cross=last
 meas ac ph_cm find tcmph at=f_cm
-let cm_pm_deg = 180 + ph_cm - 360*floor((180 + ph_cm)/360)
+let cm_pm_deg = 180 + ph_cm - 360*floor((360 + ph_cm)/360)
 let f_cm_mhz = f_cm/1e6
 echo "f_cm_mhz = $&f_cm_mhz"
 echo "cm_pm_deg = $&cm_pm_deg"
 
 wrdata ota_loop_cm.txt tcmdb tcmph
-setplot ac1
+setplot ac2
 wrdata ota_loop.txt tdb tph adb
 .endc
 .end

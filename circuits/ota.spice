@@ -34,8 +34,8 @@ XM8 outn pb vdda vdda sg13_lv_pmos w=48u l=0.5u ng=8 as=10.9p ad=9.12p ps=63.6u 
 * 1 kOhm, about 1/gm2, moves the right-half-plane zero out
 XRZ1 outp z1 vssa rppd w=1u l=4u b=0
 XRZ2 outn z2 vssa rppd w=1u l=4u b=0
-XCC1 z1 x1 t3 t2 t1 t0 vssa captrim cnom=0.5p
-XCC2 z2 x2 t3 t2 t1 t0 vssa captrim cnom=0.5p
+XCC1 z1 x1 t3 t2 t1 t0 vssa captrim cnom=0.533p
+XCC2 z2 x2 t3 t2 t1 t0 vssa captrim cnom=0.533p
 .ends ota_core
 
 * Common-mode feedback: rppd sense, low-gain error amplifier, diode into the loads
@@ -50,9 +50,11 @@ XCS2 outn cms cap_cmim w=5u l=5u
 
 * error pair, 20 uA tail from nb
 XM11 etail nb vssa vssa sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* long, narrow pair: low gm keeps the CM loop gain down
-XM9 ed9 vcmo etail vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM10 ed10 cms etail vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 8u / 0.5u: weak inversion, so the tail keeps its headroom with the pair's gates at
+* vdda/2 = 0.54 V at ss_cold
+XM9 ed9 vcmo etail vssa sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* same as XM9
+XM10 ed10 cms etail vssa sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XM12 ed10 ed10 vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM13 ed9 ed9 vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

@@ -1,0 +1,44 @@
+# limberbiquad
+
+CONFIG := signoff/limberbiquad.toml
+SIGNOFF ?= signoff
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SINE_RUN := build/signoff/limberbiquad.sim.mod_sine/spec/mod_sine/tt
+
+.PHONY: all sine test signoff pending corners clean
+
+all: test
+
+# Python for the measurement tools and their plots
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# modulator converting the sine at typical
+sine: $(VENV)/ready
+	$(SIGNOFF) sim $(CONFIG) mod_sine --corner tt
+	$(PYTHON) tools/boxcar.py $(SINE_RUN)/mod_run.txt --vdd 1.2 --skip-cycles 2 --png doc/mod_sine_tt.png
+
+# tests of the measurement tools
+test: $(VENV)/ready
+	$(PYTHON) -m unittest discover -s tests -v
+
+# whole sign-off
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+# every bench at every corner, one at a time, for design work
+corners:
+	for bench in ota_loop bias_loop startup comp coeff noise flash_check; do \
+	  for corner in tt ss_hot ss_cold ff_cold; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner | grep "^$$bench $$corner" ; \
+	  done ; \
+	done
+
+clean:
+	rm -rf build
