@@ -62,38 +62,42 @@ Vmdacp dacp vgp 0
 Vmdacn dacn vgn 0
 
 * latch states with ckd high
-.nodeset v(xdac.xu0.m1)={vddd} v(xdac.xu0.mb)=0 v(xdac.xu0.bit)={vddd}
-.nodeset v(xdac.xu1.m1)={vddd} v(xdac.xu1.mb)=0 v(xdac.xu1.bit)={vddd}
-.nodeset v(xdac.xu2.m1)={vddd} v(xdac.xu2.mb)=0 v(xdac.xu2.bit)={vddd}
-.nodeset v(xdac.xu3.m1)={vddd} v(xdac.xu3.mb)=0 v(xdac.xu3.bit)={vddd}
-.nodeset v(xdac.xu4.m1)={vddd} v(xdac.xu4.mb)=0 v(xdac.xu4.bit)={vddd}
-.nodeset v(xdac.xu5.m1)={vddd} v(xdac.xu5.mb)=0 v(xdac.xu5.bit)={vddd}
-.nodeset v(xdac.xu6.m1)={vddd} v(xdac.xu6.mb)=0 v(xdac.xu6.bit)={vddd}
-.nodeset v(xdac.xu7.m1)={vddd} v(xdac.xu7.mb)=0 v(xdac.xu7.bit)={vddd}
-.nodeset v(xdac.xu8.m1)={vddd} v(xdac.xu8.mb)=0 v(xdac.xu8.bit)={vddd}
-.nodeset v(xdac.xu9.m1)={vddd} v(xdac.xu9.mb)=0 v(xdac.xu9.bit)={vddd}
-.nodeset v(xdac.xu10.m1)={vddd} v(xdac.xu10.mb)=0 v(xdac.xu10.bit)={vddd}
-.nodeset v(xdac.xu11.m1)=0 v(xdac.xu11.mb)={vddd} v(xdac.xu11.bit)=0
-.nodeset v(xdac.xu12.m1)=0 v(xdac.xu12.mb)={vddd} v(xdac.xu12.bit)=0
-.nodeset v(xdac.xu13.m1)=0 v(xdac.xu13.mb)={vddd} v(xdac.xu13.bit)=0
-.nodeset v(xdac.xu14.m1)=0 v(xdac.xu14.mb)={vddd} v(xdac.xu14.bit)=0
+* The master is held by its keeper alone, so its state is set here and checked by dac_ones.
+.nodeset v(xdac.xu0.xcell.m)={vddd} v(xdac.xu0.xcell.mf)=0 v(xdac.xu0.xcell.s)=0 v(xdac.xu0.xcell.bit)={vddd} v(xdac.xu0.xcell.bitn)=0
+.nodeset v(xdac.xu1.xcell.m)={vddd} v(xdac.xu1.xcell.mf)=0 v(xdac.xu1.xcell.s)=0 v(xdac.xu1.xcell.bit)={vddd} v(xdac.xu1.xcell.bitn)=0
+.nodeset v(xdac.xu2.xcell.m)={vddd} v(xdac.xu2.xcell.mf)=0 v(xdac.xu2.xcell.s)=0 v(xdac.xu2.xcell.bit)={vddd} v(xdac.xu2.xcell.bitn)=0
+.nodeset v(xdac.xu3.xcell.m)={vddd} v(xdac.xu3.xcell.mf)=0 v(xdac.xu3.xcell.s)=0 v(xdac.xu3.xcell.bit)={vddd} v(xdac.xu3.xcell.bitn)=0
+.nodeset v(xdac.xu4.xcell.m)={vddd} v(xdac.xu4.xcell.mf)=0 v(xdac.xu4.xcell.s)=0 v(xdac.xu4.xcell.bit)={vddd} v(xdac.xu4.xcell.bitn)=0
+.nodeset v(xdac.xu5.xcell.m)={vddd} v(xdac.xu5.xcell.mf)=0 v(xdac.xu5.xcell.s)=0 v(xdac.xu5.xcell.bit)={vddd} v(xdac.xu5.xcell.bitn)=0
+.nodeset v(xdac.xu6.xcell.m)={vddd} v(xdac.xu6.xcell.mf)=0 v(xdac.xu6.xcell.s)=0 v(xdac.xu6.xcell.bit)={vddd} v(xdac.xu6.xcell.bitn)=0
+.nodeset v(xdac.xu7.xcell.m)={vddd} v(xdac.xu7.xcell.mf)=0 v(xdac.xu7.xcell.s)=0 v(xdac.xu7.xcell.bit)={vddd} v(xdac.xu7.xcell.bitn)=0
+.nodeset v(xdac.xu8.xcell.m)={vddd} v(xdac.xu8.xcell.mf)=0 v(xdac.xu8.xcell.s)=0 v(xdac.xu8.xcell.bit)={vddd} v(xdac.xu8.xcell.bitn)=0
+.nodeset v(xdac.xu9.xcell.m)={vddd} v(xdac.xu9.xcell.mf)=0 v(xdac.xu9.xcell.s)=0 v(xdac.xu9.xcell.bit)={vddd} v(xdac.xu9.xcell.bitn)=0
+.nodeset v(xdac.xu10.xcell.m)={vddd} v(xdac.xu10.xcell.mf)=0 v(xdac.xu10.xcell.s)=0 v(xdac.xu10.xcell.bit)={vddd} v(xdac.xu10.xcell.bitn)=0
+.nodeset v(xdac.xu11.xcell.m)=0 v(xdac.xu11.xcell.mf)={vddd} v(xdac.xu11.xcell.s)={vddd} v(xdac.xu11.xcell.bit)=0 v(xdac.xu11.xcell.bitn)={vddd}
+.nodeset v(xdac.xu12.xcell.m)=0 v(xdac.xu12.xcell.mf)={vddd} v(xdac.xu12.xcell.s)={vddd} v(xdac.xu12.xcell.bit)=0 v(xdac.xu12.xcell.bitn)={vddd}
+.nodeset v(xdac.xu13.xcell.m)=0 v(xdac.xu13.xcell.mf)={vddd} v(xdac.xu13.xcell.s)={vddd} v(xdac.xu13.xcell.bit)=0 v(xdac.xu13.xcell.bitn)={vddd}
+.nodeset v(xdac.xu14.xcell.m)=0 v(xdac.xu14.xcell.mf)={vddd} v(xdac.xu14.xcell.s)={vddd} v(xdac.xu14.xcell.bit)=0 v(xdac.xu14.xcell.bitn)={vddd}
 
-* operating point by source stepping
-* Gmin stepping fails on this deck and takes three times as long before it gives up.
-.options gminsteps=0
+* operating point by Newton iteration from the nodesets
+* Gmin and source stepping are off because both start far from the nodesets, where the
+* keeper-held masters settle at random. The direct iteration needs more than the default
+* 100 steps on this deck.
+.options gminsteps=0 srcsteps=0 itl1=2000
 
 .control
 save vddd sigp sign outp outn vip vin vgp vgn xslow i(Vmdacp) i(Vmdacn)
-+ xdac.xu0.bit xdac.xu1.bit xdac.xu2.bit xdac.xu3.bit xdac.xu4.bit xdac.xu5.bit xdac.xu6.bit
-+ xdac.xu7.bit xdac.xu8.bit xdac.xu9.bit xdac.xu10.bit xdac.xu11.bit xdac.xu12.bit
-+ xdac.xu13.bit xdac.xu14.bit
++ xdac.xu0.xcell.bit xdac.xu1.xcell.bit xdac.xu2.xcell.bit xdac.xu3.xcell.bit
++ xdac.xu4.xcell.bit xdac.xu5.xcell.bit xdac.xu6.xcell.bit xdac.xu7.xcell.bit
++ xdac.xu8.xcell.bit xdac.xu9.xcell.bit xdac.xu10.xcell.bit xdac.xu11.xcell.bit
++ xdac.xu12.xcell.bit xdac.xu13.xcell.bit xdac.xu14.xcell.bit
 
 * operating point
 op
 let half = v(vddd)/2
 let dac_ones = 0
 foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  let dac_ones = dac_ones + (v(xdac.xu{$unit}.bit) gt half)
+  let dac_ones = dac_ones + (v(xdac.xu{$unit}.xcell.bit) gt half)
 end
 let vin_bal_mv = (v(vip)-v(vin))*1e3
 let out_dm_mv = (v(outp)-v(outn))*1e3
@@ -101,6 +105,7 @@ let out_cm_v = (v(outp)+v(outn))/2
 let dac_p_ua = i(Vmdacp)*1e6
 let dac_n_ua = i(Vmdacn)*1e6
 echo "dac_ones = $&dac_ones"
+set ones = "$&dac_ones"
 echo "dac_p_ua = $&dac_p_ua"
 echo "dac_n_ua = $&dac_n_ua"
 echo "vin_bal_mv = $&vin_bal_mv"
@@ -125,6 +130,10 @@ let vn2 = (mean(weighted)*points - (weighted[0]+weighted[points-1])/2)*log(10)/3
 let vn_in_uv = sqrt(vn2)*1e6
 let floor_nv = sqrt(density2[points-1])*1e9
 echo "vn_in_nv_625k = $&floor_nv"
+if $ones ne 11
+  echo "the DAC did not hold 11 units on"
+  let vn_in_uv = 1000
+end
 echo "vn_in_uv = $&vn_in_uv"
 .endc
 .end

@@ -28,29 +28,30 @@ XMS3 pgate kick ngate vssa sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68
 XMP3 ibn pgate vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * reference amplifier
-* W = MP1/5: 2 uA tail
-XMA0 tail pgate vdda vdda sg13_lv_pmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-* W/L = 4 at 1 uA: weak inversion, keeps the tail in saturation at 1.08 V
-XMA1 amid vref tail tail sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* W = 0.8 x MP1: 8 uA tail, so the pair has the gm for low thermal noise
+XMA0 tail pgate vdda vdda sg13_lv_pmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+* W/L = 8 at 4 uA: weak inversion for headroom, 128 um^2 for flicker
+XMA1 amid vref tail tail sg13_lv_pmos w=32u l=4u ng=4 as=8.480p ad=6.080p ps=50.12u pd=33.52u
 * same as MA1
-XMA2 adiode fb tail tail sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* L = 4 um: amplifier gain
-XMA3 amid adiode vssa vssa sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA2 adiode fb tail tail sg13_lv_pmos w=32u l=4u ng=4 as=8.480p ad=6.080p ps=50.12u pd=33.52u
+* W/L = 1 at 4 uA: gain, and 64 um^2 for flicker
+XMA3 amid adiode vssa vssa sg13_lv_nmos w=8u l=8u ng=2 as=2.720p ad=1.520p ps=17.36u pd=8.76u
 * same as MA3
-XMA4 adiode adiode vssa vssa sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA4 adiode adiode vssa vssa sg13_lv_nmos w=8u l=8u ng=2 as=2.720p ad=1.520p ps=17.36u pd=8.76u
 * 20 x 20 um, 0.6 pF: dominant pole of the loop
 XCC amid vdda cap_cmim w=20u l=20u
 
 * reference current and its copies
-* W/L = 1.2 over 120 um^2: overdrive for headroom, area for flicker, because every DAC
-* unit carries the copies' noise
-XMR0 vr amid vdda vdda sg13_lv_pmos w=12u l=10u ng=2 as=4.080p ad=2.280p ps=25.36u pd=12.76u
-* copies of MR0
-XMR1 ibdac amid vdda vdda sg13_lv_pmos w=12u l=10u ng=2 as=4.080p ad=2.280p ps=25.36u pd=12.76u
-XMR2 ibeld amid vdda vdda sg13_lv_pmos w=12u l=10u ng=2 as=4.080p ad=2.280p ps=25.36u pd=12.76u
-XMR3 ibflash amid vdda vdda sg13_lv_pmos w=12u l=10u ng=2 as=4.080p ad=2.280p ps=25.36u pd=12.76u
-* 40 kOhm
-XRREF vr vssa vssa rppd w=1u l=154u b=0
+* 40 uA, four copies' width: the reference leg runs at four times the copy current to
+* halve the relative noise of R_REF and MR0, which every DAC unit carries
+XMR0 vr amid vdda vdda sg13_lv_pmos w=96u l=20u ng=8 as=21.840p ad=18.240p ps=123.64u pd=99.04u
+* 10 uA copies, W/L = 1.2 over 480 um^2: W/L is the lowest that keeps amid above the
+* amplifier's floor at ss_hot, and the area is for flicker
+XMR1 ibdac amid vdda vdda sg13_lv_pmos w=24u l=20u ng=2 as=8.160p ad=4.560p ps=49.36u pd=24.76u
+XMR2 ibeld amid vdda vdda sg13_lv_pmos w=24u l=20u ng=2 as=8.160p ad=4.560p ps=49.36u pd=24.76u
+XMR3 ibflash amid vdda vdda sg13_lv_pmos w=24u l=20u ng=2 as=8.160p ad=4.560p ps=49.36u pd=24.76u
+* 10 kOhm: 40 uA from VREF
+XRREF vr vssa vssa rppd w=2u l=76.5u b=0
 
 * common-mode dividers
 XRCM1 vdda vcmo vssa rppd w=0.5u l=292u b=0

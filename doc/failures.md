@@ -1,0 +1,83 @@
+# Design failures
+
+Each entry gives what failed, its cause and its fix. Figures are from the schematic at the
+corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner CORNER`.
+
+## Biquad with a right-half-plane pole
+
+- Failed: with C2 - C1 = 0.34 pF (C1 = 2.51 pF, C2 = 2.85 pF) the loop gain opened at the OTA
+  inputs reached -180 degrees near 250 kHz at +2.4 dB (ota_loop, tt), and the open biquad
+  oscillated with a period of about 3 us in the start-up bench at every corner.
+- Cause: the loaded OTA's unity-gain frequency is 83 MHz, not the 60 MHz the network was first
+  sized for, so c0 = 1 - wu R1 (C2 - C1) was about -0.4.
+- Fix: C2 - C1 cut to 0.2 pF for c0 near +0.2. lf_gm_db is now 1.9 dB at tt.
+
+## Coefficients off after the C2 change
+
+- Failed: coeff at tt gave k1 = 1.729 and k2 = 0.710 at code 8. No code meets both rows
+  because the trim leaves k1^2/k2 unchanged, and it was 4.21 against 3.67.
+- Cause: the smaller C2 - C1 changes the finite-UGB scaling of the two coefficients
+  differently.
+- Fix: R2 from 20.2 kOhm to 17.6 kOhm. coeff then chose code 9 with k1 = 1.656, k2 = 0.759.
+
+## Trim code off centre
+
+- Failed: with typical passives trimmed at code 9, the fast corner (R x C at 0.80 of typical)
+  needed a capacitance of 1.35 of nominal, beyond the bank's 1.287.
+- Cause: the nominal capacitor values were those of the ideal formula, not of the fitted loop.
+- Fix: every trimmed capacitor (C1, C2, Cc) scaled by 1.065, so that typical passives sit at
+  code 7. The codes the spread asks for are then 1 (ss_hot), 2 (ss_cold) and 14 (ff_cold).
+
+## DAC bias pin left open
+
+- Failed: the operating point of ota_loop found a singular matrix at the ELD DAC's ib node.
+- Cause: in dac and eld_dac the ib port reached only its wire capacitor; the reference diode
+  sat on an internal node.
+- Fix: ib is the sink reference diode.
+
+## DAC too slow to simulate
+
+- Failed: one 340 ns coefficient run took 190 CPU-s, 55 s of it for each 15-unit DAC.
+- Cause: each unit had 52 transistors (two transmission-gate latches with NAND reset and
+  break-before-make drivers). Simulation time grows with the device count.
+- Fix: a unit of 30 transistors: and-or-invert gate for the synchronous reset, clocked-inverter
+  master and slave with weak keepers, two drivers, source, sink and four switches. The clock
+  phases are buffered once for all 15 units.
+
+## Dynamic DAC latches with no defined state
+
+- Failed: with clocked inverters alone, the operating point left the DAC pattern undefined and
+  the coefficient bench railed the biquad when the clock started.
+- Cause: a dynamic node has no DC value, so the operating point is arbitrary.
+- Fix: weak keeper inverters on both latches, and `.ic` on the master nodes in benches that
+  start from the reset pattern.
+
+## Comparator threshold at +-280 mV
+
+- Failed: the comparator at the +280 mV threshold gave the same decision for +1 mV and -1 mV.
+- Cause: kickback. The shared tail swung from about 0.7 V to ground at each clock edge and
+  pulled the gates down through the input devices, unequally for the 0.74 V and 0.46 V gates,
+  which recover through unequal source resistances.
+- Fix: no shared tail. The input devices sit on vssa, clocked switches connect them to the
+  latch, and 100 fF on each drain node holds the threshold within 0.3 mV at every corner.
+
+## CMFB out of range at ss_hot
+
+- Failed: the OTA's output common mode sat at 0.39 V against vcmo = 0.54 V at ss_hot
+  (ota_loop), and 31 mV low at ss_cold.
+- Cause: the CMFB error pair (2u/1u) needed a large gate-source voltage, so its tail went into
+  triode (90 mV) and the sense side turned off.
+- Fix: error pair 8u/0.5u in weak inversion. The output common mode is now within 10 mV of
+  vcmo at ss_hot, ss_cold and ff_cold.
+
+## Loop gain benches
+
+- Failed: the differential loop bench railed the outputs in its operating point once the DACs
+  were connected, and the ugb read 20 MHz.
+- Cause: the 15-unit DAC is odd, so one unit is always unbalanced, and the open biquad has no
+  DC feedback.
+- Fix: a bench-only DC servo (1e9 s time constant) holds the outputs balanced in the operating
+  point and is absent at every AC frequency.
+- Failed: the common-mode return ratio by voltage injection rose to +11 dB above 300 MHz.
+- Cause: the load gates are no open circuit at those frequencies.
+- Fix: voltage and current injection, combined as T = (Tv Ti - 1)/(Tv + Ti + 2).
