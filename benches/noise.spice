@@ -110,6 +110,8 @@ echo "dac_p_ua = $&dac_p_ua"
 echo "dac_n_ua = $&dac_n_ua"
 echo "vin_bal_mv = $&vin_bal_mv"
 echo "out_dm_mv = $&out_dm_mv"
+let out_off = abs(out_dm_mv) gt 10
+set off = "$&out_off"
 echo "out_cm_v = $&out_cm_v"
 
 * signal gain from the differential input
@@ -132,6 +134,10 @@ let floor_nv = sqrt(density2[points-1])*1e9
 echo "vn_in_nv_625k = $&floor_nv"
 if $ones ne 11
   echo "the DAC did not hold 11 units on"
+  let vn_in_uv = 1000
+end
+if $off ne 0
+  echo "the slow loop did not balance the outputs"
   let vn_in_uv = 1000
 end
 echo "vn_in_uv = $&vn_in_uv"

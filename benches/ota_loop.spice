@@ -96,7 +96,7 @@ set vt = "$&vt"
 ac lin 1 1e6 1e6
 let ctest = imag(-i(vctest))/(2*pi*1e6)
 let spread = $rtest*ctest/(7777.5*2.4064e-12)
-let code = floor(30*(1.02/spread - 0.7867) + 0.5)
+let code = floor((1.0313/spread - 0.77)/0.03733 + 0.5)
 let code = (code gt 15)*15 + (code le 15)*code
 let code = (code gt 0)*code
 echo "spread = $&spread"

@@ -1,10 +1,11 @@
 * Binary capacitor trim bank
-* C(code) = cnom * (0.7867 + code/30): 0.787 to 1.287 of nominal in 15 steps of 3.3 %.
+* C(code) = cnom * (0.77 + 0.03733 code): 0.77 to 1.33 of nominal in 15 steps of 3.7 %.
+* The range covers the R x C spread and the OTA's share of the coefficient spread.
 * The switches sit on terminal b, the virtual-ground or low-swing side, so their
 * gates see the full vdda - 0.35 V of drive.
 .subckt captrim a b t3 t2 t1 t0 vssa cnom=2.5p
-.param side_fixed = {sqrt(0.7867*cnom/1.5e-15)*1e-6}
-.param side_unit = {sqrt(cnom/30/1.5e-15)*1e-6}
+.param side_fixed = {sqrt(0.77*cnom/1.5e-15)*1e-6}
+.param side_unit = {sqrt(0.03733*cnom/1.5e-15)*1e-6}
 
 * fixed part
 XCF a b cap_cmim w={side_fixed} l={side_fixed}
