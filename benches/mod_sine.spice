@@ -70,9 +70,9 @@ Xmod vip vin clk rst_n vref t3 t2 t1 t0 dout0 dout1 dout2 dout3 dout4 dout5 dout
 .ic v(xmod.xeld.xu14.xcell.m)={vddd}
 
 * The loop's signals are tenths of a volt, so a relative tolerance of 1e-3 is enough here.
-* It gave the same boxcar error as 1e-4 over 40 cycles in 0.6 of the CPU time. The shunt
-* conductance ends the time-step failures seen at vref without it.
-.options reltol=1e-3 rshunt=1e9
+* It gave the same boxcar error as 1e-4 over 40 cycles in 0.6 of the CPU time. With the
+* default abstol and chgtol it stopped on "timestep too small" at vref.
+.options reltol=1e-3 abstol=1e-10 chgtol=1e-15
 
 .control
 save vdda vddd vip vin clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 i(vdda) i(vddd)

@@ -81,3 +81,32 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
 - Failed: the common-mode return ratio by voltage injection rose to +11 dB above 300 MHz.
 - Cause: the load gates are no open circuit at those frequencies.
 - Fix: voltage and current injection, combined as T = (Tv Ti - 1)/(Tv + Ti + 2).
+
+## Positive-feedback margin at the cold corners
+
+- Failed: lf_gm_db was 0.72 dB at ss_cold and 0.79 dB at ff_cold (ota_loop), against 1 dB.
+- Cause: the OTA's input pair works in weak inversion, where gm goes as I/(n kT/q), so its
+  unity-gain frequency rises by about 28% at -40 C (92 MHz at ss_cold against 72 MHz at tt),
+  beyond what the constant-gm bias corrects.
+- Fix: C2 - C1 cut by 13% (C2 from 2.89 to 2.86 pF of nominal) for wu R1 (C2 - C1) of about
+  0.8 at the cold corners. lf_gm_db is now 1.9 dB (ss_cold), 2.0 dB (ff_cold), 3.1 dB (tt)
+  and 4.9 dB (ss_hot).
+
+## Trim range too narrow for the coefficient spread
+
+- Failed: coeff at the corners needed code 0 at ss_hot (k2 about 0.73) and code 15 at
+  ff_cold (k2 about 0.79, limit 0.7875), so the bank's 0.787 to 1.287 range only just reached.
+- Cause: the coefficients spread more than R x C, because the OTA's bandwidth and the DAC
+  sink's headroom move with the corner too (k2 at code 8 is 0.60 of typical at ss_hot where
+  R x C alone gives 0.66).
+- Fix: the bank spans 0.77 to 1.33 of nominal in steps of 3.7%, and the nominal capacitors
+  are scaled so that typical passives still sit at code 7.
+
+## Time-step failures at vref
+
+- Failed: mod_sine and mod_boxcar stopped with "Timestep too small ... trouble with node
+  vref" at 2.6 us and 1.45 us at tt.
+- Cause: not found. It came after the reference amplifier's input pair grew to 32u/4u; the
+  bench drives vref through 1 kOhm with 10 pF.
+- Fix: the modulator transients set `.options rshunt=1e9`, a 1 nS shunt on every node, which
+  ran 1.6 us without the failure. It is a simulator setting, not a part of the circuit.
