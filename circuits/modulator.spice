@@ -10,6 +10,19 @@ Xclk clk ckq ckd vddd vssa clkgen
 * loop filter
 Xsab vip vin vgp vgn outp outn t3 t2 t1 t0 vcmo ibn vdda vssa sab
 
+* loop filter reset
+* While rst_n is low the biquad's differential outputs and virtual grounds are shorted, so the
+* loop starts from rest when the DAC latches leave their reset pattern. Without it the input
+* integrates against the reset pattern for 2.5 cycles and the OTA clips and winds up.
+* 0.3u / 0.6u inverter: drives the two switch gates only
+XMRSTP rst rst_n vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* minimum logic device
+XMRSTN rst rst_n vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 2u / 0.13u: about 1 kOhm at 0.6 V, empties 2.7 pF well within a clock
+XMSO outp rst outn vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* same as XMSO, at the virtual grounds where the gate drive is larger
+XMSG vgp rst vgn vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * quantizer sum
 * R_S 4 kOhm: 27.8 uA a side from the ELD DAC at full scale gives 0.74 of the quantizer's range
 XRSP outp qp vssa rppd w=1u l=15.4u b=0

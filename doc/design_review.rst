@@ -87,6 +87,7 @@ means the part it needs is not built yet; such cases stand in ``signoff/pending`
        the 1 dB limit is kept.
      - Now: row sab_lf_gm.
 
-Cases R1 to R4 held for the plan. On this design R4 showed at once: the largest loop gain
-below 3 MHz is +16.4 dB (ota_loop, tt, schematic) on a biquad whose positive-feedback region
-peaks at -1.9 dB.
+Cases R1 to R4 held for the plan. R4 showed on the first transistor cut of the network: the
+largest loop gain below 3 MHz was +16.4 dB near 3 MHz (ota_loop, tt, schematic), while the
+return ratio reached 180 degrees at 220 kHz with a gain of -1.7 dB, a margin that the old
+definition would have printed as -16.4 dB.
