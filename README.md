@@ -30,11 +30,32 @@ delay compensation).
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), with junction areas and
-estimated wire loads, run by `signoff sim signoff/limberbiquad.toml BENCH --corner CORNER`.
-The full table of every row at every corner is in `build/signoff/limberbiquad/` after a
-sign-off run.
+estimated wire loads. After a sign-off run, `build/signoff/limberbiquad/report.json` holds
+every figure.
 
-RESULTS_TABLE
+Figures from one `.ci/run` on a clean clone (2026-12-23), `signoff run`, schematic. The worst
+corner is the one that bounds the row; the range covers tt, ss_hot, ss_cold and ff_cold.
+
+| Row | Limit | Worst (corner) | Range over corners | Status |
+|---|---|---|---|---|
+| sine_tt: boxcar error of the sine at tt | <= 3 % | 2.03 % (tt) | | met |
+| power: analog power at tt | <= 4 mW | 0.82 mW (tt) | | met |
+| boxcar: 128-cycle boxcar error | <= 3 % | 3.77 % (ff_cold) | 0.99 to 3.77 % | not met at ff_cold |
+| startup | <= 10 us | 3.62 us (ss_cold) | 2.02 to 3.62 us | met |
+| ota_ugb | >= 60 MHz | 59.7 MHz (ss_hot) | 59.7 to 94.9 MHz | not met at ss_hot |
+| ota_pm | >= 55 deg | 96.5 deg (ss_hot) | 96.5 to 98.7 deg | met |
+| sab_lf_gm | >= 1 dB | 1.89 dB (ss_cold) | 1.89 to 4.92 dB | met |
+| cmfb_pm | >= 45 deg | 53.2 deg (ss_hot) | 53.2 to 54.8 deg | met |
+| bias_pm | >= 45 deg | 79.6 deg (ff_cold) | 79.6 to 83.2 deg | met |
+| k1 after trim | 1.577 to 1.743 | 1.579 (ss_cold) | 1.579 to 1.725 | met |
+| k2 after trim | 0.7125 to 0.7875 | 0.722 (ss_cold) | 0.722 to 0.767 | met |
+| noise at ss_hot (estimate from .noise) | <= 40 uV | 81.8 uV (ss_hot) | | not met |
+| comp_delay | <= 3 ns | 1.23 ns (ss_cold) | 0.27 to 1.23 ns | met |
+
+The rows sndr, sfdr, dr and model_agree wait for the real-number model, and the rows of the
+averaging logic for its RTL and flow. The planted fault (the OTA without its Miller
+capacitors) is caught by ota_pm. The trim codes chosen by the coefficient search are 7 (tt),
+0 (ss_hot), 2 (ss_cold) and 15 (ff_cold).
 
 Rows that are not met yet, and every part not built yet, are listed in `signoff/pending`.
 

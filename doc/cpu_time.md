@@ -9,7 +9,7 @@ startup, ota_loop, bias_loop, comp, coeff and noise, and 30 minutes of wall time
 | Bench | tt | ss_hot | ss_cold | ff_cold | Budget |
 |---|---|---|---|---|---|
 | mod_boxcar, 128 cycles | 13 min 46 s | 13 min 30 s | 31 min 21 s | 14 min 30 s | 5 min at tt |
-| mod_sine, 232 cycles | 24 min 9 s | | | | |
+| mod_sine, 232 cycles | 24 min 9 s (before the loop filter reset) | | | | |
 | coeff, binary search (4 to 5 transients) | 8 min 18 s | 9 min 58 s | 12 min 10 s | 8 min 9 s | 1 min |
 | ota_loop | about 1 min | | | | 1 min |
 | startup (two runs) | about 45 s | | | | 1 min |
@@ -22,4 +22,7 @@ evaluates every one at every time point. The run already uses a relative toleran
 The coefficient search runs five transients of 14 cycles each with the whole DAC, ELD DAC and
 flash as loads. Both are over budget and are listed in `signoff/pending`.
 
-CI_TIME
+One `.ci/run` on a clean clone (2026-12-23, 8 cores) took 32 min 29 s of wall time and
+172 CPU-minutes: `make test` about 20 s, the sign-off 1,949 s, of which the spec rows took
+1,787 s and the planted fault 141 s. The longest single run was mod_boxcar at ss_cold. The
+wall time is just above the 30-minute aim and well inside the 120-minute limit.

@@ -110,3 +110,15 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
   bench drives vref through 1 kOhm with 10 pF.
 - Fix: the modulator transients set `.options rshunt=1e9`, a 1 nS shunt on every node, which
   ran 1.6 us without the failure. It is a simulator setting, not a part of the circuit.
+
+## Sine run spoilt by the start-up
+
+- Failed: mod_sine at tt printed err_pct = 4.51 % against 3 %, worst in the window that ends
+  at cycle 40. From cycle 50 on the error stayed under 1.3 %.
+- Cause: the sine starts at its negative peak (-0.71 of full scale) while rst_n holds the DAC
+  at 8 ones for 2.5 cycles. The biquad integrates the difference, the OTA clips, and the loop
+  winds up and overshoots to +0.2 for two cycles after six cycles at -1. The same loop in
+  numpy with an ideal, unclipped filter gives 6 to 10 % for the same reset.
+- Fix: two switches clear the biquad's differential state while rst_n is low (outp to outn,
+  vgp to vgn), so the loop starts from rest at the release. The first 68 cycles then gave a
+  worst error of 1.92 % (tt, schematic).
