@@ -52,6 +52,12 @@ corner is the one that bounds the row; the range covers tt, ss_hot, ss_cold and 
 | noise at ss_hot (estimate from .noise) | <= 40 uV | 81.8 uV (ss_hot) | | not met |
 | comp_delay | <= 3 ns | 1.23 ns (ss_cold) | 0.27 to 1.23 ns | met |
 
+![Input and boxcar output of the sine run at tt](doc/mod_sine_tt.png)
+
+The plot is drawn by `tools/boxcar.py --png` from the record of that CI run's mod_sine (tt,
+schematic). The worst window sits at the sine's positive peak, where the output reads about
+2 % low.
+
 The rows sndr, sfdr, dr and model_agree wait for the real-number model, and the rows of the
 averaging logic for its RTL and flow. The planted fault (the OTA without its Miller
 capacitors) is caught by ota_pm. The trim codes chosen by the coefficient search are 7 (tt),
