@@ -20,7 +20,7 @@ means the part it needs is not built yet; such cases stand in ``signoff/pending`
        delay, and one trim code cannot meet both rows.
      - serious
      - Network fitted from the pulse response of the loaded transistor OTA (R2 17.6 kOhm,
-       C1 2.67 pF, C2 2.89 pF, Cc 0.533 pF of nominal, typical at code 7).
+       C1 2.645 pF, C2 2.829 pF, Cc 0.527 pF of nominal, typical at code 7).
      - Now: rows k1, k2 (bench coeff, binary trim search, fit over n = 2..9) at every corner.
    * - 2
      - C2 - C1 fixed for one UGB while the UGB moves with bias and capacitance, so c0 goes
