@@ -25,4 +25,6 @@ flash as loads. Both are over budget and are listed in `signoff/pending`.
 One `.ci/run` on a clean clone (2026-12-23, 8 cores) took 32 min 29 s of wall time and
 172 CPU-minutes: `make test` about 20 s, the sign-off 1,949 s, of which the spec rows took
 1,787 s and the planted fault 141 s. The longest single run was mod_boxcar at ss_cold. The
-wall time is just above the 30-minute aim and well inside the 120-minute limit.
+wall time is just above the 30-minute aim and well inside the 120-minute limit. A second run on
+a clean clone of the same design, with only documents changed, took 27 min 11 s (sign-off
+1,631 s) and gave the same verdict, SIGNOFF OPEN with 10 of 20 rows met.
