@@ -105,11 +105,14 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
 ## Time-step failures at vref
 
 - Failed: mod_sine and mod_boxcar stopped with "Timestep too small ... trouble with node
-  vref" at 2.6 us and 1.45 us at tt.
+  vref" at 2.6 us and 1.45 us at tt, with reltol 1e-3.
 - Cause: not found. It came after the reference amplifier's input pair grew to 32u/4u; the
-  bench drives vref through 1 kOhm with 10 pF.
-- Fix: the modulator transients set `.options rshunt=1e9`, a 1 nS shunt on every node, which
-  ran 1.6 us without the failure. It is a simulator setting, not a part of the circuit.
+  bench drives vref through 1 kOhm with 10 pF. A shunt of 1 nS on every node
+  (`rshunt=1e9`) moved the failure but did not end it, and the trapezoidal method failed at
+  the same node.
+- Fix: the modulator transients set `.options reltol=1e-3 abstol=1e-10 chgtol=1e-15`. With
+  them the 232-cycle sine and the 128-cycle runs at all four corners complete (CI run of
+  2026-12-23). These are simulator settings, not parts of the circuit.
 
 ## Sine run spoilt by the start-up
 
@@ -122,3 +125,40 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
 - Fix: two switches clear the biquad's differential state while rst_n is low (outp to outn,
   vgp to vgn), so the loop starts from rest at the release. The first 68 cycles then gave a
   worst error of 1.92 % (tt, schematic).
+
+## Noise far over its limit
+
+- Failed: noise printed 126 uV at ss_hot with the first bias block, 96 uV after its copies
+  were lengthened, and 81.8 uV now, against 40 uV (noise bench, schematic, estimate from
+  .noise). Not met; it stands in `signoff/pending`.
+- Cause: the OTA input pair (24u/0.25u) gives about 59 uV of flicker noise. With 7 net DAC
+  units on, the relative noise of the 10 uA DAC reference path appears at the input times
+  about 0.23 V, so the bias amplifier, the reference copies, R_REF and the DAC mirrors add
+  about 30 uV.
+- Fix so far: the reference leg runs at 40 uA through a 10 kOhm R_REF, the amplifier's tail
+  is 8 uA with 32u/4u inputs, and the copies are 24u/20u. Still to do: a much larger OTA
+  input pair and a DAC reference at about 40 uA.
+
+## Start-up bench that passed without settling
+
+- Failed: with the quieter bias block, the ss_hot supply ramp stopped on "timestep too small"
+  near vref and the deck printed t_settle_us = 0.
+- Cause: the settling search read an empty record as settled.
+- Fix: the step limit is 10 ns, and a transient that stops early prints t_settle_us = 1000.
+
+## Noise bench operating point
+
+- Failed: with gmin and source stepping, every DAC latch fell to 0 and the transient fallback
+  railed the outputs, so the noise was taken in the wrong state.
+- Cause: the keeper-held masters settle at random when the iteration starts far from the
+  node sets.
+- Fix: node sets on every latch node, no gmin or source stepping, and the bench prints
+  vn_in_uv = 1000 unless 11 units are on and the outputs balance within 10 mV.
+
+## Misses at single corners
+
+- ota_ugb: 59.7 MHz at ss_hot against 60 MHz (ota_loop). The bench takes its trim code from
+  the passive spread (code 2), while the coefficient search chooses code 0, which has less Cc.
+  Not mended; it stands in `signoff/pending`.
+- boxcar: 3.77 % at ff_cold against 3 % (mod_boxcar). The worst window lies late in the run,
+  so it is no start-up transient; the cause is not found yet. It stands in `signoff/pending`.
