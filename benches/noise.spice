@@ -4,6 +4,8 @@ Input-referred noise of the biquad with its DAC and bias
 
 .param vbal = 0.234
 .param cslow = 1
+.param code=7
+.param tb3={floor(code/8)} tb2={floor(code/4)-2*floor(code/8)} tb1={floor(code/2)-2*floor(code/4)} tb0={code-2*floor(code/2)}
 
 * supplies and reference
 Vdda vdda 0 {vdd}
@@ -40,9 +42,13 @@ Cslow xslow 0 {cslow}
 Rslow xslow 0 1e9 noisy=0
 .nodeset v(xslow)=0 v(vgp)={0.35*vdd/1.2} v(vgn)={0.35*vdd/1.2}
 
-* biquad at trim code 7
+* biquad at the corner's trim code
 .include $ROOT/circuits/sab.spice
-Xsab vip vin vgp vgn outp outn 0 vdda vdda vdda vcmo ibn vdda 0 sab
+Vt3 t3 0 {tb3*vdd}
+Vt2 t2 0 {tb2*vdd}
+Vt1 t1 0 {tb1*vdd}
+Vt0 t0 0 {tb0*vdd}
+Xsab vip vin vgp vgn outp outn t3 t2 t1 t0 vcmo ibn vdda 0 sab
 
 * quantizer sum
 XRSP outp qp 0 rppd w=1u l=15.4u b=0

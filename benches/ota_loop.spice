@@ -80,36 +80,7 @@ Cservo2 servo2 0 1
 Gservop2 vgp2 0 servo2 0 1m
 Gservon2 0 vgn2 servo2 0 1m
 
-* passive spread, bench only, for the trim code
-Vrtest rtest 0 1
-XRtest rtest 0 0 rppd w=1u l=30u b=0
-Vctest ctest 0 dc 0 ac 1
-XCtest ctest 0 cap_cmim w=40u l=40u
-
 .control
-* Set the code that trims R x C back to typical (code 7 there), as the coeff search does.
-op
-let rtest = -1/i(vrtest)
-let vt = v(vdda)
-set rtest = "$&rtest"
-set vt = "$&vt"
-ac lin 1 1e6 1e6
-let ctest = imag(-i(vctest))/(2*pi*1e6)
-let spread = $rtest*ctest/(7777.5*2.4064e-12)
-let code = floor((1.0313/spread - 0.77)/0.03733 + 0.5)
-let code = (code gt 15)*15 + (code le 15)*code
-let code = (code gt 0)*code
-echo "spread = $&spread"
-echo "code = $&code"
-let bit3 = floor(code/8)
-let bit2 = floor(code/4) - 2*bit3
-let bit1 = floor(code/2) - 4*bit3 - 2*bit2
-let bit0 = code - 8*bit3 - 4*bit2 - 2*bit1
-alter vt3 = $&bit3*$vt
-alter vt2 = $&bit2*$vt
-alter vt1 = $&bit1*$vt
-alter vt0 = $&bit0*$vt
-
 save outp outn vgp vgn gp gn cmg cmd i(vinjc) i(vdda)
 
 * operating point
