@@ -126,7 +126,7 @@ alter @iinjc[acmag] = 1
 ac dec 40 1e3 10e9
 let iforward = -i(vinjc)
 let ti = (1 - iforward)/iforward
-let tcm = (ac2.tv*ti - 1)/(ac2.tv + ti + 2)
+let tcm = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tcmdb = db(tcm)
 let tcmph = cph(tcm)*180/pi
 meas ac f_cm when tcmdb=0 cross=last
@@ -137,7 +137,7 @@ echo "f_cm_mhz = $&f_cm_mhz"
 echo "cm_pm_deg = $&cm_pm_deg"
 
 wrdata ota_loop_cm.txt tcmdb tcmph
-setplot ac2
+setplot ac1
 wrdata ota_loop.txt tdb tph adb
 .endc
 .end
