@@ -4,7 +4,7 @@ CONFIG := signoff/limberbiquad.toml
 SIGNOFF ?= signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-SINE_RUN := build/signoff/limberbiquad.sim.mod_sine/spec/mod_sine/tt
+SINE_RUN := build/sine/spec/mod_sine/tt
 
 .PHONY: all sine test signoff pending corners clean
 
@@ -18,7 +18,7 @@ $(VENV)/ready: requirements.txt
 
 # modulator converting the sine at typical
 sine: $(VENV)/ready
-	$(SIGNOFF) sim $(CONFIG) mod_sine --corner tt
+	$(SIGNOFF) sim $(CONFIG) mod_sine --corner tt --out build/sine
 	$(PYTHON) tools/boxcar.py $(SINE_RUN)/mod_run.txt --vdd 1.2 --skip-cycles 2 --png doc/mod_sine_tt.png
 
 # tests of the measurement tools

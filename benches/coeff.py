@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Trim search and loop coefficient fit on the transistor biquad"""
+"""Trim search and loop coefficients on the transistor biquad"""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,30 +13,28 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import coeff  # noqa: E402
 import loop  # noqa: E402
+import trim  # noqa: E402
 
-PERIOD = 25e-9
 PULSE_CYCLE = 4
-QUANTIZER_FULL_SCALE = 0.3
-PULSE_STEP = 2 / 15
 
 
-def run_code(code, header, netlist, folder):
-    """Simulate the pulse response at one trim code and return l[n] for n = 1..9."""
-    body = (ROOT / "benches" / "coeff.spice").read_text()
-    body = body.replace("$ROOT", str(ROOT))
+def run_transient(code, header, netlist, folder):
+    """Simulate the DAC pulse at one code and return the loop's samples p[n], n = 1..9."""
+    body = (ROOT / "benches" / "coeff.spice").read_text().replace("$ROOT", str(ROOT))
+    if ".param code=7" not in body:
+        raise RuntimeError("benches/coeff.spice has no '.param code=7'")
     body = body.replace(".param code=7", f".param code={code}")
     title, rest = body.split("\n", 1)
-    deck = folder / f"coeff_{code}.sp"
+    work = folder / "transient"
+    work.mkdir(exist_ok=True)
+    deck = work / "coeff.sp"
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
 
-    # run ngspice in its own folder
-    work = folder / f"code_{code}"
-    work.mkdir(exist_ok=True)
     log = work / "run.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or "Error" in text or "aborted" in text:
+    if result.returncode != 0 or re.search(r"^Error|aborted", text, re.MULTILINE):
         raise RuntimeError(f"ngspice failed at code {code}, see {log}")
 
     # sample at the comparator clock's rising edges
@@ -45,53 +44,51 @@ def run_code(code, header, netlist, folder):
     above = ckq > half
     rising = np.nonzero(~above[:-1] & above[1:])[0]
     edges = [time[i] + (half - ckq[i]) * (time[i + 1] - time[i]) / (ckq[i + 1] - ckq[i]) for i in rising]
-    start = int(np.argmin(np.abs(np.array(edges) - PULSE_CYCLE * PERIOD)))
+    start = int(np.argmin(np.abs(np.array(edges) - PULSE_CYCLE * trim.PERIOD)))
     if start + 10 > len(edges):
         raise RuntimeError(f"only {len(edges)} clock edges at code {code}")
     values = np.interp(edges[start:start + 10], time, diff)
 
     # normalise: the DAC's feedback is negative, so the response falls
-    response = -(values - values[0]) / QUANTIZER_FULL_SCALE / PULSE_STEP
-    return {n: float(response[n]) for n in range(1, 10)}
+    response = -(values - values[0]) / trim.QUANTIZER_FULL_SCALE / trim.UNIT_STEP
+    return {n: float(response[n]) for n in trim.SAMPLES}
 
 
-def error(k1, k2):
-    return max(abs(k1 / loop.K1 - 1), abs(k2 / loop.K2 - 1))
+def print_loop(prefix, samples, k1, k2):
+    denominator = loop.measured_denominator(samples, k1, k2)
+    print(f"{prefix}pole_radius = {loop.pole_radius(denominator):.4f}")
+    print(f"{prefix}ntf_peak = {loop.peak_gain(denominator):.4f}")
 
 
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    fits = {}
 
-    def measure(code):
-        if code not in fits:
-            samples = run_code(code, header, netlist, folder)
-            k1, k2, rms = coeff.fit_pulse(samples)
-            fits[code] = (k1, k2)
-            print(f"code {code}: l1 = {samples[1]:.4f}, k1 = {k1:.4f}, k2 = {k2:.4f}, rms {rms:.2e}", flush=True)
-        return fits[code]
+    # pick the code from the small-signal response
+    best = trim.pick_code_from_environment(folder)
+    print(f"code = {best.code}")
+    print(f"k1_small = {best.k1:.4f}")
+    print(f"k2_small = {best.k2:.4f}")
+    print(f"l1 = {best.l1:.4f}")
+    print(f"k0 = {best.k0:.4f}")
+    print(f"first_small = {best.loop_samples[1]:.4f}")
+    print_loop("small_", best.loop_samples, best.k1, best.k2)
 
-    # search the bits from the top: more capacitance (higher code) lowers k2
-    code = 0
-    for bit in (8, 4, 2, 1):
-        trial = code | bit
-        if measure(trial)[1] > loop.K2:
-            code = trial
-
-    # take the better of the two codes that straddle the target
-    candidates = [code] + ([code + 1] if code < 15 else [])
-    best = min(candidates, key=lambda c: error(*measure(c)))
-    k1, k2 = measure(best)
+    # confirm it with one transient of the loop's pulse
+    samples = run_transient(best.code, header, netlist, folder)
+    k1, k2, rms = coeff.fit_pulse(samples)
+    print("coeff: transient samples " + " ".join(f"{samples[n]:.4f}" for n in trim.SAMPLES))
+    print(f"coeff: transient fit rms {rms:.2e}")
     print(f"k1 = {k1:.4f}")
     print(f"k2 = {k2:.4f}")
-    print(f"code = {best}")
+    print(f"first = {samples[1]:.4f}")
+    print_loop("", samples, k1, k2)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, KeyError, OSError) as failure:
+    except (RuntimeError, trim.TrimError, ValueError, KeyError, OSError) as failure:
         print(f"coeff: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,6 @@
 """Boxcar measurement tests"""
 
 import importlib
-import importlib.util
 import re
 import struct
 import subprocess
@@ -19,7 +18,6 @@ import boxcar  # noqa: E402
 import loop  # noqa: E402
 import synthetic  # noqa: E402
 
-HAVE_MATPLOTLIB = importlib.util.find_spec("matplotlib") is not None
 FAST = 400e3
 FAST_DELAY = float(loop.signal_delay_cycles(FAST, synthetic.FS, loop.K1, loop.K2, loop.K0))
 BIG_BUMP = 3 * 4 * (2 / 15) / 32
@@ -163,6 +161,37 @@ class WorstPick(Records):
         self.check_bump("small_first", 198)
 
 
+class Gain(Records):
+    def test_known_gain_both_signs(self):
+        right = self.measure("phase0_100k")
+        high = self.measure("phase0_100k", full_scale=0.5 * 1.05)
+        low = self.measure("phase0_100k", full_scale=0.5 / 1.05)
+        print(f"\n  gain {right.gain:.4f} right, {high.gain:.4f} input read 5 % low, "
+              f"{low.gain:.4f} read 5 % high")
+        self.assertAlmostEqual(right.gain, 1.0, delta=0.01)
+        self.assertAlmostEqual(high.gain / right.gain, 1.05, delta=1e-6)
+        self.assertAlmostEqual(low.gain / right.gain, 1 / 1.05, delta=1e-6)
+        self.assertLess(abs(right.offset), 0.005)
+
+    def test_inverted_codes_give_negative_gain(self):
+        self.assertLess(self.measure("inverted").gain, -0.9)
+
+    def test_command_prints_gain(self):
+        result = run_command(self.path("phase0_100k"), "--skip-cycles", 2, "--full-scale", 0.5 * 1.02)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(figure(result.stdout, "gain_err_pct"), 2.0, delta=1.0)
+
+    def test_dc_record_has_no_gain(self):
+        count = 64
+        columns = synthetic.record(np.full(count + 2, 0.2), lambda t: np.full_like(t, 0.2), count + 0.875)
+        path = self.folder / "dc_gain.txt"
+        synthetic.write_wrdata(path, columns)
+        self.assertFalse(np.isfinite(boxcar.boxcar_error(path, delay=-1.0).gain))
+        result = run_command(path, "--delay", -1.0)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no gain", result.stderr)
+
+
 class Pieces(unittest.TestCase):
     def test_rising_edges_interpolated(self):
         time = np.arange(9.0)
@@ -241,7 +270,6 @@ class BadInputs(Records):
 
 
 class Plot(Records):
-    @unittest.skipUnless(HAVE_MATPLOTLIB, "matplotlib is not installed here, so the PNG is not drawn or checked")
     def test_png(self):
         png = self.folder / "boxcar.png"
         result = run_command(self.path("phase0_100k"), "--skip-cycles", 2, "--png", png)
@@ -250,12 +278,17 @@ class Plot(Records):
         self.assertEqual(header[:8], b"\x89PNG\r\n\x1a\n")
         self.assertEqual(struct.unpack(">II", header[16:24]), (640, 400))
 
-    @unittest.skipIf(HAVE_MATPLOTLIB, "matplotlib is installed, so --png does not fail")
     def test_png_without_matplotlib_fails(self):
-        result = run_command(self.path("phase0_100k"), "--png", self.folder / "boxcar.png")
+        # Hide the module in the child process, so the test runs whether or not it is installed.
+        png = self.folder / "hidden.png"
+        script = ("import runpy, sys; sys.modules['matplotlib'] = None; "
+                  f"sys.path.insert(0, {str(ROOT / 'tools')!r}); "
+                  f"sys.argv = ['boxcar.py', {str(self.path('phase0_100k'))!r}, '--png', {str(png)!r}]; "
+                  f"runpy.run_path({str(ROOT / 'tools' / 'boxcar.py')!r}, run_name='__main__')")
+        result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=120)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("matplotlib", result.stderr)
-
+        self.assertFalse(png.exists())
 
 if __name__ == "__main__":
     unittest.main()

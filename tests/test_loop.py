@@ -77,6 +77,55 @@ class SignalTransfer(unittest.TestCase):
                 self.assertAlmostEqual(simulated_gain, gain, delta=0.005)
 
 
+def ramp_samples(first, k1=1.66, k2=0.75, count=9):
+    samples = {1: first}
+    samples.update({n: k1 + k2 * (n - 1) for n in range(2, count + 1)})
+    return samples
+
+
+class MeasuredLoop(unittest.TestCase):
+    def test_design_samples_give_design_ntf(self):
+        denominator = loop.measured_denominator(ramp_samples(0.5 * 1.66 + 0.125 * 0.75 + 0.74), 1.66, 0.75)
+        np.testing.assert_allclose(denominator[:4], DENOMINATOR, atol=1e-3)
+        np.testing.assert_allclose(denominator[4:], 0, atol=1e-12)
+        radius, peak = loop.pole_radius(denominator), loop.peak_gain(denominator)
+        print(f"\n  design loop: pole radius {radius:.4f}, peak gain {peak:.4f}")
+        self.assertAlmostEqual(radius, 0.311, places=3)
+        self.assertAlmostEqual(peak, 2.827, places=3)
+
+    def test_short_first_sample_moves_poles_out(self):
+        # the first cut's filter gave l1 = 0.51 with k0 = 0.74
+        denominator = loop.measured_denominator(ramp_samples(0.51 + 0.74), 1.66, 0.75)
+        radius, peak = loop.pole_radius(denominator), loop.peak_gain(denominator)
+        print(f"\n  first sample 1.25: pole radius {radius:.4f}, peak gain {peak:.4f}")
+        self.assertGreater(radius, 0.8)
+        self.assertGreater(peak, 5)
+
+    def test_halved_or_negated_loop_is_caught(self):
+        halved = {n: v / 2 for n, v in ramp_samples(1.664).items()}
+        self.assertGreater(loop.pole_radius(loop.measured_denominator(halved, 0.83, 0.375)), 0.5)
+        negated = {n: -v for n, v in ramp_samples(1.664).items()}
+        self.assertGreater(loop.pole_radius(loop.measured_denominator(negated, -1.66, -0.75)), 1)
+
+    def test_tail_matters(self):
+        # the same nine samples with a wrong ramp beyond them give another loop
+        samples = ramp_samples(1.664)
+        right = loop.pole_radius(loop.measured_denominator(samples, 1.66, 0.75))
+        wrong = loop.pole_radius(loop.measured_denominator(samples, 1.66, 0.0))
+        self.assertGreater(abs(right - wrong), 0.05)
+
+    def test_gaps_and_nan_fail(self):
+        samples = ramp_samples(1.664)
+        del samples[4]
+        with self.assertRaises(ValueError):
+            loop.measured_denominator(samples, 1.66, 0.75)
+        samples = ramp_samples(float("nan"))
+        with self.assertRaises(ValueError):
+            loop.measured_denominator(samples, 1.66, 0.75)
+        with self.assertRaises(ValueError):
+            loop.measured_denominator({}, 1.66, 0.75)
+
+
 class CommandLine(unittest.TestCase):
     def test_prints_design_figures(self):
         import contextlib

@@ -17,6 +17,7 @@ COMPARATORS = 15
 SAMPLE_PHASE = 3 / 8
 DELAY_FREQUENCY = 100e3
 PERIOD_TOLERANCE = 0.1
+GAIN_MIN_SPAN = 0.1
 
 
 class BoxcarError(Exception):
@@ -38,6 +39,8 @@ class BoxcarResult:
     err: np.ndarray
     time: np.ndarray
     x: np.ndarray
+    gain: float
+    offset: float
 
 
 def default_delay(fs):
@@ -160,6 +163,12 @@ def measure(columns, fs, vdd, full_scale, delay, skip_cycles=0, report=None):
     # Pick the worst
     err = np.abs(out_mean - in_mean)
     worst = int(np.argmax(err))
+
+    # Fit a line through the boxcar pairs
+    # Gain needs the input boxcars to span a range; a near-DC record leaves it undefined.
+    gain = offset = float("nan")
+    if np.ptp(in_mean) >= GAIN_MIN_SPAN:
+        gain, offset = (float(v) for v in np.polyfit(in_mean, out_mean, 1))
     return BoxcarResult(
         err_pct=float(100 * err[worst]),
         cycles=len(measured),
@@ -174,6 +183,8 @@ def measure(columns, fs, vdd, full_scale, delay, skip_cycles=0, report=None):
         err=err,
         time=time,
         x=x,
+        gain=gain,
+        offset=offset,
     )
 
 
@@ -242,11 +253,17 @@ def main(argv=None):
         return 1
 
     print(f"boxcar: worst at cycle {result.worst_cycle} ({result.worst_time * 1e9:.2f} ns)")
+    if not np.isfinite(result.gain):
+        print(f"boxcar: error: the input boxcars span less than {GAIN_MIN_SPAN} of full scale, "
+              "so no gain can be fitted", file=sys.stderr)
+        return 1
     if args.png:
         plot_boxcar(result, args.png)
         print(f"boxcar: plot written to {args.png}")
     print(f"err_pct = {result.err_pct:.4f}")
     print(f"cycles = {result.cycles}")
+    print(f"gain_err_pct = {100 * (result.gain - 1):.4f}")
+    print(f"offset_pct = {100 * result.offset:.4f}")
     return 0
 
 

@@ -48,6 +48,45 @@ def signal_delay_cycles(f, fs, k1, k2, k0):
     return -np.angle(stf(f, fs, k1, k2, k0)) / omega
 
 
+def measured_denominator(samples, k1, k2):
+    """Denominator of NTF(z) in powers of z^-1 from the loop's pulse samples p[1..N].
+
+    Beyond the last sample the pulse response is taken as the fitted ramp k1 + k2 (n - 1), so
+    the loop filter's sum closes as (1 - z^-1)^2 (1 + P(z)) with the ramp's tail in closed form.
+    """
+    if not samples or sorted(samples) != list(range(1, max(samples) + 1)):
+        raise ValueError("pulse samples must be given for n = 1..N without gaps")
+    values = np.array([float(samples[n]) for n in range(1, max(samples) + 1)])
+    if not np.all(np.isfinite(values)) or not (np.isfinite(k1) and np.isfinite(k2)):
+        raise ValueError("pulse samples and coefficients must be finite")
+    count = len(values)
+
+    # (1 - z^-1)^2 (1 + sum p_n z^-n)
+    loop_sum = np.concatenate(([1.0], values, [0.0, 0.0]))
+    denominator = np.convolve(loop_sum, [1.0, -2.0, 1.0])[: count + 3]
+
+    # tail of the ramp from n = N + 1 on
+    denominator[count + 1] += k1 + count * k2
+    denominator[count + 2] -= k1 + (count - 1) * k2
+    return denominator
+
+
+def pole_radius(denominator):
+    """Largest pole magnitude of an NTF whose denominator is given in powers of z^-1."""
+    coefficients = np.trim_zeros(np.asarray(denominator, dtype=float), "b")
+    if len(coefficients) < 2:
+        return 0.0
+    return float(np.max(np.abs(np.roots(coefficients))))
+
+
+def peak_gain(denominator, points=8192):
+    """Largest |NTF| over the unit circle, with the double zero at DC."""
+    omega = np.linspace(0.0, np.pi, points)
+    z_inv = np.exp(-1j * omega)
+    denominator = np.asarray(denominator, dtype=float)
+    return float(np.max(np.abs((1 - z_inv) ** 2 / np.polyval(denominator[::-1], z_inv))))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="NTF, STF and signal delay of the normalised loop")
     parser.add_argument("--k1", type=float, default=K1)

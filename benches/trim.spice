@@ -1,0 +1,59 @@
+Loaded loop filter, small-signal response for the trim search
+.param code=7
+.param tb3={floor(code/8)} tb2={floor(code/4)-2*floor(code/8)} tb1={floor(code/2)-2*floor(code/4)} tb0={code-2*floor(code/2)}
+
+.include $ROOT/circuits/sab.spice
+.include $ROOT/circuits/dac.spice
+.include $ROOT/circuits/eld_dac.spice
+.include $ROOT/circuits/flash.spice
+
+* supplies, trim code and reference
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Vt3 t3 0 {tb3*vdd}
+Vt2 t2 0 {tb2*vdd}
+Vt1 t1 0 {tb1*vdd}
+Vt0 t0 0 {tb0*vdd}
+Vref vref_s 0 0.4
+Rref vref_s vref 1k
+Cref vref 0 10p
+
+* static clocks, reset held: both DACs in their reset pattern, 8 units on
+Vsel sel 0 0
+Vckd ckd_s 0 {vddd}
+Rckd ckd_s ckd 50
+Vrst rst_n 0 0
+Vckq ckq_s 0 0
+Rckq ckq_s ckq 50
+
+* input through the source impedance, centred on vcmi
+Ecm cm 0 vcmi 0 1
+Rip cm vip 100
+Rin cm vin 100
+
+* blocks
+Xbias vref ibn ibdac ibeld ibflash vcmo vcmi vdda 0 bias
+Xsab vip vin vgp vgn outp outn t3 t2 t1 t0 vcmo ibn vdda 0 sab
+Xdac sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n dacp dacn ibdac vdda vddd 0 dac
+Vmdacp dacp vgp 0
+Vmdacn dacn vgn 0
+XRSP outp qp 0 rppd w=1u l=15.4u b=0
+XRSN outn qn 0 rppd w=1u l=15.4u b=0
+Xeld sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n eldp eldn ibeld vdda vddd 0 eld_dac
+Vmeldp eldp qp 0
+Vmeldn eldn qn 0
+Xflash qp qn ckq ibflash vcmo d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 vdda vddd 0 flash
+
+* unit current injection, bench only: 1 A into the positive node and out of the negative one
+Iinjdac vgn vgp dc 0 ac 1
+Iinjeld qn qp dc 0 ac 0
+
+* DC servo, bench only: it balances the outputs in the operating point against the DAC's odd
+* unit, and its 1e9 s time constant takes it out of every ac frequency
+Esense esense 0 outp outn 1
+Rservo esense servo 1e9
+Cservo servo 0 1
+Gservop vgp 0 servo 0 1m
+Gservon 0 vgn servo 0 1m
+
+.end

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Deck at the corner's trim code"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import boxcar  # noqa: E402
+import trim  # noqa: E402
+
+FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+CODE = re.compile(r"^(\.param\b[^\n]*?)\bcode=7\b", re.MULTILINE)
+FAILURES = re.compile(r"^Error|aborted|Timestep too small|failed|Transient op", re.MULTILINE | re.IGNORECASE)
+
+
+def write_deck(source, code, header, netlist, folder):
+    body = source.read_text().replace("$ROOT", str(ROOT))
+    body, count = CODE.subn(rf"\g<1>code={code}", body)
+    if count != 1:
+        raise RuntimeError(f"{source} has {count} '.param ... code=7' lines, not one")
+    title, rest = body.split("\n", 1)
+    deck = folder / f"{source.stem}.sp"
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
+    return deck
+
+
+def figures(text):
+    lines = []
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            lines.append(f"{match.group(1)} = {match.group(2)}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run a deck at the trim code that this corner's search picks")
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--boxcar", action="store_true",
+                        help="measure the boxcar error and gain of the run's mod_run.txt")
+    args = parser.parse_args(argv)
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    # pick the code
+    best = trim.pick_code_from_environment(folder)
+    print(f"code = {best.code}", flush=True)
+
+    # run the deck at that code
+    deck = write_deck(ROOT / args.deck, best.code, header, netlist, folder)
+    log = folder / f"{deck.stem}.log"
+    print(f"trimmed: running {deck.name}", flush=True)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    failure = FAILURES.search(text)
+    if result.returncode != 0 or failure:
+        reason = failure.group(0) if failure else f"exit code {result.returncode}"
+        raise RuntimeError(f"ngspice run of {deck.name} failed ({reason}), see {log}")
+    for line in figures(text):
+        print(line)
+
+    # measure the modulator's record
+    if args.boxcar:
+        vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+        run = boxcar.boxcar_error(str(folder / "mod_run.txt"), vdd=vddd, skip_cycles=2)
+        if not math.isfinite(run.gain):
+            raise RuntimeError("the input boxcars span too little for a gain")
+        print(f"boxcar: worst at cycle {run.worst_cycle}")
+        print(f"cycles = {run.cycles}")
+        print(f"err_pct = {run.err_pct:.4f}")
+        print(f"gain_err_pct = {100 * (run.gain - 1):.4f}")
+        print(f"offset_pct = {100 * run.offset:.4f}")
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, trim.TrimError, boxcar.BoxcarError, KeyError, OSError, ValueError) as failure:
+        print(f"trimmed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,152 @@
+"""Trim search tests"""
+
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import trim  # noqa: E402
+
+PERIOD = trim.PERIOD
+FREQUENCY = np.geomspace(100, 5e9, 78)
+S = 2j * np.pi * FREQUENCY * PERIOD
+STEP = 4e-6
+NORM = trim.QUANTIZER_FULL_SCALE * trim.UNIT_STEP
+
+
+def filter_response(k1, k2, step=STEP, low=1e-6):
+    """Transimpedance whose unit-step pulse gives the loop filter k1/s + k2/s^2, s in units of fs."""
+    return NORM / step * (k1 / (S + low) + k2 / ((S + low) * (S + 2 * low)))
+
+
+def fitted(response, start=0.5 * PERIOD, step=STEP):
+    samples, _ = trim.sampled_pulse(FREQUENCY, response, step, start=start)
+    k1, k2, _ = trim.coeff.fit_pulse(samples)
+    return samples, k1, k2
+
+
+class RationalFit(unittest.TestCase):
+    def test_three_poles_against_partial_fractions(self):
+        k1, k2, e1, e2, wp = 1.66, 0.75, 1e-4, 0.012, 3.0
+        response = (k1 / (S + e1) + k2 / ((S + e1) * (S + e2))) / (1 + S / wp)
+        poles, residues, direct, relative = trim.vector_fit(S, response)
+        print(f"\n  rms fit error {relative:.1e} with {len(poles)} poles")
+        self.assertLess(relative, 1e-6)
+
+        exact_poles = np.array([-e1, -e2, -wp], dtype=complex)
+        numerator = lambda x: (k1 * (x + e2) + k2) * wp  # noqa: E731
+        exact = np.array([numerator(p) / np.prod([p - q for q in exact_poles if q != p]) for p in exact_poles])
+        times = np.arange(1, 10.0)
+        got = trim.pulse_response(poles, residues, direct, 0.5, 1.0, times)
+        want = trim.pulse_response(exact_poles, exact, 0.0, 0.5, 1.0, times)
+        np.testing.assert_allclose(got, want, atol=3e-3)
+
+    def test_too_few_points_and_nan_fail(self):
+        with self.assertRaises(trim.TrimError):
+            trim.vector_fit(S[:10], filter_response(1.66, 0.75)[:10])
+        broken = filter_response(1.66, 0.75)
+        broken[5] = np.nan
+        with self.assertRaises(trim.TrimError):
+            trim.vector_fit(S, broken)
+
+
+class KnownFilter(unittest.TestCase):
+    def test_ideal_filter_gives_its_coefficients(self):
+        samples, k1, k2 = fitted(filter_response(1.66, 0.75))
+        print(f"\n  k1 {k1:.4f}, k2 {k2:.4f}, l1 {samples[1]:.4f}")
+        self.assertAlmostEqual(k1, 1.66, delta=0.005)
+        self.assertAlmostEqual(k2, 0.75, delta=0.003)
+        self.assertAlmostEqual(samples[1], 0.5 * 1.66 + 0.125 * 0.75, delta=0.003)
+
+    def test_swapped_coefficients_and_double_current(self):
+        _, k1, k2 = fitted(filter_response(0.75, 1.66))
+        self.assertAlmostEqual(k1, 0.75, delta=0.005)
+        self.assertAlmostEqual(k2, 1.66, delta=0.005)
+        _, k1, k2 = fitted(filter_response(1.66, 0.75), step=2 * STEP)
+        self.assertAlmostEqual(k1, 3.32, delta=0.01)
+        self.assertAlmostEqual(k2, 1.50, delta=0.01)
+
+    def test_sign_and_edge(self):
+        _, k1, _ = fitted(-filter_response(1.66, 0.75))
+        self.assertLess(k1, 0)
+
+        # a DAC that switches a whole cycle late gives nothing at the first sample
+        samples, _, _ = fitted(filter_response(1.66, 0.75), start=1.5 * PERIOD)
+        self.assertAlmostEqual(samples[1], 0.0, delta=0.003)
+        self.assertAlmostEqual(samples[2], 0.5 * 1.66 + 0.125 * 0.75, delta=0.003)
+
+    def test_first_sample_moves_with_the_delay(self):
+        early, _, _ = fitted(filter_response(1.66, 0.75), start=0.5 * PERIOD)
+        late, _, _ = fitted(filter_response(1.66, 0.75), start=0.6 * PERIOD)
+        self.assertAlmostEqual(early[1] - late[1], 0.1 * 1.66 + (0.125 - 0.08) * 0.75, delta=0.003)
+
+
+class Records(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, name, rows):
+        path = self.path / name
+        path.write_text("\n".join(" ".join(str(v) for v in row) for row in rows) + "\n")
+        return path
+
+    def test_round_trip(self):
+        response = filter_response(1.66, 0.75)
+        rows = [(f, z.real, f, z.imag) for f, z in zip(FREQUENCY, response)]
+        frequency, read = trim.read_response(self.write("good.txt", rows))
+        np.testing.assert_allclose(read, response, rtol=1e-12)
+
+    def test_missing_garbled_and_short_records_fail(self):
+        rows = [(f, 1.0, f, -1.0) for f in FREQUENCY]
+        with self.assertRaises(trim.TrimError):
+            trim.read_response(self.path / "missing.txt")
+        garbled = [list(row) for row in rows]
+        garbled[7][1] = "1.0e+0x"
+        with self.assertRaises(trim.TrimError):
+            trim.read_response(self.write("garbled.txt", garbled))
+        with self.assertRaises(trim.TrimError):
+            trim.read_response(self.write("short.txt", rows[:20]))
+        with self.assertRaises(trim.TrimError):
+            trim.read_response(self.write("columns.txt", [row[:3] for row in rows]))
+        shifted = [(f, 1.0, 2 * f, -1.0) for f in FREQUENCY]
+        with self.assertRaises(trim.TrimError):
+            trim.read_response(self.write("shifted.txt", shifted))
+
+
+class Choice(unittest.TestCase):
+    def fit(self, code, k1, k2):
+        return trim.CodeFit(code, k1, k2, 0.5, 1.1, {}, {})
+
+    def test_smaller_error_wins_in_either_order(self):
+        near = self.fit(6, 1.67, 0.745)
+        far = self.fit(7, 1.60, 0.73)
+        self.assertEqual(trim.best_code({6: near, 7: far}).code, 6)
+        self.assertEqual(trim.best_code({7: far, 6: near}).code, 6)
+        near = self.fit(7, 1.67, 0.745)
+        far = self.fit(6, 1.60, 0.73)
+        self.assertEqual(trim.best_code({6: far, 7: near}).code, 7)
+
+    def test_worst_of_the_two_coefficients_counts(self):
+        # k1 exact but k2 6 % off loses to both 2 % off
+        one_bad = self.fit(3, 1.66, 0.705)
+        both_fair = self.fit(4, 1.69, 0.765)
+        self.assertEqual(trim.best_code({3: one_bad, 4: both_fair}).code, 4)
+
+    def test_no_fit_fails(self):
+        with self.assertRaises(trim.TrimError):
+            trim.best_code({})
+
+    def test_code_sources(self):
+        self.assertEqual(trim.code_sources(10, 1.2), ["alter vt3 = 1.2", "alter vt2 = 0", "alter vt1 = 1.2",
+                                                      "alter vt0 = 0"])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,381 @@
+#!/usr/bin/env python3
+"""Trim code of the loop filter"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+if __package__:
+    from . import coeff, loop
+else:
+    import coeff
+    import loop
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "trim.spice"
+PERIOD = 25e-9
+QUANTIZER_FULL_SCALE = 0.3
+UNIT_STEP = 2 / 15
+SAMPLES = range(1, 10)
+CODES = range(16)
+FIT_POLES = 16
+FIT_ITERATIONS = 15
+
+# The DAC's current switches half a cycle after the comparators sample, plus the delay of the
+# clock buffers and the DAC flip-flop. The one transient of bench coeff measures the samples
+# themselves; this delay only serves the small-signal search.
+DAC_DELAY = 0.5 * PERIOD + 0.4e-9
+
+
+class TrimError(Exception):
+    pass
+
+
+@dataclass
+class CodeFit:
+    code: int
+    k1: float
+    k2: float
+    l1: float
+    k0: float
+    filter_samples: dict = field(repr=False)
+    loop_samples: dict = field(repr=False)
+    rms: float = 0.0
+
+    @property
+    def error(self):
+        return max(abs(self.k1 / loop.K1 - 1), abs(self.k2 / loop.K2 - 1))
+
+
+# --- rational fit of a frequency response -----------------------------------------------------
+
+def _basis(s, poles):
+    """Real basis of partial fractions: one column for a real pole, two for a complex pair."""
+    columns = []
+    for pole in poles:
+        if pole.imag == 0:
+            columns.append(1 / (s - pole.real))
+        else:
+            columns.append(1 / (s - pole) + 1 / (s - pole.conjugate()))
+            columns.append(1j / (s - pole) - 1j / (s - pole.conjugate()))
+    return np.column_stack(columns)
+
+
+def _state_space(poles):
+    """A and b of the partial-fraction basis, in the same real form as _basis."""
+    size = sum(1 if pole.imag == 0 else 2 for pole in poles)
+    a = np.zeros((size, size))
+    b = np.zeros(size)
+    i = 0
+    for pole in poles:
+        if pole.imag == 0:
+            a[i, i] = pole.real
+            b[i] = 1
+            i += 1
+        else:
+            a[i:i + 2, i:i + 2] = [[pole.real, pole.imag], [-pole.imag, pole.real]]
+            b[i] = 2
+            i += 2
+    return a, b
+
+
+def _pairs(values):
+    """Keep one pole of each conjugate pair, make every pole stable."""
+    kept = []
+    for value in sorted(values, key=lambda v: (abs(v), v.imag)):
+        value = complex(-abs(value.real), value.imag)
+        if abs(value.imag) <= 1e-9 * abs(value):
+            kept.append(complex(value.real, 0))
+        elif value.imag > 0:
+            kept.append(value)
+    return kept
+
+
+def _solve(matrix, target, weight):
+    stacked = np.vstack([matrix.real, matrix.imag]) * np.concatenate([weight, weight])[:, None]
+    right = np.concatenate([target.real, target.imag]) * np.concatenate([weight, weight])
+    scale = np.linalg.norm(stacked, axis=0)
+    scale[scale == 0] = 1
+    solution, *_ = np.linalg.lstsq(stacked / scale, right, rcond=None)
+    return solution / scale
+
+
+def vector_fit(s, response, pole_count=FIT_POLES, iterations=FIT_ITERATIONS):
+    """Fit response(s) = sum r_i / (s - p_i) + d and return (poles, residues, d), all poles stable.
+
+    The poles start as complex pairs spread over the band and move by the zeros of the
+    weighting function (vector fitting), with each sample weighted by 1/|response|.
+    """
+    s = np.asarray(s, dtype=complex)
+    response = np.asarray(response, dtype=complex)
+    if s.shape != response.shape or s.ndim != 1 or len(s) < 2 * pole_count:
+        raise TrimError(f"need at least {2 * pole_count} frequency points for {pole_count} poles")
+    if not (np.all(np.isfinite(s)) and np.all(np.isfinite(response))):
+        raise TrimError("frequency response is not finite")
+    magnitude = np.abs(response)
+    if np.any(magnitude == 0):
+        raise TrimError("frequency response has a zero sample")
+    weight = 1 / magnitude
+
+    # start from complex pairs over the band
+    omega = np.abs(s.imag)
+    span = np.geomspace(omega.min(), omega.max(), pole_count // 2)
+    poles = [complex(-w / 100, w) for w in span]
+
+    for _ in range(iterations):
+        basis = _basis(s, poles)
+        count = basis.shape[1]
+        matrix = np.hstack([basis, np.ones((len(s), 1)), -response[:, None] * basis])
+        solution = _solve(matrix, response, weight)
+        sigma = solution[count + 1:]
+        a, b = _state_space(poles)
+        poles = _pairs(np.linalg.eigvals(a - np.outer(b, sigma)))
+
+    # residues with the poles fixed
+    basis = _basis(s, poles)
+    solution = _solve(np.hstack([basis, np.ones((len(s), 1))]), response, weight)
+    residues = []
+    i = 0
+    for pole in poles:
+        if pole.imag == 0:
+            residues.append(complex(solution[i], 0))
+            i += 1
+        else:
+            residues.append(complex(solution[i], solution[i + 1]))
+            i += 2
+    model = basis @ solution[:-1] + solution[-1]
+    relative = float(np.sqrt(np.mean(np.abs((model - response) / response) ** 2)))
+    return np.array(poles), np.array(residues), float(solution[-1]), relative
+
+
+def pulse_response(poles, residues, direct, start, width, times):
+    """Response of the fitted model to a unit pulse from start to start + width, at each time."""
+    times = np.asarray(times, dtype=float)
+
+    def step(t):
+        value = np.zeros_like(t)
+        after = t > 0
+        for pole, residue in zip(poles, residues):
+            term = residue / pole * np.expm1(pole * t[after])
+            if pole.imag != 0:
+                term = 2 * term.real
+            else:
+                term = term.real
+            value[after] += term
+        value[after] += direct
+        return value
+
+    return step(times - start) - step(times - start - width)
+
+
+def sampled_pulse(frequency, response, current_step, start=DAC_DELAY, period=PERIOD):
+    """Normalised pulse samples n = 1..9 of a transimpedance for one unit's current step.
+
+    response is the differential sum voltage for 1 A into the positive node and 1 A out of the
+    negative one. A unit that switches on moves current_step the other way, and the samples are
+    normalised with that sign taken out, as the feedback is negative.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise TrimError("frequencies must be positive and increasing")
+
+    # Fit over s in units of the clock rate, so poles and times are of order one. The residues
+    # then carry the period, and the step response r/p (exp(pt) - 1) needs no rescaling.
+    s = 2j * np.pi * frequency * period
+    poles, residues, direct, relative = vector_fit(s, np.asarray(response))
+    if relative > 1e-2:
+        raise TrimError(f"rational fit misses the response by {100 * relative:.2f} % rms")
+    times = np.array(SAMPLES, dtype=float)
+    values = pulse_response(poles, residues, direct, start / period, 1.0, times)
+    samples = current_step * values / (QUANTIZER_FULL_SCALE * UNIT_STEP)
+    return {n: float(v) for n, v in zip(SAMPLES, samples)}, relative
+
+
+# --- small-signal runs of the loaded filter ---------------------------------------------------
+
+def read_response(path):
+    """Read frequency and a complex transimpedance written by wrdata as real and imaginary parts."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise TrimError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 4 or data.shape[0] < 40:
+        raise TrimError(f"{path}: expected at least 40 rows of 4 columns, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise TrimError(f"{path}: value is not finite")
+    if np.any(data[:, 0] != data[:, 2]):
+        raise TrimError(f"{path}: the two frequency columns differ")
+    return data[:, 0], data[:, 1] + 1j * data[:, 3]
+
+
+def read_figures(text, names):
+    figures = {}
+    for name in names:
+        match = re.search(rf"^{name} = (\S+)", text, re.MULTILINE)
+        if not match:
+            raise TrimError(f"{name} not printed by the trim run")
+        figures[name] = float(match.group(1))
+    return figures
+
+
+def fit_code(code, frequency, dac, eld, dac_step, eld_step):
+    filter_samples, _ = sampled_pulse(frequency, dac, dac_step)
+    eld_samples, _ = sampled_pulse(frequency, eld, eld_step)
+    k1, k2, rms = coeff.fit_pulse(filter_samples)
+    loop_samples = {n: filter_samples[n] + eld_samples[n] for n in SAMPLES}
+    return CodeFit(code, k1, k2, filter_samples[1], eld_samples[1], filter_samples, loop_samples, rms)
+
+
+def code_sources(code, vdd):
+    bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+    return [f"alter vt{bit} = {value * vdd:g}" for bit, value in zip((3, 2, 1, 0), bits)]
+
+
+OPERATING_POINT = """.control
+save all
+op
+let half = v(vddd)/2
+let dac_ones = 0
+let eld_ones = 0
+foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let dac_ones = dac_ones + (v(xdac.xu{$unit}.xcell.bit) gt half)
+  let eld_ones = eld_ones + (v(xeld.xu{$unit}.xcell.bit) gt half)
+end
+let dac_step_ua = (i(vmdacn) - i(vmdacp))/(2*dac_ones - 15)*1e6
+let eld_step_ua = (i(vmeldn) - i(vmeldp))/(2*eld_ones - 15)*1e6
+let out_dm_mv = (v(outp) - v(outn))*1e3
+echo "dac_ones = $&dac_ones"
+echo "eld_ones = $&eld_ones"
+echo "dac_step_ua = $&dac_step_ua"
+echo "eld_step_ua = $&eld_step_ua"
+echo "out_dm_mv = $&out_dm_mv"
+wrnodev operating_point.txt
+.endc
+"""
+
+
+def write_deck(path, header, netlist, control, nodesets=None):
+    body = DECK.read_text().replace("$ROOT", str(ROOT))
+    if "\n.end" not in body:
+        raise TrimError(f"{DECK} has no .end line")
+    title, rest = body.split("\n", 1)
+    rest = rest[: rest.rindex("\n.end")]
+    extra = f".include {nodesets}\n" if nodesets else ""
+    path.write_text(f"{title}\n.include {header}\n.include {netlist}\n{extra}{rest}\n{control}.end\n")
+
+
+def run_ngspice(deck, work, what):
+    log = work / f"{deck.stem}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^Error|aborted|singular", text, re.MULTILINE | re.IGNORECASE):
+        raise TrimError(f"ngspice failed in the {what}, see {log}")
+    return text
+
+
+def run_codes(header, netlist, folder, vdd, codes=CODES):
+    """Fit every code from one operating point and one small-signal run."""
+    work = Path(folder) / "trim"
+    work.mkdir(parents=True, exist_ok=True)
+
+    # Solve the operating point once at the nominal code. Its node voltages seed every later
+    # operating point as nodesets, which takes each from about 10 s of gmin stepping to 0.5 s.
+    deck = work / "operating_point.sp"
+    write_deck(deck, header, netlist, OPERATING_POINT)
+    text = run_ngspice(deck, work, "operating point")
+    steps = read_figures(text, ["dac_step_ua", "eld_step_ua", "out_dm_mv"])
+    if abs(steps["out_dm_mv"]) > 100:
+        raise TrimError(f"the filter's outputs are {steps['out_dm_mv']:.1f} mV apart in the operating point")
+    solved = (work / "operating_point.txt").read_text().splitlines()
+    nodesets = [line.replace(".ic ", ".nodeset ", 1) for line in solved if line.startswith(".ic ")]
+    if not nodesets:
+        raise TrimError("the operating point wrote no node voltages")
+    (work / "nodesets.sp").write_text("\n".join(nodesets) + "\n")
+
+    # sweep the transimpedances at every code
+    lines = [".control", "save qp qn"]
+    for code in codes:
+        lines += code_sources(code, vdd)
+        lines += ["alter @iinjdac[acmag] = 1", "alter @iinjeld[acmag] = 0", "ac dec 10 100 5e9",
+                  "let z_re = real(v(qp) - v(qn))", "let z_im = imag(v(qp) - v(qn))",
+                  f"wrdata dac_{code}.txt z_re z_im",
+                  "alter @iinjdac[acmag] = 0", "alter @iinjeld[acmag] = 1", "ac dec 10 100 5e9",
+                  "let z_re = real(v(qp) - v(qn))", "let z_im = imag(v(qp) - v(qn))",
+                  f"wrdata eld_{code}.txt z_re z_im",
+                  "destroy all"]
+    lines += [".endc", ""]
+    deck = work / "sweep.sp"
+    write_deck(deck, header, netlist, "\n".join(lines), nodesets=work / "nodesets.sp")
+    run_ngspice(deck, work, "small-signal sweep")
+
+    fits = {}
+    for code in codes:
+        frequency, dac = read_response(work / f"dac_{code}.txt")
+        eld_frequency, eld = read_response(work / f"eld_{code}.txt")
+        if not np.array_equal(frequency, eld_frequency):
+            raise TrimError(f"the two sweeps at code {code} have different frequencies")
+        fits[code] = fit_code(code, frequency, dac, eld, steps["dac_step_ua"] * 1e-6,
+                              steps["eld_step_ua"] * 1e-6)
+    return fits
+
+
+def best_code(fits):
+    """The code with the smallest worst relative error of k1 and k2; ties go to the lower code."""
+    if not fits:
+        raise TrimError("no code was fitted")
+    return min(fits.values(), key=lambda fit: (fit.error, fit.code))
+
+
+def pick_code(header, netlist, folder, vdd, report=print):
+    """Trim code for this corner: the one function every bench uses."""
+    fits = run_codes(header, netlist, folder, vdd)
+    for fit in fits.values():
+        report(f"trim: code {fit.code:2d}: k1 {fit.k1:.4f}, k2 {fit.k2:.4f}, l1 {fit.l1:.4f}, "
+               f"k0 {fit.k0:.4f}")
+    best = best_code(fits)
+    report(f"trim: code {best.code} chosen")
+    return best
+
+
+def pick_code_from_environment(folder=None, report=print):
+    """pick_code with the header, netlist, folder and supply that signoff gives a command bench."""
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise TrimError(f"{missing} is not set") from None
+    return pick_code(header, netlist, Path(folder or os.environ.get("SIGNOFF_DIR", ".")), vdd, report)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Pick the trim code at a corner from the loaded filter")
+    parser.add_argument("--folder", default=None, help="run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    try:
+        best = pick_code_from_environment(args.folder)
+    except (TrimError, ValueError, OSError) as error:
+        print(f"trim: error: {error}", file=sys.stderr)
+        return 1
+    denominator = loop.measured_denominator(best.loop_samples, best.k1, best.k2)
+    print(f"code = {best.code}")
+    print(f"k1 = {best.k1:.4f}")
+    print(f"k2 = {best.k2:.4f}")
+    print(f"l1 = {best.l1:.4f}")
+    print(f"k0 = {best.k0:.4f}")
+    print(f"first = {best.loop_samples[1]:.4f}")
+    print(f"pole_radius = {loop.pole_radius(denominator):.4f}")
+    print(f"ntf_peak = {loop.peak_gain(denominator):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
