@@ -18,10 +18,17 @@ Eqn sqn 0 VOL = 'vcm - v(ramp)/2'
 XRsqp sqp qp vssa rppd w=1u l=15.3u b=0
 XRsqn sqn qn vssa rppd w=1u l=15.3u b=0
 
-* bias current and common mode
-Iib 0 ib 10u
-Vcm scm 0 {vcm}
-XRcm scm vcmo vssa rppd w=1u l=38.65u b=0
+* bias block from VREF
+Vrefsrc vrefsrc 0 0.4
+Rref vrefsrc vref 1k
+Cref vref 0 10p
+Xbias vref ibn ibdac ibeld ib vcmo_bias vcmi vdda vssa bias
+Vmcm vcmo_bias vcmo 0
+
+* stand-in loads for the other bias outputs
+XMLibn ibn ibn vssa vssa sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLibdac ibdac ibdac vssa vssa sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLibeld ibeld ibeld vssa vssa sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .include $ROOT/circuits/flash.spice
 
@@ -69,7 +76,7 @@ XMp dn d vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 .ic v(dout0)=0 v(dout1)=0 v(dout2)=0 v(dout3)=0 v(dout4)=0 v(dout5)=0 v(dout6)=0 v(dout7)=0 v(dout8)=0 v(dout9)=0 v(dout10)=0 v(dout11)=0 v(dout12)=0 v(dout13)=0 v(dout14)=0
 
 .control
-save vdda vddd ramp ck vcmo xflash.tap8 xflash.top xflash.bottom i(vvdda) i(vvddd) i(vcm)
+save vdda vddd ramp ck vcmo xflash.tap8 xflash.top xflash.bottom i(vvdda) i(vvddd) i(vmcm)
 save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14
 * A 0.5 ns step limit keeps the run near one minute; the edges are still resolved by the
 * truncation error control.
@@ -85,8 +92,8 @@ meas tran vcmo_dc find v(vcmo) at=2n
 let lsb_mv = (vtop - vbottom)/16*1e3
 let centre_mv = (vcentre - vcmo_dc)*1e3
 echo "ladder segment = $&lsb_mv mV, centre above vcmo = $&centre_mv mV"
-meas tran icm avg i(vcm) from=2n to=1000n
-let i_vcmo_ua = icm*1e6
+meas tran icm avg i(vmcm) from=2n to=1000n
+let i_vcmo_ua = -icm*1e6
 echo "i_vcmo_ua = $&i_vcmo_ua"
 
 * thermometer count against the ideal after each edge
