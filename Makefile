@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SINE_RUN := build/sine/spec/mod_sine/tt
 
-.PHONY: all sine test signoff pending corners clean
+.PHONY: all sine test signoff pending corners crossings clean
 
 all: test
 
@@ -34,11 +34,20 @@ pending:
 
 # every bench at every corner, one at a time, for design work
 corners:
-	for bench in ota_loop bias_loop startup comp coeff noise flash_check; do \
+	for bench in ota_loop bias_loop startup comp trim coeff noise flash_check flash_offsets; do \
 	  for corner in tt ss_hot ss_cold ff_cold; do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner | grep "^$$bench $$corner" ; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 --out build/corners/$$bench | grep "^$$bench $$corner" ; \
 	  done ; \
 	done
+
+# each block's shortest bench at the crossings of the ranges, once, outside CI
+CROSSING_BENCHES := ota_loop trim comp bias_loop startup flash_check
+crossings:
+	mkdir -p build
+	for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner ss_cold_high,ff_hot_low,ss_bcs,ff_wcs \
+	    --out build/crossings/$$bench || exit 1 ; \
+	done | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -11,9 +11,9 @@ Vvssa vssa 0 0
 Vck ckdrv 0 PULSE(0 {vddd} 5n 100p 100p 12.4n 25n)
 Rck ckdrv ck 50
 
-* Ramp each comparator's input from 24 mV below its threshold to 24 mV above, 1 mV a cycle.
-* The ramp's steps sit half a cycle before each rising edge, so every decision sees a settled input.
-Vramp ramp 0 PWL(0 -24.5m 17.5n -24.5m 1217.5n 23.5m)
+* Ramp each comparator's input from 64 mV below its threshold to 64 mV above, 2 mV a cycle.
+* The ramp is offset by half a step, so each decision sees an input between two whole steps.
+Vramp ramp 0 PWL(0 -65m 5n -65m 1605n 63m)
 
 * comparator 0, threshold -280 mV
 Ep0 sp0 0 VOL = 'vcm + (-0.28 + v(ramp))/2'
@@ -217,21 +217,22 @@ XMp dn d vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 
 .control
 save vddd ramp ck q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
-tran 0.5n 1230n
+tran 0.5n 1630n
 let half = v(vddd)[0]/2
 
 * offset: the ramp at the first decision that goes high, less half a step
 let worst = 0
+let sum2 = 0
 let undecided = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let found = 0
   let offset = 0
   let cycle = 0
-  while cycle < 48
+  while cycle < 64
     let tread = 5n + cycle*25n + 12n
     meas tran bit find v(q$k) at=$&tread
     if (bit > half) & (found = 0)
-      let offset = (-24 + cycle - 0.5)
+      let offset = -64 + 2*cycle - 1
       let found = 1
     end
     let cycle = cycle + 1
@@ -241,12 +242,15 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     let offset = 1000
   end
   echo "offset_mv_$k = $&offset"
+  let sum2 = sum2 + offset^2
   if abs(offset) > worst
     let worst = abs(offset)
   end
 end
+let rms = sqrt(sum2/15)
 echo "undecided = $&undecided"
 echo "offset_max_mv = $&worst"
+echo "offset_rms_mv = $&rms"
 .endc
 
 .end

@@ -91,3 +91,105 @@ Cases R1 to R4 held for the plan. R4 showed on the first transistor cut of the n
 largest loop gain below 3 MHz was +16.4 dB near 3 MHz (ota_loop, tt, schematic), while the
 return ratio reached 180 degrees at 220 kHz with a gain of -1.7 dB, a margin that the old
 definition would have printed as -16.4 dB.
+
+Review of the first transistor cut
+==================================
+
+The first cut was reviewed from its netlists and the records of its CI run. The cases below
+(C1 to C8) and those of the short review of the revised plan that followed (D1 to D6) are
+listed with the fix this design carries and the row or run that covers each. Figures are in
+the README and in the documents named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The loop realises another NTF: the filter's first sample l1 is about 0.5 against 0.924,
+       so with k0 = 0.74 the loop's first sample is 1.22 to 1.29 against 1.664 and the NTF's
+       poles sit at a radius of 0.82 to 0.95.
+     - serious
+     - The direct path is sized from the measured filter, l1 + k0 = 1.664 at the trimmed code,
+       by the ELD DAC's unit current.
+     - Project rows loop_pole_radius and loop_ntf_peak (bench coeff, transient samples
+       n = 1..9 through ``tools/loop.py``) at every corner; their mismatch rows on the
+       small-signal samples (bench trim).
+   * - C2
+     - Noise 81.8 uV at ss_hot against 40 uV.
+     - serious
+     - Contributions ranked by device from .noise (doc/noise.md), then the input pair, loads
+       and reference leg resized from that ranking.
+     - Row noise (bench noise, estimate from .noise).
+   * - C3
+     - Loaded UGB +28 % at -40 C, trim codes at both ends of the range.
+     - serious
+     - Constant-gm cell at the input pair's inversion level.
+     - Project row trim_code (1 to 14 at every corner); ota_loop's ugb_mhz at every corner.
+   * - C4
+     - Each bench picked its own trim code.
+     - serious
+     - One rule, ``tools/trim.py``: the loaded filter's small-signal response at all 16 codes,
+       turned into pulse samples by a rational fit, the code with the smallest worst error of
+       k1 and k2. ota_loop, noise, coeff, mod_boxcar and mod_sine call it; coeff confirms the
+       code with one transient.
+     - Tests in ``tests/test_trim.py`` (a known filter gives its k1, k2 and l1); every bench
+       prints the code it used.
+   * - C5
+     - ota_loop biased from an ideal current; an operating point from the transient fallback.
+     - serious
+     - Every block bench is fed by the bias block from VREF through 1 kOhm and 10 pF.
+     - The command benches stop when ngspice reports a transient operating point.
+   * - C6
+     - Full-scale gain falls with supply (+0.8 % to -4.6 %).
+     - serious
+     - Full scale as a ratio at every supply.
+     - Project rows gain_error (mod_boxcar) and gain_error_sine (mod_sine): a line through the
+       boxcars, fitted by ``tools/boxcar.py``.
+   * - C7
+     - CPU: 144 CPU-minutes for the first milestone's rows, 13.8 for one 128-cycle run.
+     - serious
+     - One retiming flip-flop per element for both DACs; the trim search from the
+       small-signal response (about 45 CPU-s a corner for all 16 codes).
+     - doc/cpu_time.md.
+   * - C8
+     - Latch nodes set by .ic; a plot test skipped where matplotlib is installed.
+     - minor
+     - The modulator benches start from the operating point and rst_n; the test hides the
+       module in its own child process.
+     - mod_sine, mod_boxcar; ``make test``.
+   * - D1
+     - The plan defined lf_gm_db as the largest loop gain below 3 MHz.
+     - serious for the plan
+     - Already the 180-degree point here (case R4).
+     - Row sab_lf_gm.
+   * - D2
+     - c0 <= 0 for every OTA that meets ota_ugb with the plan's C2 - C1.
+     - serious for the plan
+     - C2 - C1 = (1 - c0)/(wu R1) with c0 >= 0.3 at the loaded tt UGB.
+     - Row sab_lf_gm at every corner and its mismatch row lf_gm_mismatch.
+   * - D3
+     - The two named noise sources leave 48 uV unassigned.
+     - serious
+     - Ranking by device first (doc/noise.md).
+     - Row noise.
+   * - D4
+     - The shared flip-flop alone cannot reach the CPU budgets.
+     - serious
+     - Profile first, then change what sets the step and the count (doc/cpu_time.md).
+     - doc/cpu_time.md.
+   * - D5
+     - l1 at the OTA output would miss the sum's pole.
+     - minor; does not hold
+     - none: coeff and trim sample qp - qn with the ELD DAC and flash connected.
+     - coeff, trim.
+   * - D6
+     - The DAC reference noise depends on the static code.
+     - minor
+     - The noise bench holds 11 of 15 units on; the model will take the reference noise as a
+       multiplier of the DAC output.
+     - Row noise; the model, which is not built yet (``signoff/pending``).
