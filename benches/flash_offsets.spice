@@ -221,12 +221,14 @@ tran 0.5n 1630n
 let half = v(vddd)[0]/2
 
 * offset: the ramp at the first decision that goes high, less half a step
+* A comparator that decides high over the whole ramp gets -65 mV, one that never does +65 mV,
+* and clipped counts them, so the rms is then a lower bound.
 let worst = 0
 let sum2 = 0
-let undecided = 0
+let clipped = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let found = 0
-  let offset = 0
+  let offset = 65
   let cycle = 0
   while cycle < 64
     let tread = 5n + cycle*25n + 12n
@@ -237,9 +239,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     end
     let cycle = cycle + 1
   end
-  if found = 0
-    let undecided = undecided + 1
-    let offset = 1000
+  if abs(offset) > 64
+    let clipped = clipped + 1
   end
   echo "offset_mv_$k = $&offset"
   let sum2 = sum2 + offset^2
@@ -248,7 +249,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   end
 end
 let rms = sqrt(sum2/15)
-echo "undecided = $&undecided"
+echo "clipped = $&clipped"
 echo "offset_max_mv = $&worst"
 echo "offset_rms_mv = $&rms"
 .endc

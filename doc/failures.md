@@ -162,3 +162,17 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
   Not mended; it stands in `signoff/pending`.
 - boxcar: 3.77 % at ff_cold against 3 % (mod_boxcar). The worst window lies late in the run,
   so it is no start-up transient; the cause is not found yet. It stands in `signoff/pending`.
+
+## Comparator offsets under mismatch
+
+- Failed: with fixed-seed mismatch samples (flash_offsets, tt, schematic, two samples), the
+  flash comparators' input offsets reached 50 to 200 mV against a budget of 7 mV sigma; four to
+  eight of the 15 stayed beyond the bench's +-64 mV ramp. Without mismatch they are 0.5 to 1.5 mV.
+- Cause: the comparator has no tail, so its input pairs sit at a drain voltage near zero when
+  the clocked switches close and work in triode at the decision. Their small gain lets the
+  mismatch of the switches and latch devices (0.13 um long) dominate.
+- Tried: the textbook StrongARM with a clocked tail, pairs of 8u/0.4u and latch devices of
+  2u/0.5u. At ss_cold it decides the zero threshold in 1.37 ns, but the +280 mV comparator
+  gives the same decision for +1 mV and -1 mV (comp), the kickback failure the first cut met.
+- Not mended yet: the comparator needs its pairs in saturation and its references held against
+  kickback (a preamplifier, or decoupled ladder taps); the offsets stand in `signoff/pending`.
