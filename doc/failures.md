@@ -174,5 +174,11 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
 - Tried: the textbook StrongARM with a clocked tail, pairs of 8u/0.4u and latch devices of
   2u/0.5u. At ss_cold it decides the zero threshold in 1.37 ns, but the +280 mV comparator
   gives the same decision for +1 mV and -1 mV (comp), the kickback failure the first cut met.
-- Not mended yet: the comparator needs its pairs in saturation and its references held against
-  kickback (a preamplifier, or decoupled ladder taps); the offsets stand in `signoff/pending`.
+- Tried: a static preamplifier (signal and reference pairs subtracted on 30 kOhm loads, gain
+  about 4) ahead of the tailed StrongARM. The zero threshold decided in 0.45 ns at tt, but each
+  pair sees 280 mV across it at the outer thresholds and is fully switched, so its gain there
+  is near zero and the +280 mV comparator again failed its 1 mV decisions (comp, tt).
+- Not mended yet: the comparator needs a linear range of +-280 mV between signal and reference
+  and its pairs in saturation at the decision (for example degenerated preamplifier pairs, or
+  per-device source switches with decoupled ladder taps). The offsets stand in
+  `signoff/pending`.
