@@ -4,7 +4,6 @@ Loop pulse response of the biquad
 
 .include $ROOT/circuits/sab.spice
 .include $ROOT/circuits/dac.spice
-.include $ROOT/circuits/eld_dac.spice
 .include $ROOT/circuits/flash.spice
 
 * supplies, trim code and reference
@@ -25,6 +24,9 @@ Vrst rst_s 0 pwl(0 0 60n 0 60.1n {vddd})
 Rrst rst_s rst_n 50
 
 * Hold the reset pattern (even units 1) and pulse unit 7 for the cycle latched at 112.5 ns.
+* The unit's ELD cell switches with it, so the first sample holds l1 + k0 and the later
+* ones the filter alone. The latches take the reset pattern from rst_n at the first
+* falling clock edge (37.5 ns).
 Vhi hi_s 0 {vddd}
 Rhi hi_s hi 1k
 Vlo lo_s 0 0
@@ -43,43 +45,10 @@ Rin vin_s vin 100
 Xbias vref ibn ibdac ibeld ibflash vcmo vcmi vdda 0 bias
 Xclk clk ckq ckd vddd 0 clkgen
 Xsab vip vin vgp vgn outp outn t3 t2 t1 t0 vcmo ibn vdda 0 sab
-Xdac hi lo hi lo hi lo hi pulse hi lo hi lo hi lo hi ckd rst_n vgp vgn ibdac vdda vddd 0 dac
 XRSP outp qp 0 rppd w=1u l=15.4u b=0
 XRSN outn qn 0 rppd w=1u l=15.4u b=0
-Xeld hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi ckd rst_n qp qn ibeld vdda vddd 0 eld_dac
+Xdac hi lo hi lo hi lo hi pulse hi lo hi lo hi lo hi ckd rst_n vgp vgn qp qn ibdac ibeld vdda vddd 0 dac
 Xflash qp qn ckq ibflash vcmo d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 vdda vddd 0 flash
-
-* start the DAC latches in their reset pattern
-.ic v(xdac.xu0.xcell.m)={vddd}
-.ic v(xdac.xu1.xcell.m)=0
-.ic v(xdac.xu2.xcell.m)={vddd}
-.ic v(xdac.xu3.xcell.m)=0
-.ic v(xdac.xu4.xcell.m)={vddd}
-.ic v(xdac.xu5.xcell.m)=0
-.ic v(xdac.xu6.xcell.m)={vddd}
-.ic v(xdac.xu7.xcell.m)=0
-.ic v(xdac.xu8.xcell.m)={vddd}
-.ic v(xdac.xu9.xcell.m)=0
-.ic v(xdac.xu10.xcell.m)={vddd}
-.ic v(xdac.xu11.xcell.m)=0
-.ic v(xdac.xu12.xcell.m)={vddd}
-.ic v(xdac.xu13.xcell.m)=0
-.ic v(xdac.xu14.xcell.m)={vddd}
-.ic v(xeld.xu0.xcell.m)={vddd}
-.ic v(xeld.xu1.xcell.m)=0
-.ic v(xeld.xu2.xcell.m)={vddd}
-.ic v(xeld.xu3.xcell.m)=0
-.ic v(xeld.xu4.xcell.m)={vddd}
-.ic v(xeld.xu5.xcell.m)=0
-.ic v(xeld.xu6.xcell.m)={vddd}
-.ic v(xeld.xu7.xcell.m)=0
-.ic v(xeld.xu8.xcell.m)={vddd}
-.ic v(xeld.xu9.xcell.m)=0
-.ic v(xeld.xu10.xcell.m)={vddd}
-.ic v(xeld.xu11.xcell.m)=0
-.ic v(xeld.xu12.xcell.m)={vddd}
-.ic v(xeld.xu13.xcell.m)=0
-.ic v(xeld.xu14.xcell.m)={vddd}
 
 * DC servo, bench only: it balances the outputs in the operating point and, with its
 * 1e9 s time constant, stays frozen through the transient

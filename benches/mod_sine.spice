@@ -6,7 +6,6 @@ Modulator converting a -3 dBFS 100 kHz sine
 .include $ROOT/circuits/sab.spice
 .include $ROOT/circuits/flash.spice
 .include $ROOT/circuits/dac.spice
-.include $ROOT/circuits/eld_dac.spice
 .include $ROOT/circuits/modulator.spice
 
 * supplies, trim code and reference
@@ -36,38 +35,8 @@ Rin vin_s vin 100
 Xmod vip vin clk rst_n vref t3 t2 t1 t0 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14
 + vcmi vdda vddd 0 modulator
 
-* start the loop at rest: outputs balanced, DAC latches in their reset pattern
-.ic v(xmod.outp)={vdd/2} v(xmod.outn)={vdd/2}
-.ic v(xmod.xdac.xu0.xcell.m)={vddd}
-.ic v(xmod.xdac.xu1.xcell.m)=0
-.ic v(xmod.xdac.xu2.xcell.m)={vddd}
-.ic v(xmod.xdac.xu3.xcell.m)=0
-.ic v(xmod.xdac.xu4.xcell.m)={vddd}
-.ic v(xmod.xdac.xu5.xcell.m)=0
-.ic v(xmod.xdac.xu6.xcell.m)={vddd}
-.ic v(xmod.xdac.xu7.xcell.m)=0
-.ic v(xmod.xdac.xu8.xcell.m)={vddd}
-.ic v(xmod.xdac.xu9.xcell.m)=0
-.ic v(xmod.xdac.xu10.xcell.m)={vddd}
-.ic v(xmod.xdac.xu11.xcell.m)=0
-.ic v(xmod.xdac.xu12.xcell.m)={vddd}
-.ic v(xmod.xdac.xu13.xcell.m)=0
-.ic v(xmod.xdac.xu14.xcell.m)={vddd}
-.ic v(xmod.xeld.xu0.xcell.m)={vddd}
-.ic v(xmod.xeld.xu1.xcell.m)=0
-.ic v(xmod.xeld.xu2.xcell.m)={vddd}
-.ic v(xmod.xeld.xu3.xcell.m)=0
-.ic v(xmod.xeld.xu4.xcell.m)={vddd}
-.ic v(xmod.xeld.xu5.xcell.m)=0
-.ic v(xmod.xeld.xu6.xcell.m)={vddd}
-.ic v(xmod.xeld.xu7.xcell.m)=0
-.ic v(xmod.xeld.xu8.xcell.m)={vddd}
-.ic v(xmod.xeld.xu9.xcell.m)=0
-.ic v(xmod.xeld.xu10.xcell.m)={vddd}
-.ic v(xmod.xeld.xu11.xcell.m)=0
-.ic v(xmod.xeld.xu12.xcell.m)={vddd}
-.ic v(xmod.xeld.xu13.xcell.m)=0
-.ic v(xmod.xeld.xu14.xcell.m)={vddd}
+* Start from the operating point. rst_n low shorts the biquad's state, and the DAC latches
+* take the reset pattern at the first falling clock edge (37.5 ns).
 
 * The loop's signals are tenths of a volt, so a relative tolerance of 1e-3 is enough here.
 * It gave the same boxcar error as 1e-4 over 40 cycles in 0.6 of the CPU time. With the

@@ -63,7 +63,7 @@ Rrst vddd rst_n 50
 Rsel1 vddd selhi 50
 Rsel0 0 sello 50
 Xdac selhi selhi selhi selhi selhi selhi selhi selhi selhi selhi selhi sello sello sello sello
-+ ckd rst_n dacp dacn ibdac vdda vddd 0 dac
++ ckd rst_n dacp dacn qp qn ibdac ibeld vdda vddd 0 dac
 Vmdacp dacp vgp 0
 Vmdacn dacn vgn 0
 

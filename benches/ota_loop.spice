@@ -4,7 +4,6 @@ OTA loop gain with the biquad network, quantizer sum and DACs as load
 
 .include $ROOT/circuits/sab.spice
 .include $ROOT/circuits/dac.spice
-.include $ROOT/circuits/eld_dac.spice
 .include $ROOT/circuits/flash.spice
 
 * supplies, trim code and references
@@ -35,11 +34,10 @@ Vinjp gp vgp dc 0 ac 0.5
 Vinjn gn vgn dc 0 ac 0.5 180
 Xota gp gn outp outn vcmo ibn t3 t2 t1 t0 vdda 0 ota
 Idac vdda ibdac 10u
-Xdac sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n vgp vgn ibdac vdda vddd 0 dac
+Xdac sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n vgp vgn qp qn ibdac ibeld vdda vddd 0 dac
 XRSP outp qp 0 rppd w=1u l=15.4u b=0
 XRSN outn qn 0 rppd w=1u l=15.4u b=0
 Ield vdda ibeld 10u
-Xeld sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n qp qn ibeld vdda vddd 0 eld_dac
 Iflash vdda ibflash 10u
 Xflash qp qn ckq ibflash vcmo d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 vdda vddd 0 flash
 
@@ -64,11 +62,10 @@ Iinjc 0 cmd dc 0 ac 0
 Cw2p outp2 0 10f
 Cw2n outn2 0 10f
 Idac2 vdda ibdac2 10u
-Xdac2 sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n vgp2 vgn2 ibdac2 vdda vddd 0 dac
+Xdac2 sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n vgp2 vgn2 qp2 qn2 ibdac2 ibeld2 vdda vddd 0 dac
 XRSP2 outp2 qp2 0 rppd w=1u l=15.4u b=0
 XRSN2 outn2 qn2 0 rppd w=1u l=15.4u b=0
 Ield2 vdda ibeld2 10u
-Xeld2 sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n qp2 qn2 ibeld2 vdda vddd 0 eld_dac
 Iflash2 vdda ibflash2 10u
 Xflash2 qp2 qn2 ckq ibflash2 vcmo2 e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 vdda vddd 0 flash
 

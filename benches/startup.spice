@@ -55,7 +55,7 @@ Rsel1 vddd selhi 50
 Rsel0 0 sello 50
 Vmibdac ibdac ibdac_dac 0
 Xdac selhi sello selhi sello selhi sello selhi sello selhi sello selhi sello selhi sello selhi
-+ ckd rst_n vgp vgn ibdac_dac vdda vddd 0 dac
++ ckd rst_n vgp vgn qp qn ibdac_dac dibeld vdda vddd 0 dac
 
 * stand-in loads for the ELD DAC and flash references
 Vmibeld ibeld dibeld 0

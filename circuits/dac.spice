@@ -1,19 +1,49 @@
-* Feedback DAC
+* Feedback and ELD DAC
 
-.subckt dac sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 ckd rst_n outp outn ib vdda vddd vssa
+* ELD unit current
+* The direct path is k0 = I_e R_S / 10 mV with R_S = 4 kOhm, so 2.875 uA gives k0 = 1.15. Set
+* it from the loop filter's measured first sample (l1 + k0 = 1.664) and retune it here alone
+* when the filter is refitted. The ELD references scale with it from their 10 uA inputs.
+* eld_unit is 2.6 % below that, because the mirrors' drain voltages raise the real unit
+* current by as much at 1.2 V (k0 = 1.15 at tt in dac_levels).
+.param eld_unit = 2.80u
+.param eld_ratio = {10u/eld_unit}
 
-* sink mirror reference
-* 14 fingers against 3 in each unit: 2.14 uA a unit from 10 uA
-XMKR ib ib vssa vssa sg13_lv_nmos w=9.8u l=10u ng=14 as=2.072p ad=1.862p ps=17.12u pd=15.12u
+.subckt dac sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 ckd rst_n vgp vgn qp qn ibdac ibeld vdda vddd vssa
 
-* source mirror reference
-* same fingers as the sink reference: 10 uA into the PMOS diode
-XMKP pb ib vssa vssa sg13_lv_nmos w=9.8u l=10u ng=14 as=2.072p ad=1.862p ps=17.12u pd=15.12u
+* feedback sink reference
+* 14 fingers 2.35 % wider than the unit's 3: 2.094 uA a unit from 10 uA puts the full
+* scale 15 I_u (R1 + 100 Ohm) at 250 mV midway between the supply extremes, because the
+* mirrors' drain voltages still add about 2 % at 1.2 V and 4 % at 1.32 V
+XMKR kr ibdac vssa vssa sg13_lv_nmos w=10.03u l=8u ng=14 as=2.121p ad=1.856p ps=17.38u pd=15.21u
+* self-cascode top, XMKR's widening on 14 of the unit's XMKC fingers
+XMKRC ibdac ibdac kr vssa sg13_lv_nmos w=40.12u l=2u ng=14 as=8.483p ad=7.422p ps=51.77u pd=45.3u
+
+* feedback source reference
+* The copy that feeds the PMOS diode is a self-cascode too, because its drain moves with
+* the supply (vdda less a gate-source voltage).
+* 14 unit fingers: 9.77 uA into the PMOS diode
+XMKP kp ibdac vssa vssa sg13_lv_nmos w=9.8u l=8u ng=14 as=2.072p ad=1.862p ps=17.12u pd=15.12u
+* 14 unit XMKC fingers
+XMKPC pf ibdac kp vssa sg13_lv_nmos w=39.2u l=2u ng=14 as=8.288p ad=7.252p ps=50.72u pd=44.38u
 * 14 fingers against 3 in each unit, as on the sink side
-XMSR pb pb vdda vdda sg13_lv_pmos w=49.0u l=10u ng=14 as=10.36p ad=9.31p ps=61.92u pd=54.32u
+XMSR pf pf vdda vdda sg13_lv_pmos w=49.0u l=10u ng=14 as=10.36p ad=9.31p ps=61.92u pd=54.32u
+
+* ELD sink reference
+* eld_ratio times the unit's sink device, so 10 uA gives eld_unit a unit
+XMKRE ibeld ibeld vssa vssa sg13_lv_nmos w={2.1u*eld_ratio} l=10u ng=10
++ as={0.222*2.1u*eld_ratio} ad={0.185*2.1u*eld_ratio} ps={1.2*2.1u*eld_ratio+4.44u} pd={2.1u*eld_ratio+3.7u}
+
+* ELD source reference
+* same as the sink reference: 10 uA into the PMOS diode
+XMKPE pe ibeld vssa vssa sg13_lv_nmos w={2.1u*eld_ratio} l=10u ng=10
++ as={0.222*2.1u*eld_ratio} ad={0.185*2.1u*eld_ratio} ps={1.2*2.1u*eld_ratio+4.44u} pd={2.1u*eld_ratio+3.7u}
+* eld_ratio times the unit's source device
+XMSRE pe pe vdda vdda sg13_lv_pmos w={10.5u*eld_ratio} l=10u ng=10
++ as={0.222*10.5u*eld_ratio} ad={0.185*10.5u*eld_ratio} ps={1.2*10.5u*eld_ratio+4.44u} pd={10.5u*eld_ratio+3.7u}
 
 * clock phases and reset, shared by the units
-* 1u / 2u: each phase drives 30 gates and the wire across the array
+* 1u / 2u: each phase drives 15 clocked inverters and the wire across the array
 XMCKNN ckn ckd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCKNP ckn ckd vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * same as XMCKNN
@@ -25,21 +55,21 @@ Cw_ckn ckn vssa 15f
 Cw_ckp ckp vssa 15f
 
 * units, bit 1 in reset on even units and 0 on odd ones
-Xu0 sel0 vddd rst ckn ckp outp outn pb ib vdda vddd vssa dac_unit
-Xu1 sel1 rst_n vssa ckn ckp outp outn pb ib vdda vddd vssa dac_unit
-Xu2 sel2 vddd rst ckn ckp outp outn pb ib vdda vddd vssa dac_unit
-Xu3 sel3 rst_n vssa ckn ckp outp outn pb ib vdda vddd vssa dac_unit
-Xu4 sel4 vddd rst ckn ckp outp outn pb ib vdda vddd vssa dac_unit
-Xu5 sel5 rst_n vssa ckn ckp outp outn pb ib vdda vddd vssa dac_unit
-Xu6 sel6 vddd rst ckn ckp outp outn pb ib vdda vddd vssa dac_unit
-Xu7 sel7 rst_n vssa ckn ckp outp outn pb ib vdda vddd vssa dac_unit
-Xu8 sel8 vddd rst ckn ckp outp outn pb ib vdda vddd vssa dac_unit
-Xu9 sel9 rst_n vssa ckn ckp outp outn pb ib vdda vddd vssa dac_unit
-Xu10 sel10 vddd rst ckn ckp outp outn pb ib vdda vddd vssa dac_unit
-Xu11 sel11 rst_n vssa ckn ckp outp outn pb ib vdda vddd vssa dac_unit
-Xu12 sel12 vddd rst ckn ckp outp outn pb ib vdda vddd vssa dac_unit
-Xu13 sel13 rst_n vssa ckn ckp outp outn pb ib vdda vddd vssa dac_unit
-Xu14 sel14 vddd rst ckn ckp outp outn pb ib vdda vddd vssa dac_unit
+Xu0 sel0 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu1 sel1 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu2 sel2 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu3 sel3 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu4 sel4 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu5 sel5 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu6 sel6 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu7 sel7 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu8 sel8 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu9 sel9 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu10 sel10 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu11 sel11 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu12 sel12 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu13 sel13 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu14 sel14 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
 
 * wire estimates
 Cw_sel0 sel0 vssa 3f
@@ -59,8 +89,11 @@ Cw_sel13 sel13 vssa 3f
 Cw_sel14 sel14 vssa 3f
 Cw_ckd ckd vssa 10f
 Cw_rst_n rst_n vssa 10f
-Cw_outp outp vssa 20f
-Cw_outn outn vssa 20f
-Cw_ib ib vssa 10f
+Cw_vgp vgp vssa 20f
+Cw_vgn vgn vssa 20f
+Cw_qp qp vssa 20f
+Cw_qn qn vssa 20f
+Cw_ibdac ibdac vssa 10f
+Cw_ibeld ibeld vssa 10f
 
-.ends
+.ends dac

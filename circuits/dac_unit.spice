@@ -44,10 +44,11 @@ XMNB n1 b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u 
 XMNC y c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends dac_aoi21
 
-* Flip-flop and current steering. The data input dn is the inverted bit. Each latch is a
-* clocked inverter with a weak inverter as keeper, so that the state is static (the
-* operating point of the noise and start-up benches) at few transistors for 30 units.
-.subckt dac_cell dn ckn ckp outp outn pb nb vdda vddd vssa
+* Flip-flop and current steering
+* The data input dn is the inverted bit. Each latch is a clocked inverter with a weak
+* inverter as keeper, so the state is static in an operating point. One flip-flop drives
+* both the feedback cell and the ELD cell, so the two switch on the same edge.
+.subckt dac_cell dn ckn ckp vgp vgn qp qn pf nf pe ne vdda vddd vssa
 
 * master, transparent while ckd is low
 Xmaster dn m ckn ckp vddd vssa dac_cinv
@@ -62,29 +63,51 @@ Xbit s bit vddd vssa dac_inv
 Xbitn bit bitn vddd vssa dac_inv
 Xskeep bit s vddd vssa dac_keep
 
-* current source and steering
-* 3 x 3.5u / 10u: flicker goes as 1/L^2, and 0.2 V of headroom at the ELD DAC's top
-XMS ps pb vdda vdda sg13_lv_pmos w=10.5u l=10u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
+* feedback source and steering
+* 3 x 3.5u / 10u: flicker goes as 1/L^2
+XMS ps pf vdda vdda sg13_lv_pmos w=10.5u l=10u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
 * 1u / 0.13u: a few mV of drop, small charge
-XSPP outp bit ps vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSPP vgp bit ps vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * same as XSPP
-XSPN outn bitn ps vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSPN vgn bitn ps vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* current sink and steering
-* 3 x 0.7u / 10u: flicker goes as 1/L^2, and a low gm/Id for thermal noise
-XMK ns nb vssa vssa sg13_lv_nmos w=2.1u l=10u ng=3 as=0.504p ad=0.504p ps=4.24u pd=4.24u
+* feedback sink and steering
+* The sink is a self-cascode (XMK under XMKC, one gate), as is its reference in dac. A plain
+* NMOS gains about 18 %/V of drain voltage here, and the drain follows vcmi with the supply.
+* 3 x 0.7u / 8u: flicker goes as 1/L^2, and a low gm/Id for thermal noise
+XMK nk nf vssa vssa sg13_lv_nmos w=2.1u l=8u ng=3 as=0.504p ad=0.504p ps=4.24u pd=4.24u
+* 3 x 2.8u / 2u: four times XMK's W/L per finger, so XMK stays in triode
+XMKC ns nf nk vssa sg13_lv_nmos w=8.4u l=2u ng=3 as=2.016p ad=2.016p ps=12.64u pd=12.64u
 * 0.5u / 0.13u: a few mV of drop, small charge
-XSNP outp bit ns vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSNP vgp bit ns vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * same as XSNP
-XSNN outn bitn ns vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSNN vgn bitn ns vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ELD source and steering
+* same device as XMS; the reference in dac sets the ELD unit current
+XMSE pse pe vdda vdda sg13_lv_pmos w=10.5u l=10u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
+* same as XSPP
+XSPPE qp bit pse vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* same as XSPP
+XSPNE qn bitn pse vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ELD sink and steering
+* same device as XMK
+XMKE nse ne vssa vssa sg13_lv_nmos w=2.1u l=10u ng=3 as=0.504p ad=0.504p ps=4.24u pd=4.24u
+* same as XSNP
+XSNPE qp bit nse vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* same as XSNP
+XSNNE qn bitn nse vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends dac_cell
 
 * Unit: bit = (sel and en) or force, taken on the rising edge of ckd. A unit that
 * clears in reset gets en = rst_n and force = 0, one that sets gets en = 1 and force = rst.
-.subckt dac_unit sel en force ckn ckp outp outn pb nb vdda vddd vssa
+.subckt dac_unit sel en force ckn ckp vgp vgn qp qn pf nf pe ne vdda vddd vssa
 Xgate sel en force dn vddd vssa dac_aoi21
-Xcell dn ckn ckp outp outn pb nb vdda vddd vssa dac_cell
+Xcell dn ckn ckp vgp vgn qp qn pf nf pe ne vdda vddd vssa dac_cell
 Cw_sel sel vssa 2f
-Cw_outp outp vssa 5f
-Cw_outn outn vssa 5f
+Cw_vgp vgp vssa 5f
+Cw_vgn vgn vssa 5f
+Cw_qp qp vssa 5f
+Cw_qn qn vssa 5f
 .ends dac_unit

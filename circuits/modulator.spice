@@ -24,7 +24,7 @@ XMSO outp rst outn vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 XMSG vgp rst vgn vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * quantizer sum
-* R_S 4 kOhm: 27.8 uA a side from the ELD DAC at full scale gives 0.74 of the quantizer's range
+* R_S 4 kOhm: the ELD unit current in dac.spice sets the direct path against it
 XRSP outp qp vssa rppd w=1u l=15.4u b=0
 * same as XRSP
 XRSN outn qn vssa rppd w=1u l=15.4u b=0
@@ -33,11 +33,9 @@ XRSN outn qn vssa rppd w=1u l=15.4u b=0
 Xflash qp qn ckq ibflash vcmo dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
 + dout10 dout11 dout12 dout13 dout14 vdda vddd vssa flash
 
-* feedback and ELD DACs, both latched on the falling clock edge
+* feedback and ELD DAC, one flip-flop a unit, latched on the falling clock edge
 Xdac dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13
-+ dout14 ckd rst_n vgp vgn ibdac vdda vddd vssa dac
-Xeld dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13
-+ dout14 ckd rst_n qp qn ibeld vdda vddd vssa eld_dac
++ dout14 ckd rst_n vgp vgn qp qn ibdac ibeld vdda vddd vssa dac
 
 * wire estimates
 Cw_vip vip vssa 20f
