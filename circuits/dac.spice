@@ -55,21 +55,21 @@ Cw_ckn ckn vssa 15f
 Cw_ckp ckp vssa 15f
 
 * units, bit 1 in reset on even units and 0 on odd ones
-Xu0 sel0 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu1 sel1 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu2 sel2 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu3 sel3 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu4 sel4 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu5 sel5 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu6 sel6 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu7 sel7 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu8 sel8 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu9 sel9 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu10 sel10 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu11 sel11 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu12 sel12 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu13 sel13 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu14 sel14 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu0 sel0 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu1 sel1 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu2 sel2 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu3 sel3 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu4 sel4 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu5 sel5 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu6 sel6 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu7 sel7 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu8 sel8 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu9 sel9 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu10 sel10 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu11 sel11 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu12 sel12 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu13 sel13 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu14 sel14 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
 
 * wire estimates
 Cw_sel0 sel0 vssa 3f

@@ -10,23 +10,19 @@ XMN y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd
 
 * weak keeper inverter
 .subckt dac_keep a y vdd vss
-* 0.15u / 1u: a tenth of a clocked inverter's drive, so the latch input always wins
+* 0.15u / 1u: a tenth of a transmission gate's drive, so the latch input always wins
 XMP y a vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * same as XMP
 XMN y a vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends dac_keep
 
-* clocked inverter, driving while ck is high and ckb low
-.subckt dac_cinv a y ck ckb vdd vss
-* 0.6u: two in series, as strong as the plain inverter's pull-up
-XMP1 p1 a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* same as XMP1
-XMP2 y ckb p1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* 0.3u: two in series, enough for the 12.5 ns half cycle
-XMN2 y ck n1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* same as XMN2
-XMN1 n1 a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-.ends dac_cinv
+* transmission gate, on while ck is high and ckb low
+.subckt dac_tg a y ck ckb vdd vss
+* minimum logic device
+XMN a ck y vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.6u: about twice the NMOS for equal on-resistance
+XMP a ckb y vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends dac_tg
 
 * and-or-invert, y = not((a and b) or c)
 .subckt dac_aoi21 a b c y vdd vss
@@ -45,23 +41,29 @@ XMNC y c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u p
 .ends dac_aoi21
 
 * Flip-flop and current steering
-* The data input dn is the inverted bit. Each latch is a clocked inverter with a weak
-* inverter as keeper, so the state is static in an operating point. One flip-flop drives
-* both the feedback cell and the ELD cell, so the two switch on the same edge.
-.subckt dac_cell dn ckn ckp vgp vgn qp qn pf nf pe ne vdda vddd vssa
+* Each latch is a transmission gate into an inverter with a weak inverter as keeper, so the
+* state is static in an operating point. The reset gate sits between master and slave, so
+* that rst_n sets the slave whenever it is transparent, the operating point with ckd high
+* included. One flip-flop drives both the feedback cell and the ELD cell, so the two switch
+* on the same edge.
+.subckt dac_cell sel en force ckn ckp vgp vgn qp qn pf nf pe ne vdda vddd vssa
 
 * master, transparent while ckd is low
-Xmaster dn m ckn ckp vddd vssa dac_cinv
+Xmaster sel m ckn ckp vddd vssa dac_tg
 Xmf m mf vddd vssa dac_inv
 Xmkeep mf m vddd vssa dac_keep
 
+* reset gate, x = bit
+Xgate mf en force x vddd vssa dac_aoi21
+
 * slave, transparent while ckd is high
-Xslave m s ckp ckn vddd vssa dac_cinv
+Xslave x bit ckp ckn vddd vssa dac_tg
+Xs bit s vddd vssa dac_inv
+Xskeep s bit vddd vssa dac_keep
 
 * switch drive
-Xbit s bit vddd vssa dac_inv
+* bit is driven through the slave gate by the reset gate, bitn by its own inverter
 Xbitn bit bitn vddd vssa dac_inv
-Xskeep bit s vddd vssa dac_keep
 
 * feedback source and steering
 * 3 x 3.5u / 10u: flicker goes as 1/L^2
@@ -100,11 +102,10 @@ XSNPE qp bit nse vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XSNNE qn bitn nse vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends dac_cell
 
-* Unit: bit = (sel and en) or force, taken on the rising edge of ckd. A unit that
-* clears in reset gets en = rst_n and force = 0, one that sets gets en = 1 and force = rst.
+* Unit: bit = not((not sel and en) or force), taken on the rising edge of ckd. A unit that
+* sets in reset gets en = rst_n and force = 0, one that clears gets en = 1 and force = rst.
 .subckt dac_unit sel en force ckn ckp vgp vgn qp qn pf nf pe ne vdda vddd vssa
-Xgate sel en force dn vddd vssa dac_aoi21
-Xcell dn ckn ckp vgp vgn qp qn pf nf pe ne vdda vddd vssa dac_cell
+Xcell sel en force ckn ckp vgp vgn qp qn pf nf pe ne vdda vddd vssa dac_cell
 Cw_sel sel vssa 2f
 Cw_vgp vgp vssa 5f
 Cw_vgn vgn vssa 5f
