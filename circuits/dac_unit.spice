@@ -10,23 +10,19 @@ XMN y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd
 
 * weak keeper inverter
 .subckt dac_keep a y vdd vss
-* 0.15u / 1u: a tenth of a clocked inverter's drive, so the latch input always wins
+* 0.15u / 1u: a tenth of a transmission gate's drive, so the latch input always wins
 XMP y a vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * same as XMP
 XMN y a vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends dac_keep
 
-* clocked inverter, driving while ck is high and ckb low
-.subckt dac_cinv a y ck ckb vdd vss
-* 0.6u: two in series, as strong as the plain inverter's pull-up
-XMP1 p1 a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* same as XMP1
-XMP2 y ckb p1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* 0.3u: two in series, enough for the 12.5 ns half cycle
-XMN2 y ck n1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* same as XMN2
-XMN1 n1 a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-.ends dac_cinv
+* transmission gate, on while ck is high and ckb low
+.subckt dac_tg a y ck ckb vdd vss
+* minimum logic device
+XMN a ck y vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.6u: about twice the NMOS for equal on-resistance
+XMP a ckb y vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends dac_tg
 
 * and-or-invert, y = not((a and b) or c)
 .subckt dac_aoi21 a b c y vdd vss
@@ -44,47 +40,75 @@ XMNB n1 b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u 
 XMNC y c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends dac_aoi21
 
-* Flip-flop and current steering. The data input dn is the inverted bit. Each latch is a
-* clocked inverter with a weak inverter as keeper, so that the state is static (the
-* operating point of the noise and start-up benches) at few transistors for 30 units.
-.subckt dac_cell dn ckn ckp outp outn pb nb vdda vddd vssa
+* Flip-flop and current steering
+* Each latch is a transmission gate into an inverter with a weak inverter as keeper, so the
+* state is static in an operating point. The reset gate sits between master and slave, so
+* that rst_n sets the slave whenever it is transparent, the operating point with ckd high
+* included. One flip-flop drives both the feedback cell and the ELD cell, so the two switch
+* on the same edge.
+.subckt dac_cell sel en force ckn ckp vgp vgn qp qn pf nf pe ne vdda vddd vssa
 
 * master, transparent while ckd is low
-Xmaster dn m ckn ckp vddd vssa dac_cinv
+Xmaster sel m ckn ckp vddd vssa dac_tg
 Xmf m mf vddd vssa dac_inv
 Xmkeep mf m vddd vssa dac_keep
 
+* reset gate, x = bit
+Xgate mf en force x vddd vssa dac_aoi21
+
 * slave, transparent while ckd is high
-Xslave m s ckp ckn vddd vssa dac_cinv
+Xslave x bit ckp ckn vddd vssa dac_tg
+Xs bit s vddd vssa dac_inv
+Xskeep s bit vddd vssa dac_keep
 
 * switch drive
-Xbit s bit vddd vssa dac_inv
+* bit is driven through the slave gate by the reset gate, bitn by its own inverter
 Xbitn bit bitn vddd vssa dac_inv
-Xskeep bit s vddd vssa dac_keep
 
-* current source and steering
-* 3 x 3.5u / 10u: flicker goes as 1/L^2, and 0.2 V of headroom at the ELD DAC's top
-XMS ps pb vdda vdda sg13_lv_pmos w=10.5u l=10u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
+* feedback source and steering
+* 3 x 3.5u / 10u: flicker goes as 1/L^2
+XMS ps pf vdda vdda sg13_lv_pmos w=10.5u l=10u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
 * 1u / 0.13u: a few mV of drop, small charge
-XSPP outp bit ps vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSPP vgp bit ps vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * same as XSPP
-XSPN outn bitn ps vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSPN vgn bitn ps vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* current sink and steering
-* 3 x 0.7u / 10u: flicker goes as 1/L^2, and a low gm/Id for thermal noise
-XMK ns nb vssa vssa sg13_lv_nmos w=2.1u l=10u ng=3 as=0.504p ad=0.504p ps=4.24u pd=4.24u
+* feedback sink and steering
+* The sink is a self-cascode (XMK under XMKC, one gate), as is its reference in dac. A plain
+* NMOS gains about 18 %/V of drain voltage here, and the drain follows vcmi with the supply.
+* 3 x 0.7u / 8u: flicker goes as 1/L^2, and a low gm/Id for thermal noise
+XMK nk nf vssa vssa sg13_lv_nmos w=2.1u l=8u ng=3 as=0.504p ad=0.504p ps=4.24u pd=4.24u
+* 3 x 2.8u / 2u: four times XMK's W/L per finger, so XMK stays in triode
+XMKC ns nf nk vssa sg13_lv_nmos w=8.4u l=2u ng=3 as=2.016p ad=2.016p ps=12.64u pd=12.64u
 * 0.5u / 0.13u: a few mV of drop, small charge
-XSNP outp bit ns vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSNP vgp bit ns vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * same as XSNP
-XSNN outn bitn ns vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSNN vgn bitn ns vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ELD source and steering
+* same device as XMS; the reference in dac sets the ELD unit current
+XMSE pse pe vdda vdda sg13_lv_pmos w=10.5u l=10u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
+* same as XSPP
+XSPPE qp bit pse vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* same as XSPP
+XSPNE qn bitn pse vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ELD sink and steering
+* same device as XMK
+XMKE nse ne vssa vssa sg13_lv_nmos w=2.1u l=10u ng=3 as=0.504p ad=0.504p ps=4.24u pd=4.24u
+* same as XSNP
+XSNPE qp bit nse vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* same as XSNP
+XSNNE qn bitn nse vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends dac_cell
 
-* Unit: bit = (sel and en) or force, taken on the rising edge of ckd. A unit that
-* clears in reset gets en = rst_n and force = 0, one that sets gets en = 1 and force = rst.
-.subckt dac_unit sel en force ckn ckp outp outn pb nb vdda vddd vssa
-Xgate sel en force dn vddd vssa dac_aoi21
-Xcell dn ckn ckp outp outn pb nb vdda vddd vssa dac_cell
+* Unit: bit = not((not sel and en) or force), taken on the rising edge of ckd. A unit that
+* sets in reset gets en = rst_n and force = 0, one that clears gets en = 1 and force = rst.
+.subckt dac_unit sel en force ckn ckp vgp vgn qp qn pf nf pe ne vdda vddd vssa
+Xcell sel en force ckn ckp vgp vgn qp qn pf nf pe ne vdda vddd vssa dac_cell
 Cw_sel sel vssa 2f
-Cw_outp outp vssa 5f
-Cw_outn outn vssa 5f
+Cw_vgp vgp vssa 5f
+Cw_vgn vgn vssa 5f
+Cw_qp qp vssa 5f
+Cw_qn qn vssa 5f
 .ends dac_unit
