@@ -7,15 +7,16 @@ OTA loop gain with the biquad network, quantizer sum and DACs as load
 .include $ROOT/circuits/eld_dac.spice
 .include $ROOT/circuits/flash.spice
 
-* supplies, trim code and references
+* supplies, trim code and reference
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vt3 t3 0 {tb3*vdd}
 Vt2 t2 0 {tb2*vdd}
 Vt1 t1 0 {tb1*vdd}
 Vt0 t0 0 {tb0*vdd}
-Vcmo vcmo_s 0 {vdd/2}
-Vcmi vcmi 0 {0.35*vdd/1.2}
+Vrefsrc vrefsrc 0 0.4
+Rref vrefsrc vref 1k
+Cref vref 0 10p
 
 * static DAC controls
 Vsel sel 0 0
@@ -25,22 +26,21 @@ Vrst rst_n 0 0
 Vckq ckq_s 0 0
 Rckq ckq_s ckq 50
 
+* bias block of the differential loop
+Xbias vref ibn ibdac ibeld ibflash vcmo vcmi vdda 0 bias
+Edrv drv 0 vcmi 0 1
+
 * differential loop, broken at the OTA inputs
-Ibn vdda ibn 10u
-Rcmo vcmo_s vcmo 10k
-Rip vcmi vip 100
-Rin vcmi vin 100
+Rip drv vip 100
+Rin drv vin 100
 Xnet vip vin vgp vgn outp outn t3 t2 t1 t0 0 sab_network
 Vinjp gp vgp dc 0 ac 0.5
 Vinjn gn vgn dc 0 ac 0.5 180
 Xota gp gn outp outn vcmo ibn t3 t2 t1 t0 vdda 0 ota
-Idac vdda ibdac 10u
 Xdac sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n vgp vgn ibdac vdda vddd 0 dac
 XRSP outp qp 0 rppd w=1u l=15.4u b=0
 XRSN outn qn 0 rppd w=1u l=15.4u b=0
-Ield vdda ibeld 10u
 Xeld sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n qp qn ibeld vdda vddd 0 eld_dac
-Iflash vdda ibflash 10u
 Xflash qp qn ckq ibflash vcmo d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 vdda vddd 0 flash
 
 * DC servo, bench only: it holds the outputs balanced in the operating point against the
@@ -51,11 +51,13 @@ Cservo servo 0 1
 Gservop vgp 0 servo 0 1m
 Gservon 0 vgn servo 0 1m
 
+* bias block of the common-mode loop
+Xbias2 vref ibn2 ibdac2 ibeld2 ibflash2 vcmo2 vcmi2 vdda 0 bias
+Edrv2 drv2 0 vcmi2 0 1
+
 * common-mode loop, broken between the CMFB diode and the load gates
-Ibn2 vdda ibn2 10u
-Rcmo2 vcmo_s vcmo2 10k
-Rip2 vcmi vip2 100
-Rin2 vcmi vin2 100
+Rip2 drv2 vip2 100
+Rin2 drv2 vin2 100
 Xnet2 vip2 vin2 vgp2 vgn2 outp2 outn2 t3 t2 t1 t0 0 sab_network
 Xcore2 vgp2 vgn2 outp2 outn2 cmg ibn2 t3 t2 t1 t0 vdda 0 ota_core
 Xcmfb2 outp2 outn2 vcmo2 cmd ibn2 vdda 0 ota_cmfb
@@ -63,13 +65,10 @@ Vinjc cmg cmd dc 0 ac 1
 Iinjc 0 cmd dc 0 ac 0
 Cw2p outp2 0 10f
 Cw2n outn2 0 10f
-Idac2 vdda ibdac2 10u
 Xdac2 sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n vgp2 vgn2 ibdac2 vdda vddd 0 dac
 XRSP2 outp2 qp2 0 rppd w=1u l=15.4u b=0
 XRSN2 outn2 qn2 0 rppd w=1u l=15.4u b=0
-Ield2 vdda ibeld2 10u
 Xeld2 sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n qp2 qn2 ibeld2 vdda vddd 0 eld_dac
-Iflash2 vdda ibflash2 10u
 Xflash2 qp2 qn2 ckq ibflash2 vcmo2 e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 vdda vddd 0 flash
 
 * DC servo, bench only: it holds the outputs balanced in the operating point against the
@@ -126,7 +125,7 @@ alter @iinjc[acmag] = 1
 ac dec 40 1e3 10e9
 let iforward = -i(vinjc)
 let ti = (1 - iforward)/iforward
-let tcm = (ac2.tv*ti - 1)/(ac2.tv + ti + 2)
+let tcm = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tcmdb = db(tcm)
 let tcmph = cph(tcm)*180/pi
 meas ac f_cm when tcmdb=0 cross=last
@@ -137,7 +136,7 @@ echo "f_cm_mhz = $&f_cm_mhz"
 echo "cm_pm_deg = $&cm_pm_deg"
 
 wrdata ota_loop_cm.txt tcmdb tcmph
-setplot ac2
+setplot ac1
 wrdata ota_loop.txt tdb tph adb
 .endc
 .end
