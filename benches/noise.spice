@@ -40,7 +40,7 @@ XMLvcmi 0 vcmi 0 0 sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=4
 Gslow 0 xslow outp outn 1u
 Cslow xslow 0 {cslow}
 Rslow xslow 0 1e9 noisy=0
-.nodeset v(xslow)=0 v(vgp)={0.35*vdd/1.2} v(vgn)={0.35*vdd/1.2}
+.nodeset v(xslow)=0 v(vgp)={0.35*vdd/1.2} v(vgn)={0.35*vdd/1.2} v(outp)={vdd/2} v(outn)={vdd/2}
 
 * biquad at the corner's trim code
 .include $ROOT/circuits/sab.spice

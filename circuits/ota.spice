@@ -13,18 +13,21 @@ XMB2 pb ibn vssa vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XMB3 pb pb vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Cw_nb ibn vssa 5f
 
-* tail, 4 x 10 uA
-XMT tail pb vdda vdda sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+* tail, 8 x 10 uA
+XMT tail pb vdda vdda sg13_lv_pmos w=32u l=0.5u ng=8 as=7.066p ad=6.080p ps=43.53u pd=35.04u
 
-* input pair: wide for weak inversion, high gm/Id and a low gate-source drop at 0.35 V
-XM1 x1 inp tail vdda sg13_lv_pmos w=24u l=0.25u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
+* input pair
+* 216 um^2 a device for flicker noise. At 40 uA it runs at the current density of MP1 in
+* the bias cell, with its well on its source as there, so gm tracks 1/R_GM.
+XM1 x1 inp tail tail sg13_lv_pmos w=864u l=0.25u ng=48 as=158.985p ad=164.160p ps=917.67u pd=882.24u
 * same as XM1
-XM2 x2 inn tail vdda sg13_lv_pmos w=24u l=0.25u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
+XM2 x2 inn tail tail sg13_lv_pmos w=864u l=0.25u ng=48 as=158.985p ad=164.160p ps=917.67u pd=882.24u
 
-* first-stage loads, 2 x the CMFB diode: long L for first-stage gain
-XM3 x1 cmc vssa vssa sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* first-stage loads, 2 x the CMFB diode
+* 8u/2u: low gm against the pair's for noise, and a small gate load on cmc
+XM3 x1 cmc vssa vssa sg13_lv_nmos w=8u l=2u ng=2 as=2.826p ad=1.520p ps=17.41u pd=8.76u
 * same as XM3
-XM4 x2 cmc vssa vssa sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM4 x2 cmc vssa vssa sg13_lv_nmos w=8u l=2u ng=2 as=2.826p ad=1.520p ps=17.41u pd=8.76u
 
 * second stage: gm2 about 1 mS puts the output pole well above the 70 MHz UGB
 XM5 outp x1 vssa vssa sg13_lv_nmos w=10u l=0.25u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
@@ -40,10 +43,10 @@ XM8 outn pb vdda vdda sg13_lv_pmos w=48u l=0.5u ng=8 as=10.9p ad=9.12p ps=63.6u 
 XRZ1 outp z1 vssa rppd w=1u l=4u b=0
 * same as XRZ1
 XRZ2 outn z2 vssa rppd w=1u l=4u b=0
-* 0.527 pF of nominal, trimmed with C1 and C2 so that wu R1 C stays put
-XCC1 z1 x1 t3 t2 t1 t0 vssa captrim cnom=0.527p
+* 1.2 pF of nominal, trimmed with C1 and C2 so that wu R1 C stays put
+XCC1 z1 x1 t3 t2 t1 t0 vssa captrim cnom=1.2p
 * same as XCC1
-XCC2 z2 x2 t3 t2 t1 t0 vssa captrim cnom=0.527p
+XCC2 z2 x2 t3 t2 t1 t0 vssa captrim cnom=1.2p
 .ends ota_core
 
 * Common-mode feedback: rppd sense, low-gain error amplifier, diode into the loads
@@ -54,27 +57,28 @@ XCC2 z2 x2 t3 t2 t1 t0 vssa captrim cnom=0.527p
 XRS1 outp cms vssa rppd w=0.5u l=100u b=0
 * same as XRS1
 XRS2 outn cms vssa rppd w=0.5u l=100u b=0
-* 5u x 5u, about 40 fF: bypasses the sense resistors above a few MHz
-XCS1 outp cms cap_cmim w=5u l=5u
+* 12u x 12u, about 230 fF: bypasses the sense resistors above a few MHz and gives the
+* common-mode loop its phase lead at the crossing
+XCS1 outp cms cap_cmim w=12u l=12u
 * same as XCS1
-XCS2 outn cms cap_cmim w=5u l=5u
+XCS2 outn cms cap_cmim w=12u l=12u
 
-* error pair, 20 uA tail from nb
-XM11 etail nb vssa vssa sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* 8u / 0.5u: weak inversion, so the tail keeps its headroom with the pair's gates at
+* error pair, 40 uA tail from nb
+XM11 etail nb vssa vssa sg13_lv_nmos w=8u l=1u ng=4 as=2.120p ad=1.520p ps=14.12u pd=9.52u
+* 16u / 0.5u: weak inversion, so the tail keeps its headroom with the pair's gates at
 * vdda/2 = 0.54 V at ss_cold
-XM9 ed9 vcmo etail vssa sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XM9 ed9 vcmo etail vssa sg13_lv_nmos w=16u l=0.5u ng=4 as=4.240p ad=3.040p ps=26.12u pd=17.52u
 * same as XM9
-XM10 ed10 cms etail vssa sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* 4u/0.5u: diode loads keep the error amplifier's gain low
-XM12 ed10 ed10 vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM10 ed10 cms etail vssa sg13_lv_nmos w=16u l=0.5u ng=4 as=4.240p ad=3.040p ps=26.12u pd=17.52u
+* diode loads keep the error amplifier's gain low
+XM12 ed10 ed10 vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2 as=2.826p ad=1.520p ps=17.41u pd=8.76u
 * same as XM12
-XM13 ed9 ed9 vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM13 ed9 ed9 vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2 as=2.826p ad=1.520p ps=17.41u pd=8.76u
 
 * mirror of the vcmo side into the load diode: output CM up, cmc down
-XM14 cmc ed9 vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2u/1u: half of a first-stage load, so the loads carry twice the CMFB current
-XM15 cmc cmc vssa vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM14 cmc ed9 vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2 as=2.826p ad=1.520p ps=17.41u pd=8.76u
+* half of a first-stage load: 20 uA here sets the loads' 40 uA
+XM15 cmc cmc vssa vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.360p ad=1.360p ps=8.68u pd=8.68u
 Cw_cmc cmc vssa 3f
 .ends ota_cmfb
 

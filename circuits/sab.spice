@@ -13,11 +13,11 @@ XR1N vin vgn vssa rppd w=1u l=30u b=0
 XC1P outn vgp t3 t2 t1 t0 vssa captrim cnom=2.645p
 XC1N outp vgn t3 t2 t1 t0 vssa captrim cnom=2.645p
 
-* R2, 17.6 kOhm, and C2, 2.83 pF of nominal: the positive-feedback branch
+* R2, 17.6 kOhm, and C2, 2.765 pF of nominal: the positive-feedback branch
 XR2P outp xp vssa rppd w=1u l=67.9u b=0
 XR2N outn xn vssa rppd w=1u l=67.9u b=0
-XC2P xp vgp t3 t2 t1 t0 vssa captrim cnom=2.829p
-XC2N xn vgn t3 t2 t1 t0 vssa captrim cnom=2.829p
+XC2P xp vgp t3 t2 t1 t0 vssa captrim cnom=2.765p
+XC2N xn vgn t3 t2 t1 t0 vssa captrim cnom=2.765p
 
 * wire estimates
 Cw_vip vip vssa 10f
