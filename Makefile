@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SINE_RUN := build/signoff/limberbiquad.sim.mod_sine/spec/mod_sine/tt
 
-.PHONY: all sine test signoff pending corners clean
+.PHONY: all sine test signoff pending corners layout clean
 
 all: test
 
@@ -24,6 +24,10 @@ sine: $(VENV)/ready
 # tests of the measurement tools
 test: $(VENV)/ready
 	$(PYTHON) -m unittest discover -s tests -v
+
+# drawn biquad core, GDS files in build/layout
+layout:
+	$${PYTHON_EXE:-python3} layout/sab.py
 
 # whole sign-off
 signoff:

@@ -1,0 +1,438 @@
+# Drawn biquad core
+
+import math
+import os
+import re
+import sys
+
+KLAYOUT_TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path.append(os.path.join(KLAYOUT_TECH, "python"))
+sys.path.append(os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python"))
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "layout")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+
+# routing pitches (um)
+TRACK = 0.6
+TRACK_WIDTH = 0.3
+STUB = 0.28
+VIA = 0.19
+CHANNEL_MARGIN = 0.8
+DEVICE_GAP = 1.2
+TAP_WIDTH = 0.5
+
+
+# Schematic reading
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match[1]) * scale.get(match[2] or "", 1.0)
+
+
+def read_subcircuits(paths):
+    """Every .subckt in the files, as ports, default parameters, .param lines and instances."""
+    subcircuits = {}
+    for path in paths:
+        lines = []
+        for raw in open(path):
+            raw = raw.split(";")[0].rstrip()
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            elif raw and not raw.startswith("*"):
+                lines.append(raw)
+        current = None
+        for line in lines:
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                ports = [word for word in words[2:] if "=" not in word]
+                defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+                current = {"ports": ports, "defaults": defaults, "params": [], "instances": []}
+                subcircuits[words[1]] = current
+            elif keyword == ".ends":
+                current = None
+            elif keyword == ".param" and current is not None:
+                name, expression = " ".join(words[1:]).split("=", 1)
+                current["params"].append((name.strip(), expression.strip()))
+            elif current is not None and keyword[0] == "x":
+                nodes = [word for word in words[1:] if "=" not in word]
+                values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                current["instances"].append((words[0], nodes[:-1], nodes[-1], values))
+    return subcircuits
+
+
+def evaluate(expression, scope):
+    expression = expression.strip("{}")
+    expression = re.sub(r"(\d)(meg|[fpnumk])\b", lambda m: m[1] + {"f": "e-15", "p": "e-12", "n": "e-9", "u": "e-6",
+                                                                   "m": "e-3", "k": "e3", "meg": "e6"}[m[2]], expression)
+    return eval(expression, {"sqrt": math.sqrt, "__builtins__": {}}, scope)
+
+
+def flatten(subcircuits, name, nets, prefix="", values=None):
+    """Kit devices of one subcircuit with flat net names, as (name, model, nodes, sizes)."""
+    body = subcircuits[name]
+    scope = {key: spice_number(value) for key, value in body["defaults"].items()}
+    scope.update({key: spice_number(value) if not value.startswith("{") else evaluate(value, scope)
+                  for key, value in (values or {}).items()})
+    for key, expression in body["params"]:
+        scope[key] = evaluate(expression, scope)
+    mapping = dict(zip(body["ports"], nets))
+
+    def net(node):
+        if node in mapping:
+            return mapping[node]
+        return f"{prefix}{node}"
+
+    devices = []
+    for instance, nodes, model, sizes in body["instances"]:
+        flat = [net(node) for node in nodes]
+        if model in subcircuits:
+            devices += flatten(subcircuits, model, flat, f"{prefix}{instance.lower()}_", sizes)
+        else:
+            numbers = {key: evaluate(value, scope) if value.startswith("{") else spice_number(value)
+                       for key, value in sizes.items()}
+            devices.append((f"{prefix}{instance.lower()}", model, flat, numbers))
+    return devices
+
+
+# Drawing helpers
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.layers = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+    def box(self, layer, left, bottom, right, top):
+        left, bottom, right, top = (snap(value) for value in (left, bottom, right, top))
+        self.cell.shapes(self.layers[layer]).insert(db.DBox(left, bottom, right, top))
+
+    def via(self, layer, x, y, size=VIA):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, name, x, y):
+        self.box("Metal3.pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.cell.shapes(self.layers["Metal3.text"]).insert(db.DText(name, db.DTrans(x, y)))
+
+
+def snap(value, grid=0.005):
+    return round(value / grid) * grid
+
+
+def um(value):
+    return f"{value * 1e6:.4g}u"
+
+
+def pcell(layout, kind, params):
+    cell = layout.create_cell(kind, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"no PCell {kind}")
+    return cell
+
+
+# Devices with their pins
+
+class Device:
+    """A placed kit device: its cell, its box and its pins as (net, x, y, direction, stub layer)."""
+
+    def __init__(self, name, net_of):
+        self.name = name
+        self.net_of = net_of
+        self.pins = []
+        self.shapes = []
+
+    def width(self):
+        return self.right - self.left
+
+
+def make_mos(layout, name, model, nodes, sizes, fingers=None, width=None):
+    drain, gate, source, _ = nodes
+    fingers = fingers or int(sizes.get("ng", 1))
+    width = width or sizes["w"]
+    kind = "pmos" if "pmos" in model else "nmos"
+    finger_width = width / fingers
+    if finger_width < 0.3e-6 and abs(round(finger_width * 1e8) - finger_width * 1e8) > 1e-6:
+        raise ValueError(f"{name}: finger {finger_width} not on the 10 nm grid")
+    cell = pcell(layout, kind, {"w": um(width), "l": um(sizes["l"]), "ng": str(fingers)})
+    device = Device(name, None)
+    device.cell = cell
+    device.kind = kind
+    box = cell.dbbox()
+    height = finger_width * 1e6
+    strips = [shape.bbox().to_dtype(layout.dbu) for shape in cell.shapes(layout.layer(8, 0)).each()]
+    strips = sorted({(round(strip.left, 3), round(strip.right, 3)) for strip in strips})
+    gates = sorted({(round(shape.bbox().to_dtype(layout.dbu).left, 3), round(shape.bbox().to_dtype(layout.dbu).right, 3))
+                    for shape in cell.shapes(layout.layer(5, 0)).each()})
+    strap_bottom, strap_top = height + 0.10, height + 0.48
+    extra = []
+
+    # widen source and drain strips and drop a via column on each
+    for index, (left, right) in enumerate(strips):
+        middle = (left + right) / 2
+        extra.append(("Metal1", middle - 0.145, 0, middle + 0.145, height))
+        count = max(1, int((height - 0.1) / 0.5))
+        for step in range(count):
+            y = 0.145 + step * (height - 0.29) / max(count - 1, 1) if count > 1 else height / 2
+            extra.append(("Via1", middle - VIA / 2, y - VIA / 2, middle + VIA / 2, y + VIA / 2))
+        net = drain if index % 2 else source
+        device.pins.append((net, middle, 0.0, height, -1, "Metal2", STUB))
+
+    # gate strap with contacts over the fingers' end caps
+    first, last = gates[0][0], gates[-1][1]
+    if last - first < 0.3:
+        centre = (first + last) / 2
+        first, last = centre - 0.15, centre + 0.15
+    extra.append(("GatPoly", first, strap_bottom, last, strap_top))
+    contacts = max(1, int((last - first - 0.14 + 0.2) / 0.36))
+    span = last - first
+    for step in range(contacts):
+        x = first + span / 2 + (step - (contacts - 1) / 2) * 0.36
+        extra.append(("Cont", x - 0.08, height + 0.25, x + 0.08, height + 0.41))
+    extra.append(("Metal1", first + span / 2 - (contacts - 1) * 0.18 - 0.13, height + 0.20,
+                  first + span / 2 + (contacts - 1) * 0.18 + 0.13, height + 0.55))
+    if kind == "pmos":
+        extra.append(("pSD", box.left, box.bottom + 0.01, box.right, strap_top + 0.31))
+    middle = first + span / 2
+    extra.append(("Via1", middle - VIA / 2, height + 0.375 - VIA / 2, middle + VIA / 2, height + 0.375 + VIA / 2))
+    device.pins.append((gate, middle, height + 0.375, height + 0.375, +1, "Metal2", STUB))
+    device.shapes = extra
+    device.left, device.right = box.left, box.right
+    device.bottom, device.top = min(box.bottom, -0.2), max(box.top, strap_top + (0.31 if kind == "pmos" else 0))
+    return device
+
+
+def make_rppd(layout, name, nodes, sizes):
+    cell = pcell(layout, "rppd", {"w": um(sizes["w"]), "l": um(sizes["l"]), "b": "0"})
+    device = Device(name, None)
+    device.cell = cell
+    device.kind = "rppd"
+    box = cell.dbbox()
+    pads = sorted((shape.bbox().to_dtype(layout.dbu) for shape in cell.shapes(layout.layer(8, 0)).each()),
+                  key=lambda pad: pad.bottom)
+    extra = []
+    for pad, net, direction in zip(pads, nodes[:2], (-1, +1)):
+        x, y = pad.center().x, pad.center().y
+        extra.append(("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
+        device.pins.append((net, x, y, y, direction, "Metal2", STUB))
+    device.shapes = extra
+    device.left, device.right, device.bottom, device.top = box.left, box.right, box.bottom, box.top
+    return device
+
+
+def make_cmim(layout, name, nodes, sizes):
+    """A MIM unit: top plate raised to a Metal5 island above, bottom plate reached by a tab below."""
+    side_w, side_l = snap(sizes["w"] * 1e6, 0.01), snap(sizes["l"] * 1e6, 0.01)
+    cell = pcell(layout, "cmim", {"w": f"{side_w:.2f}u", "l": f"{side_l:.2f}u"})
+    device = Device(name, None)
+    device.cell = cell
+    device.kind = "cmim"
+    middle = side_w / 2
+    island = side_l + 2.1
+    extra = [
+        ("TopMetal1", middle - 0.82, side_l - 1.2, middle + 0.82, island + 0.82),
+        ("TopVia1", middle - 0.21, island - 0.21, middle + 0.21, island + 0.21),
+        ("Metal5", middle - 0.5, island - 0.5, middle + 0.5, island + 0.5),
+        ("Via4", middle - VIA / 2, island - VIA / 2, middle + VIA / 2, island + VIA / 2),
+        ("Metal5", middle - 0.5, -1.7, middle + 0.5, -0.5),
+        ("Via4", middle - VIA / 2, -1.3 - VIA / 2, middle + VIA / 2, -1.3 + VIA / 2),
+    ]
+    device.pins.append((nodes[0], middle, island, island, +1, "Metal4", STUB))
+    device.pins.append((nodes[1], middle, -1.3, -1.3, -1, "Metal4", STUB))
+    device.shapes = extra
+    device.left, device.right = -0.6, side_w + 0.6
+    device.bottom, device.top = -1.7, island + 0.82
+    return device
+
+
+def make_tap(kind, height, net):
+    """A substrate or well tie strip with a Metal2 strap down to the channel."""
+    device = Device(f"tap_{net}", None)
+    device.cell = None
+    device.kind = "tap"
+    extra = [("Activ", 0, 0, TAP_WIDTH, height)]
+    if kind == "ptap":
+        extra.append(("pSD", -0.18, -0.18, TAP_WIDTH + 0.18, height + 0.18))
+    count = int((height - 0.40) / 0.36) + 1
+    for step in range(count):
+        y = 0.17 + step * 0.36
+        extra.append(("Cont", 0.17, y, 0.33, y + 0.16))
+    extra.append(("Metal1", 0.1, 0.0, 0.4, height))
+    vias = max(1, int((height - 0.4) / 0.5) + 1)
+    for step in range(vias):
+        y = 0.2 + step * 0.5
+        extra.append(("Via1", 0.25 - VIA / 2, y - VIA / 2, 0.25 + VIA / 2, y + VIA / 2))
+    device.pins.append((net, 0.25, 0.0, height, -1, "Metal2", TAP_WIDTH))
+    device.shapes = extra
+    device.left, device.right, device.bottom, device.top = -0.18, TAP_WIDTH + 0.18, -0.18, height + 0.18
+    return device
+
+
+# Placement and wiring
+
+class Block:
+    """Rows of devices, each with its own channel below and above, and a spine per net on the left."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.draw = Drawing(layout, self.cell)
+        self.rows = []
+
+    def add_row(self, devices, tap=None, tap_net=None, well=False, gap=DEVICE_GAP):
+        self.rows.append((devices, tap, tap_net, well, gap))
+
+    def build(self, ports):
+        draw = self.draw
+        y = 0.0
+        tracks = []  # (net, y, left, right)
+        stubs = []
+
+        for devices, tap, tap_net, well, gap in self.rows:
+            height = max(device.top - device.bottom for device in devices)
+            below = sorted({pin[0] for device in devices for pin in device.pins if pin[4] < 0} |
+                           ({tap_net} if tap else set()))
+            above = sorted({pin[0] for device in devices for pin in device.pins if pin[4] > 0})
+
+            # channel below the row
+            track_y = {net: y + CHANNEL_MARGIN + index * TRACK for index, net in enumerate(below)}
+            y += CHANNEL_MARGIN * 2 + max(len(below) - 1, 0) * TRACK
+            row_bottom = y
+
+            # devices left to right, ties between them
+            x = 0.0
+            placed = []
+            if tap:
+                placed.append(make_tap(tap, height - 0.4, tap_net))
+            for device in devices:
+                placed.append(device)
+                if tap:
+                    placed.append(make_tap(tap, height - 0.4, tap_net))
+            pins = []
+            for device in placed:
+                shift_x = snap(x - device.left, 0.01)
+                shift_y = snap(row_bottom - device.bottom, 0.01)
+                if device.cell is not None:
+                    self.cell.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(shift_x, shift_y)))
+                for layer, left, bottom, right, top in device.shapes:
+                    draw.box(layer, left + shift_x, bottom + shift_y, right + shift_x, top + shift_y)
+                for net, pin_x, pin_low, pin_high, direction, layer, width in device.pins:
+                    pins.append((net, pin_x + shift_x, pin_low + shift_y, pin_high + shift_y, direction, layer, width))
+                x += device.right - device.left + gap
+            row_right = x - gap
+            row_top = row_bottom + height
+            if well:
+                draw.box("NWell", -0.5, row_bottom - 0.4, row_right + 0.5, row_top + 0.2)
+
+            # channel above the row
+            y = row_top
+            top_y = {net: y + CHANNEL_MARGIN + index * TRACK for index, net in enumerate(above)}
+            y += CHANNEL_MARGIN * 2 + max(len(above) - 1, 0) * TRACK
+
+            # stubs from each pin to its track
+            for net, pin_x, pin_low, pin_high, direction, layer, width in pins:
+                target = track_y[net] if direction < 0 else top_y[net]
+                via = "Via2" if layer == "Metal2" else "Via3"
+                low, high = (target - 0.145, pin_high) if direction < 0 else (pin_low - 0.145, target + 0.145)
+                if direction < 0:
+                    high = max(pin_high, pin_low + 0.145)
+                draw.box(layer, pin_x - width / 2, low, pin_x + width / 2, high)
+                draw.via(via, pin_x, target)
+                stubs.append((net, pin_x, target))
+
+            for net, track in list(track_y.items()) + list(top_y.items()):
+                xs = [stub[1] for stub in stubs if stub[0] == net and abs(stub[2] - track) < 1e-6]
+                tracks.append([net, track, min(xs), max(xs)])
+
+        # spines join a net's tracks and carry the ports
+        nets = sorted({track[0] for track in tracks})
+        spine_nets = [net for net in nets if net in ports or sum(track[0] == net for track in tracks) > 1]
+        spine_x = {net: -2.0 - index * TRACK for index, net in enumerate(spine_nets)}
+        for track in tracks:
+            net, track_y, left, right = track
+            if net in spine_x:
+                left = spine_x[net]
+                draw.via("Via3", left, track_y)
+            draw.box("Metal3", left - 0.2, track_y - TRACK_WIDTH / 2, right + 0.2, track_y + TRACK_WIDTH / 2)
+        for net, x in spine_x.items():
+            ys = [track[1] for track in tracks if track[0] == net]
+            draw.box("Metal4", x - 0.15, min(ys) - 0.5, x + 0.15, max(ys) + 0.5)
+        for net in ports:
+            track = next(track for track in tracks if track[0] == net)
+            draw.label(net, spine_x[net] - 0.2 - 0.15 if False else (track[2] + track[3]) / 2, track[1])
+        return self.cell
+
+
+# The two drawn cells
+
+def build(layout):
+    circuits = os.path.join(ROOT, "circuits")
+    subcircuits = read_subcircuits([os.path.join(circuits, name) for name in ("captrim.spice", "ota.spice", "sab.spice")])
+    cells = {}
+    for name in ("ota", "sab_network"):
+        ports = subcircuits[name]["ports"]
+        devices = flatten(subcircuits, name, ports)
+        cells[name] = draw_block(layout, name, ports, devices)
+    return cells
+
+
+def draw_block(layout, name, ports, devices):
+    block = Block(layout, name)
+    made = {"nmos": [], "pmos": [], "rppd": [], "cmim": []}
+    for device_name, model, nodes, sizes in devices:
+        if "mos" in model:
+            kind = "pmos" if "pmos" in model else "nmos"
+            fingers = int(sizes.get("ng", 1))
+            if fingers % 2 == 0 and fingers >= 2 and re.search(r"_xm(1|2|9|10)$", device_name):
+                halves = [make_mos(layout, f"{device_name}_{part}", model, nodes, sizes, fingers // 2, sizes["w"] / 2)
+                          for part in "ab"]
+                made[kind].append((device_name, halves))
+            else:
+                made[kind].append((device_name, [make_mos(layout, device_name, model, nodes, sizes)]))
+        elif model == "rppd":
+            made["rppd"].append((device_name, [make_rppd(layout, device_name, nodes, sizes)]))
+        elif model == "cap_cmim":
+            made["cmim"].append((device_name, [make_cmim(layout, device_name, nodes, sizes)]))
+
+    for kind, tap, well in (("nmos", "ptap", False), ("pmos", "ntap", True)):
+        row = [piece for _, pieces in made[kind] for piece in pieces]
+        if row:
+            block.add_row(row, tap, "vssa" if tap == "ptap" else "vdda", well)
+    if made["rppd"]:
+        block.add_row([piece for _, pieces in made["rppd"] for piece in pieces])
+    units = [piece for _, pieces in made["cmim"] for piece in pieces]
+    for start in range(0, len(units), 12):
+        block.add_row(units[start:start + 12], gap=1.6)
+    return block.build(ports)
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    cells = build(layout)
+    for name, cell in cells.items():
+        print(f"{name}: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
+        path = os.path.join(OUT, f"{name}.gds")
+        layout.write(path, db.SaveLayoutOptions(), ) if False else None
+        single = db.SaveLayoutOptions()
+        single.add_cell(cell.cell_index())
+        layout.write(path, single)
+        print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()
