@@ -1,0 +1,114 @@
+Drawn biquad core: OTA loop gain with its bias, network, quantizer sum and DACs as load
+.param code=7
+.param tb3={floor(code/8)} tb2={floor(code/4)-2*floor(code/8)} tb1={floor(code/2)-2*floor(code/4)} tb0={code-2*floor(code/2)}
+
+.include $ROOT/circuits/sab.spice
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/dac_unit.spice
+.include $ROOT/circuits/dac.spice
+.include $ROOT/circuits/eld_dac.spice
+.include $ROOT/circuits/comparator.spice
+.include $ROOT/circuits/flash.spice
+
+* supplies and trim code
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Vt3 t3 0 {tb3*vdd}
+Vt2 t2 0 {tb2*vdd}
+Vt1 t1 0 {tb1*vdd}
+Vt0 t0 0 {tb0*vdd}
+
+* reference and bias block
+Vrefsrc vrefsrc 0 0.4
+Rref vrefsrc vref 1k
+Cref vref 0 10p
+Xbias vref ibn ibdac ibeld ibflash vcmo vcmi vdda 0 bias
+
+* static DAC controls
+Vsel sel 0 0
+Vckd ckd_s 0 {vddd}
+Rckd ckd_s ckd 50
+Vrst rst_n 0 0
+Vckq ckq_s 0 0
+Rckq ckq_s ckq 50
+
+* differential loop, broken between the network's virtual grounds and the OTA inputs
+Rip vcmi vip 100
+Rin vcmi vin 100
+Xnet vip vin vgp vgn outp outn t3 t2 t1 t0 0 sab_network
+Vinjp gp vgp dc 0 ac 0.5
+Vinjn gn vgn dc 0 ac 0.5 180
+Xota gp gn outp outn vcmo ibn t3 t2 t1 t0 vdda 0 ota
+Xdac sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n vgp vgn ibdac vdda vddd 0 dac
+XRSP outp qp 0 rppd w=1u l=15.4u b=0
+XRSN outn qn 0 rppd w=1u l=15.4u b=0
+Xeld sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n qp qn ibeld vdda vddd 0 eld_dac
+Xflash qp qn ckq ibflash vcmo d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 vdda vddd 0 flash
+
+* DC servo, bench only: it holds the outputs balanced in the operating point against the
+* DAC's odd unit, and its 1e9 s time constant takes it out of every ac frequency
+Esense esense 0 outp outn 1
+Rservo esense servo 1e9
+Cservo servo 0 1
+Gservop vgp 0 servo 0 1m
+Gservon 0 vgn servo 0 1m
+
+* passive spread, bench only, for the trim code
+Vrtest rtest 0 1
+XRtest rtest 0 0 rppd w=1u l=30u b=0
+Vctest ctest 0 dc 0 ac 1
+XCtest ctest 0 cap_cmim w=40u l=40u
+
+.control
+* Set the code that trims R x C back to typical (code 7 there) from the passive spread.
+op
+let rtest = -1/i(vrtest)
+let vt = v(vdda)
+set rtest = "$&rtest"
+set vt = "$&vt"
+ac lin 1 1e6 1e6
+let ctest = imag(-i(vctest))/(2*pi*1e6)
+let spread = $rtest*ctest/(7777.5*2.4064e-12)
+let code = floor((1.0313/spread - 0.77)/0.03733 + 0.5)
+let code = (code gt 15)*15 + (code le 15)*code
+let code = (code gt 0)*code
+echo "spread = $&spread"
+echo "code = $&code"
+let bit3 = floor(code/8)
+let bit2 = floor(code/4) - 2*bit3
+let bit1 = floor(code/2) - 4*bit3 - 2*bit2
+let bit0 = code - 8*bit3 - 4*bit2 - 2*bit1
+alter vt3 = $&bit3*$vt
+alter vt2 = $&bit2*$vt
+alter vt1 = $&bit1*$vt
+alter vt0 = $&bit0*$vt
+
+save outp outn vgp vgn gp gn i(vdda)
+
+* operating point
+op
+let vocm = (v(outp)+v(outn))/2
+echo "vocm_v = $&vocm"
+
+ac dec 40 1e3 10e9
+
+* open-loop gain of the OTA
+let a = (v(outp)-v(outn))/(v(gp)-v(gn))
+let adb = db(a)
+meas ac ugb_hz when adb=0 fall=1
+let ugb_mhz = ugb_hz/1e6
+echo "ugb_mhz = $&ugb_mhz"
+
+* differential return ratio
+let t = -(v(vgp)-v(vgn))/(v(gp)-v(gn))
+let tdb = db(t)
+let tph = cph(t)*180/pi
+
+* phase margin at the highest crossing above 30 MHz
+meas ac f_cross when tdb=0 cross=last from=30e6
+meas ac ph_cross find tph at=f_cross
+let pm_deg = 180 + ph_cross - 360*floor((360 + ph_cross)/360)
+echo "pm_deg = $&pm_deg"
+wrdata sab_loop.txt tdb tph adb
+.endc
+.end
