@@ -291,8 +291,8 @@ class Block:
         self.draw = Drawing(layout, self.cell)
         self.rows = []
 
-    def add_row(self, devices, tap=None, tap_net=None, well=False, gap=DEVICE_GAP):
-        self.rows.append((devices, tap, tap_net, well, gap))
+    def add_row(self, devices, tap=None, tap_net=None, well=False, gap=DEVICE_GAP, pitch=None):
+        self.rows.append((devices, tap, tap_net, well, gap, pitch))
 
     def build(self, ports):
         draw = self.draw
@@ -300,7 +300,7 @@ class Block:
         tracks = []  # (net, y, left, right)
         stubs = []
 
-        for devices, tap, tap_net, well, gap in self.rows:
+        for devices, tap, tap_net, well, gap, pitch in self.rows:
             height = max(device.top - device.bottom for device in devices)
             below = sorted({pin[0] for device in devices for pin in device.pins if pin[4] < 0} |
                            ({tap_net} if tap else set()))
@@ -322,7 +322,8 @@ class Block:
                     placed.append(make_tap(tap, height - 0.4, tap_net))
             pins = []
             for device in placed:
-                shift_x = snap(x - device.left, 0.01)
+                slot = pitch if pitch and device.kind != "tap" else device.right - device.left
+                shift_x = snap(x + (slot - (device.right - device.left)) / 2 - device.left, 0.01)
                 shift_y = snap(row_bottom - device.bottom, 0.01)
                 if device.cell is not None:
                     self.cell.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(shift_x, shift_y)))
@@ -330,7 +331,7 @@ class Block:
                     draw.box(layer, left + shift_x, bottom + shift_y, right + shift_x, top + shift_y)
                 for net, pin_x, pin_low, pin_high, direction, layer, width in device.pins:
                     pins.append((net, pin_x + shift_x, pin_low + shift_y, pin_high + shift_y, direction, layer, width))
-                x += device.right - device.left + gap
+                x += slot + gap
             row_right = x - gap
             row_top = row_bottom + height
             if well:
@@ -384,38 +385,143 @@ def build(layout):
     for name in ("ota", "sab_network"):
         ports = subcircuits[name]["ports"]
         devices = flatten(subcircuits, name, ports)
-        cells[name] = draw_block(layout, name, ports, devices)
+        cells[name] = (draw_ota if name == "ota" else draw_network)(layout, ports, devices)
     return cells
 
 
-def draw_block(layout, name, ports, devices):
-    block = Block(layout, name)
-    made = {"nmos": [], "pmos": [], "rppd": [], "cmim": []}
-    for device_name, model, nodes, sizes in devices:
+def make_all(layout, devices):
+    """Every device of a cell by name; the pairs that must match are split into halves a and b."""
+    made = {}
+    for name, model, nodes, sizes in devices:
         if "mos" in model:
-            kind = "pmos" if "pmos" in model else "nmos"
             fingers = int(sizes.get("ng", 1))
-            if fingers % 2 == 0 and fingers >= 2 and re.search(r"_xm(1|2|9|10)$", device_name):
-                halves = [make_mos(layout, f"{device_name}_{part}", model, nodes, sizes, fingers // 2, sizes["w"] / 2)
-                          for part in "ab"]
-                made[kind].append((device_name, halves))
+            if fingers % 2 == 0 and re.fullmatch(r"xcore_xm[12]|xcmfb_xm(9|10)", name):
+                for part in "ab":
+                    made[f"{name}_{part}"] = make_mos(layout, f"{name}_{part}", model, nodes, sizes, fingers // 2,
+                                                      sizes["w"] / 2)
             else:
-                made[kind].append((device_name, [make_mos(layout, device_name, model, nodes, sizes)]))
+                made[name] = make_mos(layout, name, model, nodes, sizes)
         elif model == "rppd":
-            made["rppd"].append((device_name, [make_rppd(layout, device_name, nodes, sizes)]))
+            made[name] = make_rppd(layout, name, nodes, sizes)
         elif model == "cap_cmim":
-            made["cmim"].append((device_name, [make_cmim(layout, device_name, nodes, sizes)]))
+            made[name] = make_cmim(layout, name, nodes, sizes)
+    return made, {name: sizes for name, _, _, sizes in devices}
 
-    for kind, tap, well in (("nmos", "ptap", False), ("pmos", "ntap", True)):
-        row = [piece for _, pieces in made[kind] for piece in pieces]
-        if row:
-            block.add_row(row, tap, "vssa" if tap == "ptap" else "vdda", well)
-    if made["rppd"]:
-        block.add_row([piece for _, pieces in made["rppd"] for piece in pieces])
-    units = [piece for _, pieces in made["cmim"] for piece in pieces]
-    for start in range(0, len(units), 12):
-        block.add_row(units[start:start + 12], gap=1.6)
+
+def pick(made, *names):
+    return [made.pop(name) for name in names if name in made]
+
+
+def switched_units(made, bank):
+    """A trim bank's unit capacitors by bit, 1, 2, 4 and 8 of them."""
+    units = {}
+    for name in sorted(made):
+        match = re.fullmatch(rf"{bank}_xc([0-3])[a-h]?", name)
+        if match:
+            units.setdefault(int(match[1]), []).append(made.pop(name))
+    return units
+
+
+def centroid_array(layout, banks, columns, dummy_sizes):
+    """Rows of unit capacitors in which every bank's bits share the array's centre.
+
+    Slots pair up through the centre. Each bank takes every len(banks)-th pair, and within a
+    bank the largest bits take the pairs first, so each bit's units are symmetric about the
+    centre too. A slot left over holds a dummy."""
+    count = sum(len(units) for bank in banks for units in bank.values())
+    rows = -(-(count + len(banks)) // columns)
+    rows += rows % 2
+    slots = rows * columns
+    pairs = [(index, slots - 1 - index) for index in range(slots // 2)]
+    grid = [None] * slots
+    queues = []
+    for bank in banks:
+        queue = []
+        for bit in sorted(bank, reverse=True):
+            queue += bank[bit]
+        queues.append(queue)
+    for number, (first, second) in enumerate(pairs):
+        row, column = divmod(first, columns)
+        queue = queues[(column + row * (len(banks) // 2)) % len(banks)]
+        for slot in (first, second):
+            if queue:
+                grid[slot] = queue.pop(0)
+    leftover = [unit for queue in queues for unit in queue]
+    for slot in range(slots):
+        if grid[slot] is None:
+            grid[slot] = leftover.pop(0) if leftover else make_cmim(layout, f"dummy_{slot}", ["vssa", "vssa"], dummy_sizes)
+    ring = [make_cmim(layout, f"ring_{index}", ["vssa", "vssa"], dummy_sizes) for index in range(columns + 2)]
+    body = [[make_cmim(layout, f"edge_{row}_a", ["vssa", "vssa"], dummy_sizes)] + grid[row * columns:(row + 1) * columns]
+            + [make_cmim(layout, f"edge_{row}_b", ["vssa", "vssa"], dummy_sizes)] for row in range(rows)]
+    top = [make_cmim(layout, f"ring_top_{index}", ["vssa", "vssa"], dummy_sizes) for index in range(columns + 2)]
+    return [ring] + body + [top]
+
+
+def draw_ota(layout, ports, devices):
+    block = Block(layout, "ota")
+    made, sizes = make_all(layout, devices)
+
+    # Miller capacitors: fixed parts at the ends, units in common centroid
+    pitch = max(device.right - device.left for name, device in made.items() if re.search(r"xcc._xc\d", name))
+    banks = [switched_units(made, "xcore_xcc1"), switched_units(made, "xcore_xcc2")]
+    unit = sizes[next(name for name in sizes if re.search(r"xcc1_xc0$", name))]
+    for row in centroid_array(layout, banks, 8, unit):
+        block.add_row(row, gap=1.6, pitch=pitch)
+    block.add_row(pick(made, "xcore_xcc1_xcf", "xcore_xcc2_xcf"), gap=2.0)
+
+    # trim switches, core and CMFB NMOS with the nulling resistors
+    block.add_row(pick(made, *[f"xcore_xcc{side}_xm{bit}" for side in (1, 2) for bit in range(4)]), "ptap", "vssa")
+    block.add_row(pick(made, "xcore_xrz1", "xcore_xm5", "xcore_xm3", "xcore_xmb1", "xcore_xmb2", "xcore_xm4",
+                       "xcore_xm6", "xcore_xrz2"), "ptap", "vssa")
+    block.add_row(pick(made, "xcmfb_xm15", "xcmfb_xm9_a", "xcmfb_xm10_a", "xcmfb_xm11", "xcmfb_xm10_b",
+                       "xcmfb_xm9_b"), "ptap", "vssa")
+
+    # CMFB sense
+    block.add_row(pick(made, "xcmfb_xcs1", "xcmfb_xrs1", "xcmfb_xrs2", "xcmfb_xcs2"))
+
+    # PMOS: CMFB loads, bias, input pair about the tail, second-stage sources
+    block.add_row(pick(made, "xcmfb_xm12", "xcmfb_xm13", "xcmfb_xm14", "xcore_xmb3", "xcore_xm7", "xcore_xm1_a",
+                       "xcore_xm2_a", "xcore_xmt", "xcore_xm2_b", "xcore_xm1_b", "xcore_xm8"), "ntap", "vdda", True)
+    if made:
+        raise RuntimeError(f"ota: not placed: {sorted(made)}")
     return block.build(ports)
+
+
+def draw_network(layout, ports, devices):
+    block = Block(layout, "sab_network")
+    made, sizes = make_all(layout, devices)
+
+    # C1 and C2 units in common centroid
+    banks = [switched_units(made, name) for name in ("xc1p", "xc2p", "xc1n", "xc2n")]
+    pitch = max(unit.right - unit.left for bank in banks for units in bank.values() for unit in units)
+    for row in centroid_array(layout, banks, 8, sizes["xc1p_xc0"]):
+        block.add_row(row, gap=1.6, pitch=pitch)
+
+    # fixed parts, C1 outside C2 so that both pairs share the centre
+    block.add_row(pick(made, "xc1p_xcf", "xc2p_xcf", "xc2n_xcf", "xc1n_xcf"), gap=2.0)
+
+    # trim switches
+    block.add_row(pick(made, *[f"{bank}_xm{bit}" for bank in ("xc1p", "xc2p", "xc2n", "xc1n") for bit in range(4)]),
+                  "ptap", "vssa")
+
+    # R1 and R2 side by side between dummies of R1's size
+    dummy = {"w": sizes["xr1p"]["w"], "l": sizes["xr1p"]["l"]}
+    block.add_row([make_rppd(layout, "dummy_r_a", ["vssa", "vssa"], dummy)]
+                  + pick(made, "xr1p", "xr2p", "xr2n", "xr1n")
+                  + [make_rppd(layout, "dummy_r_b", ["vssa", "vssa"], dummy)], gap=2.0)
+    if made:
+        raise RuntimeError(f"sab_network: not placed: {sorted(made)}")
+    return block.build(ports)
+
+
+def picture(path, png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(path)
+    view.load_layer_props(os.path.join(KLAYOUT_TECH, "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 900, 700)
 
 
 def main():
@@ -427,11 +533,25 @@ def main():
     for name, cell in cells.items():
         print(f"{name}: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
         path = os.path.join(OUT, f"{name}.gds")
-        layout.write(path, db.SaveLayoutOptions(), ) if False else None
         single = db.SaveLayoutOptions()
         single.add_cell(cell.cell_index())
         layout.write(path, single)
         print(f"wrote {path}")
+
+    # both cells side by side, for a picture
+    top = layout.create_cell("sab")
+    network = cells["sab_network"].dbbox()
+    ota = cells["ota"].dbbox()
+    top.insert(db.DCellInstArray(cells["sab_network"].cell_index(), db.DTrans(-network.left, -network.bottom)))
+    top.insert(db.DCellInstArray(cells["ota"].cell_index(), db.DTrans(network.width() + 10 - ota.left, -ota.bottom)))
+    path = os.path.join(OUT, "sab.gds")
+    both = db.SaveLayoutOptions()
+    both.add_cell(top.cell_index())
+    layout.write(path, both)
+    print(f"wrote {path}")
+    if len(sys.argv) > 2 and sys.argv[1] == "--png":
+        picture(path, sys.argv[2])
+        print(f"wrote {sys.argv[2]}")
 
 
 if __name__ == "__main__":
