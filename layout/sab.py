@@ -23,7 +23,7 @@ LAYERS = {
 }
 
 # routing pitches (um)
-TRACK = 0.6
+TRACK = 0.8
 TRACK_WIDTH = 0.3
 STUB = 0.28
 VIA = 0.19
@@ -117,6 +117,11 @@ class Drawing:
         self.layers = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
     def box(self, layer, left, bottom, right, top):
+        if "Via" in layer:
+            # Snap a cut by its centre, so that its size stays exact.
+            half_x, half_y = (right - left) / 2, (top - bottom) / 2
+            x, y = snap((left + right) / 2), snap((bottom + top) / 2)
+            left, bottom, right, top = x - half_x, y - half_y, x + half_x, y + half_y
         left, bottom, right, top = (snap(value) for value in (left, bottom, right, top))
         self.cell.shapes(self.layers[layer]).insert(db.DBox(left, bottom, right, top))
 
@@ -282,6 +287,23 @@ def make_tap(kind, height, net):
 
 # Placement and wiring
 
+POSITIVE = re.compile(r"(^|_)(x1|z1|outp|inp|vgp|vip|xp|ed9)$|xcc1_|xc1p_|xc2p_")
+NEGATIVE = re.compile(r"(^|_)(x2|z2|outn|inn|vgn|vin|xn|ed10)$|xcc2_|xc1n_|xc2n_")
+
+
+def channel_order(nets):
+    """Tracks of a channel with the two halves of the differential circuit kept apart.
+
+    The positive side's nets go below, the negative side's above, and the shared nets in
+    between, so no pair runs on neighbouring tracks."""
+    positive = sorted(net for net in nets if POSITIVE.search(net))
+    negative = sorted(net for net in nets if NEGATIVE.search(net) and net not in positive)
+    shared = sorted(net for net in nets if net not in positive and net not in negative)
+    if positive and negative and not shared:
+        shared = [None]
+    return positive + shared + negative
+
+
 class Block:
     """Rows of devices, each with its own channel below and above, and a spine per net on the left."""
 
@@ -302,12 +324,12 @@ class Block:
 
         for devices, tap, tap_net, well, gap, pitch in self.rows:
             height = max(device.top - device.bottom for device in devices)
-            below = sorted({pin[0] for device in devices for pin in device.pins if pin[4] < 0} |
-                           ({tap_net} if tap else set()))
-            above = sorted({pin[0] for device in devices for pin in device.pins if pin[4] > 0})
+            below = channel_order({pin[0] for device in devices for pin in device.pins if pin[4] < 0} |
+                                  ({tap_net} if tap else set()))
+            above = channel_order({pin[0] for device in devices for pin in device.pins if pin[4] > 0})
 
             # channel below the row
-            track_y = {net: y + CHANNEL_MARGIN + index * TRACK for index, net in enumerate(below)}
+            track_y = {net: y + CHANNEL_MARGIN + index * TRACK for index, net in enumerate(below) if net}
             y += CHANNEL_MARGIN * 2 + max(len(below) - 1, 0) * TRACK
             row_bottom = y
 
@@ -339,7 +361,7 @@ class Block:
 
             # channel above the row
             y = row_top
-            top_y = {net: y + CHANNEL_MARGIN + index * TRACK for index, net in enumerate(above)}
+            top_y = {net: y + CHANNEL_MARGIN + index * TRACK for index, net in enumerate(above) if net}
             y += CHANNEL_MARGIN * 2 + max(len(above) - 1, 0) * TRACK
 
             # stubs from each pin to its track
