@@ -381,7 +381,8 @@ class Block:
 
         # spines join a net's tracks and carry the ports
         nets = sorted({track[0] for track in tracks})
-        spine_nets = [net for net in nets if net in ports or sum(track[0] == net for track in tracks) > 1]
+        spine_nets = [net for net in channel_order([net for net in nets if net in ports or
+                                                    sum(track[0] == net for track in tracks) > 1]) if net]
         spine_x = {net: -2.0 - index * TRACK for index, net in enumerate(spine_nets)}
         for track in tracks:
             net, track_y, left, right = track
@@ -404,10 +405,11 @@ def build(layout):
     circuits = os.path.join(ROOT, "circuits")
     subcircuits = read_subcircuits([os.path.join(circuits, name) for name in ("captrim.spice", "ota.spice", "sab.spice")])
     cells = {}
-    for name in ("ota", "sab_network"):
+    for name, prefix, draw in (("ota_core", "xcore_", draw_core), ("ota_cmfb", "xcmfb_", draw_cmfb),
+                               ("sab_network", "", draw_network)):
         ports = subcircuits[name]["ports"]
-        devices = flatten(subcircuits, name, ports)
-        cells[name] = (draw_ota if name == "ota" else draw_network)(layout, ports, devices)
+        devices = flatten(subcircuits, name, ports, prefix)
+        cells[name] = draw(layout, ports, devices)
     return cells
 
 
@@ -479,33 +481,45 @@ def centroid_array(layout, banks, columns, dummy_sizes):
     return [ring] + body + [top]
 
 
-def draw_ota(layout, ports, devices):
-    block = Block(layout, "ota")
+def draw_core(layout, ports, devices):
+    block = Block(layout, "ota_core")
     made, sizes = make_all(layout, devices)
 
-    # Miller capacitors: fixed parts at the ends, units in common centroid
+    # Miller capacitors: units in common centroid, then the fixed parts
     pitch = max(device.right - device.left for name, device in made.items() if re.search(r"xcc._xc\d", name))
     banks = [switched_units(made, "xcore_xcc1"), switched_units(made, "xcore_xcc2")]
-    unit = sizes[next(name for name in sizes if re.search(r"xcc1_xc0$", name))]
-    for row in centroid_array(layout, banks, 8, unit):
+    for row in centroid_array(layout, banks, 8, sizes["xcore_xcc1_xc0"]):
         block.add_row(row, gap=1.6, pitch=pitch)
     block.add_row(pick(made, "xcore_xcc1_xcf", "xcore_xcc2_xcf"), gap=2.0)
 
-    # trim switches, core and CMFB NMOS with the nulling resistors
+    # trim switches, then the NMOS with the nulling resistors at the ends
     block.add_row(pick(made, *[f"xcore_xcc{side}_xm{bit}" for side in (1, 2) for bit in range(4)]), "ptap", "vssa")
     block.add_row(pick(made, "xcore_xrz1", "xcore_xm5", "xcore_xm3", "xcore_xmb1", "xcore_xmb2", "xcore_xm4",
                        "xcore_xm6", "xcore_xrz2"), "ptap", "vssa")
+
+    # PMOS: bias, input pair about the tail, second-stage sources
+    block.add_row(pick(made, "xcore_xmb3", "xcore_xm7", "xcore_xm1_a", "xcore_xm2_a", "xcore_xmt", "xcore_xm2_b",
+                       "xcore_xm1_b", "xcore_xm8"), "ntap", "vdda", True)
+    if made:
+        raise RuntimeError(f"ota_core: not placed: {sorted(made)}")
+    return block.build(ports)
+
+
+def draw_cmfb(layout, ports, devices):
+    block = Block(layout, "ota_cmfb")
+    made, _ = make_all(layout, devices)
+
+    # error pair about its tail, with the load diode
     block.add_row(pick(made, "xcmfb_xm15", "xcmfb_xm9_a", "xcmfb_xm10_a", "xcmfb_xm11", "xcmfb_xm10_b",
                        "xcmfb_xm9_b"), "ptap", "vssa")
 
-    # CMFB sense
+    # output sense
     block.add_row(pick(made, "xcmfb_xcs1", "xcmfb_xrs1", "xcmfb_xrs2", "xcmfb_xcs2"))
 
-    # PMOS: CMFB loads, bias, input pair about the tail, second-stage sources
-    block.add_row(pick(made, "xcmfb_xm12", "xcmfb_xm13", "xcmfb_xm14", "xcore_xmb3", "xcore_xm7", "xcore_xm1_a",
-                       "xcore_xm2_a", "xcore_xmt", "xcore_xm2_b", "xcore_xm1_b", "xcore_xm8"), "ntap", "vdda", True)
+    # PMOS loads and mirror
+    block.add_row(pick(made, "xcmfb_xm12", "xcmfb_xm13", "xcmfb_xm14"), "ntap", "vdda", True)
     if made:
-        raise RuntimeError(f"ota: not placed: {sorted(made)}")
+        raise RuntimeError(f"ota_cmfb: not placed: {sorted(made)}")
     return block.build(ports)
 
 
@@ -560,12 +574,13 @@ def main():
         layout.write(path, single)
         print(f"wrote {path}")
 
-    # both cells side by side, for a picture
+    # the cells side by side, for a picture
     top = layout.create_cell("sab")
-    network = cells["sab_network"].dbbox()
-    ota = cells["ota"].dbbox()
-    top.insert(db.DCellInstArray(cells["sab_network"].cell_index(), db.DTrans(-network.left, -network.bottom)))
-    top.insert(db.DCellInstArray(cells["ota"].cell_index(), db.DTrans(network.width() + 10 - ota.left, -ota.bottom)))
+    x = 0.0
+    for name in ("sab_network", "ota_core", "ota_cmfb"):
+        box = cells[name].dbbox()
+        top.insert(db.DCellInstArray(cells[name].cell_index(), db.DTrans(snap(x - box.left, 0.01), snap(-box.bottom, 0.01))))
+        x += box.width() + 10
     path = os.path.join(OUT, "sab.gds")
     both = db.SaveLayoutOptions()
     both.add_cell(top.cell_index())
