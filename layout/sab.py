@@ -151,16 +151,17 @@ def pcell(layout, kind, params):
 # Devices with their pins
 
 class Device:
-    """A placed kit device: its cell, its box and its pins as (net, x, y, direction, stub layer)."""
+    """A kit device or a tie with its extra shapes, its box and its pins.
 
-    def __init__(self, name, net_of):
+    A pin is (net, x, lowest y, highest y, direction, stub layer, stub width); direction -1
+    sends its stub to the channel below the row, +1 to the one above."""
+
+    def __init__(self, name, kind, cell=None):
         self.name = name
-        self.net_of = net_of
+        self.kind = kind
+        self.cell = cell
         self.pins = []
         self.shapes = []
-
-    def width(self):
-        return self.right - self.left
 
 
 def make_mos(layout, name, model, nodes, sizes, fingers=None, width=None):
@@ -172,9 +173,7 @@ def make_mos(layout, name, model, nodes, sizes, fingers=None, width=None):
     if finger_width < 0.3e-6 and abs(round(finger_width * 1e8) - finger_width * 1e8) > 1e-6:
         raise ValueError(f"{name}: finger {finger_width} not on the 10 nm grid")
     cell = pcell(layout, kind, {"w": um(width), "l": um(sizes["l"]), "ng": str(fingers)})
-    device = Device(name, None)
-    device.cell = cell
-    device.kind = kind
+    device = Device(name, kind, cell)
     box = cell.dbbox()
     height = finger_width * 1e6
     strips = [shape.bbox().to_dtype(layout.dbu) for shape in cell.shapes(layout.layer(8, 0)).each()]
@@ -221,9 +220,7 @@ def make_mos(layout, name, model, nodes, sizes, fingers=None, width=None):
 
 def make_rppd(layout, name, nodes, sizes):
     cell = pcell(layout, "rppd", {"w": um(sizes["w"]), "l": um(sizes["l"]), "b": "0"})
-    device = Device(name, None)
-    device.cell = cell
-    device.kind = "rppd"
+    device = Device(name, "rppd", cell)
     box = cell.dbbox()
     pads = sorted((shape.bbox().to_dtype(layout.dbu) for shape in cell.shapes(layout.layer(8, 0)).each()),
                   key=lambda pad: pad.bottom)
@@ -241,9 +238,7 @@ def make_cmim(layout, name, nodes, sizes):
     """A MIM unit: top plate raised to a Metal5 island above, bottom plate reached by a tab below."""
     side_w, side_l = snap(sizes["w"] * 1e6, 0.01), snap(sizes["l"] * 1e6, 0.01)
     cell = pcell(layout, "cmim", {"w": f"{side_w:.2f}u", "l": f"{side_l:.2f}u"})
-    device = Device(name, None)
-    device.cell = cell
-    device.kind = "cmim"
+    device = Device(name, "cmim", cell)
     middle = side_w / 2
     island = side_l + 2.1
     extra = [
@@ -264,9 +259,7 @@ def make_cmim(layout, name, nodes, sizes):
 
 def make_tap(kind, height, net):
     """A substrate or well tie strip with a Metal2 strap down to the channel."""
-    device = Device(f"tap_{net}", None)
-    device.cell = None
-    device.kind = "tap"
+    device = Device(f"tap_{net}", "tap")
     extra = [("Activ", 0, 0, TAP_WIDTH, height)]
     if kind == "ptap":
         extra.append(("pSD", -0.18, -0.18, TAP_WIDTH + 0.18, height + 0.18))
@@ -395,7 +388,7 @@ class Block:
             draw.box("Metal4", x - 0.15, min(ys) - 0.5, x + 0.15, max(ys) + 0.5)
         for net in ports:
             track = next(track for track in tracks if track[0] == net)
-            draw.label(net, spine_x[net] - 0.2 - 0.15 if False else (track[2] + track[3]) / 2, track[1])
+            draw.label(net, (track[2] + track[3]) / 2, track[1])
         return self.cell
 
 
@@ -419,10 +412,12 @@ def make_all(layout, devices):
     for name, model, nodes, sizes in devices:
         if "mos" in model:
             fingers = int(sizes.get("ng", 1))
-            if fingers % 2 == 0 and re.fullmatch(r"xcore_xm[12]|xcmfb_xm(9|10)", name):
-                for part in "ab":
-                    made[f"{name}_{part}"] = make_mos(layout, f"{name}_{part}", model, nodes, sizes, fingers // 2,
-                                                      sizes["w"] / 2)
+            if re.fullmatch(r"xcore_xm[12]|xcmfb_xm(9|10)", name):
+                # An odd finger count can't be halved: the whole device then takes the place of half a.
+                parts = "ab" if fingers % 2 == 0 else "a"
+                for part in parts:
+                    made[f"{name}_{part}"] = make_mos(layout, f"{name}_{part}", model, nodes, sizes,
+                                                      fingers // len(parts), sizes["w"] / len(parts))
             else:
                 made[name] = make_mos(layout, name, model, nodes, sizes)
         elif model == "rppd":
@@ -430,6 +425,16 @@ def make_all(layout, devices):
         elif model == "cap_cmim":
             made[name] = make_cmim(layout, name, nodes, sizes)
     return made, {name: sizes for name, _, _, sizes in devices}
+
+
+def place_rest(block, made):
+    """Devices that the plan does not name yet, in rows of their own kind."""
+    for kind, tap, net, well in (("nmos", "ptap", "vssa", False), ("pmos", "ntap", "vdda", True),
+                                 ("rppd", None, None, False), ("cmim", None, None, False)):
+        rest = [made.pop(name) for name in sorted(made) if made[name].kind == kind]
+        if rest:
+            print(f"{block.cell.name}: placed by kind: {', '.join(device.name for device in rest)}")
+            block.add_row(rest, tap, net, well)
 
 
 def pick(made, *names):
@@ -500,8 +505,7 @@ def draw_core(layout, ports, devices):
     # PMOS: bias, input pair about the tail, second-stage sources
     block.add_row(pick(made, "xcore_xmb3", "xcore_xm7", "xcore_xm1_a", "xcore_xm2_a", "xcore_xmt", "xcore_xm2_b",
                        "xcore_xm1_b", "xcore_xm8"), "ntap", "vdda", True)
-    if made:
-        raise RuntimeError(f"ota_core: not placed: {sorted(made)}")
+    place_rest(block, made)
     return block.build(ports)
 
 
@@ -518,8 +522,7 @@ def draw_cmfb(layout, ports, devices):
 
     # PMOS loads and mirror
     block.add_row(pick(made, "xcmfb_xm12", "xcmfb_xm13", "xcmfb_xm14"), "ntap", "vdda", True)
-    if made:
-        raise RuntimeError(f"ota_cmfb: not placed: {sorted(made)}")
+    place_rest(block, made)
     return block.build(ports)
 
 
@@ -545,8 +548,7 @@ def draw_network(layout, ports, devices):
     block.add_row([make_rppd(layout, "dummy_r_a", ["vssa", "vssa"], dummy)]
                   + pick(made, "xr1p", "xr2p", "xr2n", "xr1n")
                   + [make_rppd(layout, "dummy_r_b", ["vssa", "vssa"], dummy)], gap=2.0)
-    if made:
-        raise RuntimeError(f"sab_network: not placed: {sorted(made)}")
+    place_rest(block, made)
     return block.build(ports)
 
 
