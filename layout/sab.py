@@ -28,6 +28,8 @@ TRACK_WIDTH = 0.3
 STUB = 0.28
 VIA = 0.19
 CHANNEL_MARGIN = 0.8
+BAR_MARGIN = 0.7
+BAR_PITCH = 0.8
 DEVICE_GAP = 1.2
 TAP_WIDTH = 0.5
 
@@ -300,7 +302,8 @@ def channel_order(nets):
 class Block:
     """Rows of devices, each with its own channel below and above, and a spine per net on the left."""
 
-    def __init__(self, layout, name):
+    def __init__(self, layout, name, track=TRACK):
+        self.track = track
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.draw = Drawing(layout, self.cell)
@@ -321,9 +324,16 @@ class Block:
                                   ({tap_net} if tap else set()))
             above = channel_order({pin[0] for device in devices for pin in device.pins if pin[4] > 0})
 
+            # Strips of one net in a multi-finger device join on a bar of their own just below
+            # the row, and only the middle strip goes on to the channel. Parallel strips of the
+            # source and the drain down to the channel added tens of fF across each trim switch.
+            grouped = any(sum(pin[0] == net and pin[4] < 0 for pin in device.pins) > 1
+                          for device in devices for net in {pin[0] for pin in device.pins})
+            bar_zone = BAR_MARGIN + 2 * BAR_PITCH if grouped else 0.0
+
             # channel below the row
-            track_y = {net: y + CHANNEL_MARGIN + index * TRACK for index, net in enumerate(below) if net}
-            y += CHANNEL_MARGIN * 2 + max(len(below) - 1, 0) * TRACK
+            track_y = {net: y + CHANNEL_MARGIN + index * self.track for index, net in enumerate(below) if net}
+            y += CHANNEL_MARGIN * 2 + max(len(below) - 1, 0) * self.track + bar_zone
             row_bottom = y
 
             # devices left to right, ties between them
@@ -336,7 +346,7 @@ class Block:
                 if tap:
                     placed.append(make_tap(tap, height - 0.4, tap_net))
             pins = []
-            for device in placed:
+            for number, device in enumerate(placed):
                 slot = pitch if pitch and device.kind != "tap" else device.right - device.left
                 shift_x = snap(x + (slot - (device.right - device.left)) / 2 - device.left, 0.01)
                 shift_y = snap(row_bottom - device.bottom, 0.01)
@@ -345,7 +355,8 @@ class Block:
                 for layer, left, bottom, right, top in device.shapes:
                     draw.box(layer, left + shift_x, bottom + shift_y, right + shift_x, top + shift_y)
                 for net, pin_x, pin_low, pin_high, direction, layer, width in device.pins:
-                    pins.append((net, pin_x + shift_x, pin_low + shift_y, pin_high + shift_y, direction, layer, width))
+                    pins.append((number, net, pin_x + shift_x, pin_low + shift_y, pin_high + shift_y, direction,
+                                 layer, width))
                 x += slot + gap
             row_right = x - gap
             row_top = row_bottom + height
@@ -354,16 +365,43 @@ class Block:
 
             # channel above the row
             y = row_top
-            top_y = {net: y + CHANNEL_MARGIN + index * TRACK for index, net in enumerate(above) if net}
-            y += CHANNEL_MARGIN * 2 + max(len(above) - 1, 0) * TRACK
+            top_y = {net: y + CHANNEL_MARGIN + index * self.track for index, net in enumerate(above) if net}
+            y += CHANNEL_MARGIN * 2 + max(len(above) - 1, 0) * self.track
+
+            # bars under multi-finger devices
+            groups = {}
+            for pin in pins:
+                if pin[5] < 0:
+                    groups.setdefault((pin[0], pin[1]), []).append(pin)
+            bar_of = {}
+            levels = {}
+            for (number, net), members in sorted(groups.items()):
+                if len(members) < 2:
+                    continue
+                level = levels.setdefault(number, 0)
+                levels[number] += 1
+                bar_y = row_bottom - BAR_MARGIN - level * BAR_PITCH
+                xs = sorted(member[2] for member in members)
+                draw.box("Metal3", xs[0] - 0.2, bar_y - TRACK_WIDTH / 2, xs[-1] + 0.2, bar_y + TRACK_WIDTH / 2)
+                carrier = xs[len(xs) // 2]
+                for member in members:
+                    bar_of[id(member)] = (bar_y, member[2] == carrier)
 
             # stubs from each pin to its track
-            for net, pin_x, pin_low, pin_high, direction, layer, width in pins:
+            for pin in pins:
+                _, net, pin_x, pin_low, pin_high, direction, layer, width = pin
                 target = track_y[net] if direction < 0 else top_y[net]
                 via = "Via2" if layer == "Metal2" else "Via3"
-                low, high = (target - 0.145, pin_high) if direction < 0 else (pin_low - 0.145, target + 0.145)
+                bar_y, carrier = bar_of.get(id(pin), (None, True))
+                if bar_y is not None:
+                    draw.via("Via2", pin_x, bar_y)
+                    if not carrier:
+                        draw.box(layer, pin_x - width / 2, bar_y - 0.145, pin_x + width / 2, pin_high)
+                        continue
                 if direction < 0:
-                    high = max(pin_high, pin_low + 0.145)
+                    low, high = target - 0.145, max(pin_high, pin_low + 0.145)
+                else:
+                    low, high = pin_low - 0.145, target + 0.145
                 draw.box(layer, pin_x - width / 2, low, pin_x + width / 2, high)
                 draw.via(via, pin_x, target)
                 stubs.append((net, pin_x, target))
@@ -376,7 +414,7 @@ class Block:
         nets = sorted({track[0] for track in tracks})
         spine_nets = [net for net in channel_order([net for net in nets if net in ports or
                                                     sum(track[0] == net for track in tracks) > 1]) if net]
-        spine_x = {net: -2.0 - index * TRACK for index, net in enumerate(spine_nets)}
+        spine_x = {net: -2.0 - index * self.track for index, net in enumerate(spine_nets)}
         for track in tracks:
             net, track_y, left, right = track
             if net in spine_x:
@@ -487,7 +525,8 @@ def centroid_array(layout, banks, columns, dummy_sizes):
 
 
 def draw_core(layout, ports, devices):
-    block = Block(layout, "ota_core")
+    # Wide track pitch: every fF between the Miller nodes adds to Cc.
+    block = Block(layout, "ota_core", track=2 * TRACK)
     made, sizes = make_all(layout, devices)
 
     # Miller capacitors: units in common centroid, then the fixed parts
@@ -510,7 +549,7 @@ def draw_core(layout, ports, devices):
 
 
 def draw_cmfb(layout, ports, devices):
-    block = Block(layout, "ota_cmfb")
+    block = Block(layout, "ota_cmfb", track=2 * TRACK)
     made, _ = make_all(layout, devices)
 
     # error pair about its tail, with the load diode
