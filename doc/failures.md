@@ -162,3 +162,50 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
   Not mended; it stands in `signoff/pending`.
 - boxcar: 3.77 % at ff_cold against 3 % (mod_boxcar). The worst window lies late in the run,
   so it is no start-up transient; the cause is not found yet. It stands in `signoff/pending`.
+
+## Drawn core below the OTA's bandwidth
+
+- Failed: the first drawn cut gave ugb_mhz = 62.0 at tt and 50.0 at ss_hot (sab_loop,
+  extracted), against 74.7 and 61.5 on the schematic. The phase margin held (79 to 82 deg).
+- Cause: every fF between the nets of one Miller bank (z, x and the four bit nodes) adds to Cc.
+  The channel tracks put the two halves of the differential circuit side by side (72 fF between
+  z1 and z2, 55 fF between x1 and x2), and the source and drain strips of each trim switch ran
+  in parallel all the way down to their tracks. With the core's wiring capacitors removed by
+  hand, the same netlist gave 74.4 MHz at tt, and with the network's removed 68.9 MHz, so the
+  loss sits in the OTA.
+- Fix so far: each channel orders its tracks positive side, shared nets, negative side; strips
+  of one net join on a bar under their device, and only the middle strip goes on to the
+  channel; the OTA cells use a 1.6 um track pitch. sab_loop now gives 69.5 MHz at tt,
+  60.9 MHz at ss_cold and 56.3 MHz at ss_hot (extracted), so ota_ugb still fails at ss_hot.
+  The rest of the gap waits for the resized OTA and a denser core.
+
+## Off-grid MIM units
+
+- Failed: KLayout's deck reported every MIM, via and top-metal shape of the trim banks as off
+  the 5 nm grid.
+- Cause: captrim.spice sizes its units as square roots of capacitances, and the PCell draws
+  whatever side it is given.
+- Fix: the script rounds each MIM side to 10 nm (0.3 % at most on the smallest unit, well
+  inside LVS's 1 %) and snaps every via by its centre, so that rounding never changes a cut's
+  size.
+
+## ota_loop on the extracted OTA
+
+- Failed: with a layout key on ota in signoff/limberbiquad.toml, ota_loop stopped at tt with
+  "unknown subckt ... ota_core".
+- Cause: the bench breaks the common-mode loop at cmc by instantiating ota_core and
+  ota_cmfb, and a drawn cell's extracted netlist is one flat subcircuit, so neither existed.
+- Fix: the OTA is drawn as the two leaf cells ota_core and ota_cmfb, which puts cmc at a port,
+  and each carries its own layout key. Note that ota stays listed for its schematic, so a bench
+  that reaches the OTA only through ota (mod_sine, noise, startup, coeff, mod_boxcar)
+  still simulates the schematic core. Only ota_loop and sab_loop, which name ota_core and
+  ota_cmfb or include ota.spice themselves, simulate the layout.
+
+## ota_loop common-mode rows
+
+- Failed: ota_loop prints ugb_mhz, pm_deg and lf_gm_db, then stops on "no such vector
+  tcmdb" at tt, with the schematic OTA as with the drawn one.
+- Cause: since the passive-spread trim left the bench, its first ac analysis is ac1, but
+  the common-mode part still reads ac2.tv and sets plot ac2.
+- Fix: not made here, because the bench is not part of the layout work. The plot names in
+  ota_loop must follow the analyses that remain.
