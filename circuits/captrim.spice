@@ -33,7 +33,4 @@ XM1 n1 t1 b vssa sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.
 XM2 n2 t2 b vssa sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.1u pd=7.52u
 XM3 n3 t3 b vssa sg13_lv_nmos w=12u l=0.13u ng=8 as=2.73p ad=2.28p ps=18.6u pd=15u
 
-* wire estimates
-Cw_a a vssa 4f
-Cw_b b vssa 4f
 .ends captrim

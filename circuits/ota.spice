@@ -11,7 +11,6 @@ XMB1 ibn ibn vssa vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XMB2 pb ibn vssa vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 4u/0.5u: low overdrive so the tail keeps headroom at 1.08 V
 XMB3 pb pb vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Cw_nb ibn vssa 5f
 
 * tail, 4 x 10 uA
 XMT tail pb vdda vdda sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
@@ -75,7 +74,6 @@ XM13 ed9 ed9 vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XM14 cmc ed9 vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 2u/1u: half of a first-stage load, so the loads carry twice the CMFB current
 XM15 cmc cmc vssa vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Cw_cmc cmc vssa 3f
 .ends ota_cmfb
 
 * The OTA as one block

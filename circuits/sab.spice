@@ -19,11 +19,6 @@ XR2N outn xn vssa rppd w=1u l=67.9u b=0
 XC2P xp vgp t3 t2 t1 t0 vssa captrim cnom=2.829p
 XC2N xn vgn t3 t2 t1 t0 vssa captrim cnom=2.829p
 
-* wire estimates
-Cw_vip vip vssa 10f
-Cw_vin vin vssa 10f
-Cw_vgp vgp vssa 15f
-Cw_vgn vgn vssa 15f
 .ends sab_network
 
 * Biquad: the network around one OTA
