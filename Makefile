@@ -6,7 +6,11 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SINE_RUN := build/sine/spec/mod_sine/tt
 
+<<<<<<< HEAD
 .PHONY: all sine test signoff pending corners crossings clean
+=======
+.PHONY: all sine test signoff pending corners layout clean
+>>>>>>> layout
 
 all: test
 
@@ -24,6 +28,10 @@ sine: $(VENV)/ready
 # tests of the measurement tools
 test: $(VENV)/ready
 	$(PYTHON) -m unittest discover -s tests -v
+
+# drawn biquad core, GDS files in build/layout
+layout:
+	$${PYTHON_EXE:-python3} layout/sab.py
 
 # whole sign-off
 signoff:

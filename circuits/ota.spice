@@ -11,7 +11,6 @@ XMB1 ibn ibn vssa vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XMB2 pb ibn vssa vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 4u/0.5u: low overdrive so the tail keeps headroom at 1.08 V
 XMB3 pb pb vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Cw_nb ibn vssa 5f
 
 * tail, 8 x 10 uA
 XMT tail pb vdda vdda sg13_lv_pmos w=32u l=0.5u ng=8 as=7.066p ad=6.080p ps=43.53u pd=35.04u
@@ -79,7 +78,6 @@ XM13 ed9 ed9 vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2 as=2.826p ad=1.520p ps=17.4
 XM14 cmc ed9 vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2 as=2.826p ad=1.520p ps=17.41u pd=8.76u
 * half of a first-stage load: 20 uA here sets the loads' 40 uA
 XM15 cmc cmc vssa vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.360p ad=1.360p ps=8.68u pd=8.68u
-Cw_cmc cmc vssa 3f
 .ends ota_cmfb
 
 * The OTA as one block
