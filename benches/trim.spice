@@ -4,7 +4,6 @@ Loaded loop filter, small-signal response for the trim search
 
 .include $ROOT/circuits/sab.spice
 .include $ROOT/circuits/dac.spice
-.include $ROOT/circuits/eld_dac.spice
 .include $ROOT/circuits/flash.spice
 
 * supplies, trim code and reference
@@ -18,7 +17,7 @@ Vref vref_s 0 0.4
 Rref vref_s vref 1k
 Cref vref 0 10p
 
-* static clocks, reset held: both DACs in their reset pattern, 8 units on
+* static clocks, reset held: the DAC in its reset pattern, 8 units on
 Vsel sel 0 0
 Vckd ckd_s 0 {vddd}
 Rckd ckd_s ckd 50
@@ -34,12 +33,11 @@ Rin cm vin 100
 * blocks
 Xbias vref ibn ibdac ibeld ibflash vcmo vcmi vdda 0 bias
 Xsab vip vin vgp vgn outp outn t3 t2 t1 t0 vcmo ibn vdda 0 sab
-Xdac sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n dacp dacn ibdac vdda vddd 0 dac
+Xdac sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n dacp dacn eldp eldn ibdac ibeld vdda vddd 0 dac
 Vmdacp dacp vgp 0
 Vmdacn dacn vgn 0
 XRSP outp qp 0 rppd w=1u l=15.4u b=0
 XRSN outn qn 0 rppd w=1u l=15.4u b=0
-Xeld sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n eldp eldn ibeld vdda vddd 0 eld_dac
 Vmeldp eldp qp 0
 Vmeldn eldn qn 0
 Xflash qp qn ckq ibflash vcmo d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 vdda vddd 0 flash

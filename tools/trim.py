@@ -242,16 +242,13 @@ save all
 op
 let half = v(vddd)/2
 let dac_ones = 0
-let eld_ones = 0
 foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let dac_ones = dac_ones + (v(xdac.xu{$unit}.xcell.bit) gt half)
-  let eld_ones = eld_ones + (v(xeld.xu{$unit}.xcell.bit) gt half)
 end
 let dac_step_ua = (i(vmdacn) - i(vmdacp))/(2*dac_ones - 15)*1e6
-let eld_step_ua = (i(vmeldn) - i(vmeldp))/(2*eld_ones - 15)*1e6
+let eld_step_ua = (i(vmeldn) - i(vmeldp))/(2*dac_ones - 15)*1e6
 let out_dm_mv = (v(outp) - v(outn))*1e3
 echo "dac_ones = $&dac_ones"
-echo "eld_ones = $&eld_ones"
 echo "dac_step_ua = $&dac_step_ua"
 echo "eld_step_ua = $&eld_step_ua"
 echo "out_dm_mv = $&out_dm_mv"
