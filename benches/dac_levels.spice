@@ -139,6 +139,10 @@ echo "ibdac_ua = $&ibdac_ua"
 echo "ibeld_ua = $&ibeld_ua"
 echo "ibdac_err_pct = $&ibdac_err_pct"
 echo "unit_share = $&unit_share"
+
+* the DAC's own share of the full-scale error, against I_u / ibdac = R_REF / (6 (R1 + 100))
+let share_err_pct = (unit_share*6*(r1 + 100)/rref - 1)*100
+echo "share_err_pct = $&share_err_pct"
 echo "fs_mv = $&fs_mv"
 echo "fs_err_pct = $&fs_err_pct"
 echo "walk_err_pct = $&walk_err_pct"

@@ -12,22 +12,32 @@
 .subckt dac sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 ckd rst_n vgp vgn qp qn ibdac ibeld vdda vddd vssa
 
 * feedback sink reference
-* 14 fingers 2.35 % wider than the unit's 3: 2.094 uA a unit from 10 uA puts the full
-* scale 15 I_u (R1 + 100 Ohm) at 250 mV midway between the supply extremes, because the
-* mirrors' drain voltages still add about 2 % at 1.2 V and 4 % at 1.32 V
-XMKR kr ibdac vssa vssa sg13_lv_nmos w=10.03u l=8u ng=14 as=2.121p ad=1.856p ps=17.38u pd=15.21u
-* self-cascode top, XMKR's widening on 14 of the unit's XMKC fingers
-XMKRC ibdac ibdac kr vssa sg13_lv_nmos w=40.12u l=2u ng=14 as=8.483p ad=7.422p ps=51.77u pd=45.3u
+* 14 fingers of 0.715u against the unit's 3 of 0.7u: 2.0989 uA a unit from 10 uA, so that
+* 15 I_u (R1 + 100 Ohm) = 250 mV with R1 and R_REF at their typical values
+XMKR kr ibdac vssa vssa sg13_lv_nmos w=10.005u l=8u ng=14 as=2.116p ad=1.851p ps=17.35u pd=15.18u
+* cascode, XMKR's widening on 14 of the unit's XMKC fingers
+XMKRC ibdac nc kr vssa sg13_lv_nmos w=80.04u l=4u ng=14 as=16.92p ad=14.81p ps=91.69u pd=85.22u
 
 * feedback source reference
-* The copy that feeds the PMOS diode is a self-cascode too, because its drain moves with
-* the supply (vdda less a gate-source voltage).
-* 14 unit fingers: 9.77 uA into the PMOS diode
+* 14 unit fingers: 9.795 uA into the PMOS reference
 XMKP kp ibdac vssa vssa sg13_lv_nmos w=9.8u l=8u ng=14 as=2.072p ad=1.862p ps=17.12u pd=15.12u
 * 14 unit XMKC fingers
-XMKPC pf ibdac kp vssa sg13_lv_nmos w=39.2u l=2u ng=14 as=8.288p ad=7.252p ps=50.72u pd=44.38u
+XMKPC pf nc kp vssa sg13_lv_nmos w=78.4u l=4u ng=14 as=16.58p ad=14.50p ps=90.05u pd=83.58u
 * 14 fingers against 3 in each unit, as on the sink side
-XMSR pf pf vdda vdda sg13_lv_pmos w=49.0u l=10u ng=14 as=10.36p ad=9.31p ps=61.92u pd=54.32u
+XMSR pr pf vdda vdda sg13_lv_pmos w=49.0u l=10u ng=14 as=10.36p ad=9.31p ps=61.92u pd=54.32u
+* 14 unit XMSC fingers
+XMSRC pf pc pr vdda sg13_lv_pmos w=112u l=4u ng=14 as=23.7p ad=20.7p ps=123.6u pd=117.2u
+
+* cascode gates
+* pc comes from ibdac alone and nc from pc, so neither waits for the other at start-up.
+* 3 x 0.7u / 8u: about one unit current into the pc diode
+XMNP pc ibdac vssa vssa sg13_lv_nmos w=2.1u l=8u ng=3 as=0.504p ad=0.504p ps=4.24u pd=4.24u
+* 3.5u / 10u, three times a source finger's density: XMS keeps about 0.27 V across it
+XMPB pc pc vdda vdda sg13_lv_pmos w=3.5u l=10u ng=1 as=0.84p ad=0.84p ps=4.54u pd=4.54u
+* copy of XMPB into the nc diode
+XMPN nc pc vdda vdda sg13_lv_pmos w=3.5u l=10u ng=1 as=0.84p ad=0.84p ps=4.54u pd=4.54u
+* 1.6u / 8u, 1.3 times a sink finger's density: nc about 0.46 V at tt
+XMNB nc nc vssa vssa sg13_lv_nmos w=1.6u l=8u ng=1 as=0.384p ad=0.384p ps=3.74u pd=3.74u
 
 * ELD sink reference
 * eld_ratio times the unit's sink device, so 10 uA gives eld_unit a unit
@@ -55,21 +65,21 @@ Cw_ckn ckn vssa 15f
 Cw_ckp ckp vssa 15f
 
 * units, bit 1 in reset on even units and 0 on odd ones
-Xu0 sel0 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu1 sel1 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu2 sel2 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu3 sel3 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu4 sel4 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu5 sel5 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu6 sel6 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu7 sel7 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu8 sel8 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu9 sel9 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu10 sel10 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu11 sel11 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu12 sel12 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu13 sel13 vddd rst ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu14 sel14 rst_n vssa ckn ckp vgp vgn qp qn pf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu0 sel0 rst_n vssa ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
+Xu1 sel1 vddd rst ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
+Xu2 sel2 rst_n vssa ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
+Xu3 sel3 vddd rst ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
+Xu4 sel4 rst_n vssa ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
+Xu5 sel5 vddd rst ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
+Xu6 sel6 rst_n vssa ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
+Xu7 sel7 vddd rst ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
+Xu8 sel8 rst_n vssa ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
+Xu9 sel9 vddd rst ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
+Xu10 sel10 rst_n vssa ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
+Xu11 sel11 vddd rst ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
+Xu12 sel12 rst_n vssa ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
+Xu13 sel13 vddd rst ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
+Xu14 sel14 rst_n vssa ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
 
 * wire estimates
 Cw_sel0 sel0 vssa 3f
@@ -95,5 +105,7 @@ Cw_qp qp vssa 20f
 Cw_qn qn vssa 20f
 Cw_ibdac ibdac vssa 10f
 Cw_ibeld ibeld vssa 10f
+Cw_pc pc vssa 20f
+Cw_nc nc vssa 20f
 
 .ends dac

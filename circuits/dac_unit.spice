@@ -46,7 +46,7 @@ XMNC y c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u p
 * that rst_n sets the slave whenever it is transparent, the operating point with ckd high
 * included. One flip-flop drives both the feedback cell and the ELD cell, so the two switch
 * on the same edge.
-.subckt dac_cell sel en force ckn ckp vgp vgn qp qn pf nf pe ne vdda vddd vssa
+.subckt dac_cell sel en force ckn ckp vgp vgn qp qn pf pc nf nc pe ne vdda vddd vssa
 
 * master, transparent while ckd is low
 Xmaster sel m ckn ckp vddd vssa dac_tg
@@ -57,29 +57,31 @@ Xmkeep mf m vddd vssa dac_keep
 Xgate mf en force x vddd vssa dac_aoi21
 
 * slave, transparent while ckd is high
+* The switch driver's output bitn also feeds the keeper, so the slave needs no inverter of
+* its own.
 Xslave x bit ckp ckn vddd vssa dac_tg
-Xs bit s vddd vssa dac_inv
-Xskeep s bit vddd vssa dac_keep
-
-* switch drive
-* bit is driven through the slave gate by the reset gate, bitn by its own inverter
 Xbitn bit bitn vddd vssa dac_inv
+Xskeep bitn bit vddd vssa dac_keep
 
 * feedback source and steering
 * 3 x 3.5u / 10u: flicker goes as 1/L^2
-XMS ps pf vdda vdda sg13_lv_pmos w=10.5u l=10u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
+XMS pm pf vdda vdda sg13_lv_pmos w=10.5u l=10u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
+* 3 x 8u / 4u cascode on pc: the source's drain follows vcmi with the supply, 0.25 V away
+* from the reference diode's, and a plain source gained about 1.3 % over the supply range
+XMSC ps pc pm vdda sg13_lv_pmos w=24u l=4u ng=3 as=5.76p ad=5.76p ps=26.14u pd=26.14u
 * 1u / 0.13u: a few mV of drop, small charge
 XSPP vgp bit ps vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * same as XSPP
 XSPN vgn bitn ps vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * feedback sink and steering
-* The sink is a self-cascode (XMK under XMKC, one gate), as is its reference in dac. A plain
-* NMOS gains about 18 %/V of drain voltage here, and the drain follows vcmi with the supply.
+* The sink is XMK under the cascode XMKC, whose gate nc has its own bias. Its reference in
+* dac has the same stack with XMK's gate on the top drain, so both XMK devices see the same
+* drain voltage whatever vcmi does.
 * 3 x 0.7u / 8u: flicker goes as 1/L^2, and a low gm/Id for thermal noise
 XMK nk nf vssa vssa sg13_lv_nmos w=2.1u l=8u ng=3 as=0.504p ad=0.504p ps=4.24u pd=4.24u
-* 3 x 2.8u / 2u: four times XMK's W/L per finger, so XMK stays in triode
-XMKC ns nf nk vssa sg13_lv_nmos w=8.4u l=2u ng=3 as=2.016p ad=2.016p ps=12.64u pd=12.64u
+* 3 x 5.6u / 4u: near weak inversion, so it stays saturated down to vcmi at 1.08 V and -40 C
+XMKC ns nc nk vssa sg13_lv_nmos w=16.8u l=4u ng=3 as=4.032p ad=4.032p ps=18.94u pd=18.94u
 * 0.5u / 0.13u: a few mV of drop, small charge
 XSNP vgp bit ns vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * same as XSNP
@@ -104,8 +106,8 @@ XSNNE qn bitn nse vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 
 * Unit: bit = not((not sel and en) or force), taken on the rising edge of ckd. A unit that
 * sets in reset gets en = rst_n and force = 0, one that clears gets en = 1 and force = rst.
-.subckt dac_unit sel en force ckn ckp vgp vgn qp qn pf nf pe ne vdda vddd vssa
-Xcell sel en force ckn ckp vgp vgn qp qn pf nf pe ne vdda vddd vssa dac_cell
+.subckt dac_unit sel en force ckn ckp vgp vgn qp qn pf pc nf nc pe ne vdda vddd vssa
+Xcell sel en force ckn ckp vgp vgn qp qn pf pc nf nc pe ne vdda vddd vssa dac_cell
 Cw_sel sel vssa 2f
 Cw_vgp vgp vssa 5f
 Cw_vgn vgn vssa 5f

@@ -229,3 +229,56 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
   the common-mode part still reads ac2.tv and sets plot ac2.
 - Fix: not made here, because the bench is not part of the layout work. The plot names in
   ota_loop must follow the analyses that remain.
+
+## DAC full scale over supply and corner
+
+- Failed: the full scale 15 I_u (R1 + 100 Ohm) missed 250 mV by +1.59 % at tt, -0.77 % at
+  ss_hot, -1.63 % at ss_cold and +3.94 % at ff_cold (dac_levels, schematic), and
+  mod_boxcar printed a gain error of -1.08 % at tt.
+- Cause, in the DAC: the unit source was a plain PMOS whose drain sits near vcmi, 0.25 to
+  0.4 V below the drain of its diode reference, and the self-cascode sink had too little output
+  resistance for the 0.05 to 0.12 V between its drain and its reference's. With an ideal
+  10 uA input at tt, the source rose from +0.4 % to +1.8 % and the sink from -0.9 % to
+  -0.5 % between 1.08 V and 1.32 V. Source and sink also differed by 1.7 %, which made the
+  common-mode current of 0.28 uA a side.
+- Fix in the DAC: the source and the sink are cascodes with their own gate biases (pc, nc),
+  and each reference is the same stack with its lower gate on its upper drain. The DAC's own
+  share of the error (share_err_pct) is now +0.06 % at tt, -0.97 % at ss_hot, -0.52 % at
+  ss_cold and +0.56 % at ff_cold, and the common-mode current is 0.04 to 0.23 uA a side.
+- Cause, in the bias block, not mended here: ibdac runs 0.54 % above VREF / (4 R_REF) at
+  1.08 V, 1.60 % at 1.2 V and 2.58 % at 1.32 V (tt, 27 C, DC sweep with a DAC reference as
+  load). Of this, a constant 0.52 % is the copy ratio of XMR1 against XMR0, and the rest is
+  the reference amplifier's systematic offset: vr sits 0.03 % above VREF at 1.08 V and 2.04 %
+  at 1.32 V, because the drain of XMA3 (amid) follows the supply while that of XMA4 (adiode)
+  stays at 0.28 V. dac_levels prints it as ibdac_err_pct: +1.60 % at tt, +0.45 % at ss_hot,
+  -0.21 % at ss_cold and +2.88 % at ff_cold, so fs_err_pct stays +1.67, -0.52, -0.73 and
+  +3.46 %.
+
+## DAC sink headroom at 125 C
+
+- Failed: at ss_hot the DAC's share of the full scale is -0.97 %, against -0.5 % or better
+  at the other corners (dac_levels, schematic).
+- Cause: at 1.08 V the sink's drain sits at 0.30 V. At 125 C the cascode XMKC needs about
+  0.14 V to stay saturated in weak inversion, and XMK's overdrive grows, so no choice of nc
+  keeps both devices out of triode (a sweep of nc from 0.40 V to 0.62 V kept the ss, 125 C
+  unit within 0.981 to 0.982 of its reference at 1.08 V).
+- Not mended yet. A wider XMK would lower its overdrive but raise the DAC's thermal noise.
+
+## ELD sum settling
+
+- Failed: after a full-scale step of the ELD DAC (694 mV differential), the quantizer sum
+  needs 13.8 ns at tt and 12.9 ns at ss_cold to come within 10 mV of its final value
+  (dac_settle, schematic), against the 9.5 ns from the DAC clock edge to the comparators'
+  sampling edge less their 3 ns decision.
+- Cause: the sum settles with one time constant of about 3 ns at tt, R_S (4 kOhm) against
+  the flash's input capacitance. At the sampling edge the sum is still about 16 mV short,
+  2.4 % of the step.
+- Not mended yet. Halving R_S with twice the ELD unit current would keep k0 and give about
+  1.5 ns, at about 0.1 mW more and twice the ELD current drawn from the OTA outputs.
+
+## Maximum time step of the modulator runs
+
+- Failed: with the transient's step limit raised to 2.5 ns, mod_boxcar stopped on
+  "timestep too small" at vref after 28 cycles (tt, schematic).
+- Cause: not found. The same run with the limit at 1 ns or at the print step passed.
+- Fix: a 1 ns limit in benches/mod_sine.spice, which both modulator benches use.
