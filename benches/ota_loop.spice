@@ -35,6 +35,8 @@ Rin drv vin 100
 Xnet vip vin vgp vgn outp outn t3 t2 t1 t0 0 sab_network
 Vinjp gp vgp dc 0 ac 0.5
 Vinjn gn vgn dc 0 ac 0.5 180
+Iinjp 0 vgp dc 0 ac 0
+Iinjn 0 vgn dc 0 ac 0
 Xota gp gn outp outn vcmo ibn t3 t2 t1 t0 vdda 0 ota
 Xdac sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n vgp vgn qp qn ibdac ibeld vdda vddd 0 dac
 XRSP outp qp 0 rppd w=1u l=15.4u b=0
@@ -77,7 +79,7 @@ Gservop2 vgp2 0 servo2 0 1m
 Gservon2 0 vgn2 servo2 0 1m
 
 .control
-save outp outn vgp vgn gp gn cmg cmd i(vinjc) i(vdda)
+save outp outn vgp vgn gp gn cmg cmd i(vinjc) i(vinjp) i(vinjn) i(vdda)
 
 * operating point
 op
@@ -95,8 +97,28 @@ meas ac ugb_hz when adb=0 fall=1
 let ugb_mhz = ugb_hz/1e6
 echo "ugb_mhz = $&ugb_mhz"
 
+* differential return ratio by voltage injection, combined below with current injection
+let tvd = -(v(vgp)-v(vgn))/(v(gp)-v(gn))
+
+* common-mode return ratio by voltage and current injection
+* The load gates are no open circuit at a few hundred MHz, so voltage injection alone
+* reads high there. The two runs are combined as T = (Tv Ti - 1)/(Tv + Ti + 2).
+let tv = -v(cmd)/v(cmg)
+alter @vinjc[acmag] = 0
+alter @iinjc[acmag] = 1
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 0.5
+alter @iinjn[acmag] = 0.5
+alter @iinjn[acphase] = 180
+ac dec 40 1e3 10e9
+
 * differential return ratio
-let t = -(v(vgp)-v(vgn))/(v(gp)-v(gn))
+* The input pair's gate capacitance is no open circuit above 100 MHz, so voltage
+* injection alone reads high there. The two runs are combined as for the common mode.
+let idforward = i(vinjn) - i(vinjp)
+let tid = (1 - idforward)/idforward
+let t = (ac1.tvd*tid - 1)/(ac1.tvd + tid + 2)
 let tdb = db(t)
 let tph = cph(t)*180/pi
 
@@ -113,13 +135,6 @@ meas ac t_pos find tdb at=f_pos
 let lf_gm_db = -t_pos
 echo "lf_gm_db = $&lf_gm_db"
 
-* common-mode return ratio by voltage and current injection
-* The load gates are no open circuit at a few hundred MHz, so voltage injection alone
-* reads high there. The two runs are combined as T = (Tv Ti - 1)/(Tv + Ti + 2).
-let tv = -v(cmd)/v(cmg)
-alter @vinjc[acmag] = 0
-alter @iinjc[acmag] = 1
-ac dec 40 1e3 10e9
 let iforward = -i(vinjc)
 let ti = (1 - iforward)/iforward
 let tcm = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
@@ -133,7 +148,6 @@ echo "f_cm_mhz = $&f_cm_mhz"
 echo "cm_pm_deg = $&cm_pm_deg"
 
 wrdata ota_loop_cm.txt tcmdb tcmph
-setplot ac1
-wrdata ota_loop.txt tdb tph adb
+wrdata ota_loop.txt tdb tph ac1.adb
 .endc
 .end

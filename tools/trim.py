@@ -32,6 +32,9 @@ FIT_ITERATIONS = 15
 # themselves; this delay only serves the small-signal search.
 DAC_DELAY = 0.5 * PERIOD + 0.4e-9
 
+NGSPICE_FAILURES = re.compile(r"^Error|aborted|singular|Transient op|Timestep too small", re.MULTILINE | re.IGNORECASE)
+REFERENCE = re.compile(r"^(V\w*ref\w*)\s+\S+\s+0\s+(?:dc\s+)?0\.4\s*$", re.MULTILINE | re.IGNORECASE)
+
 
 class TrimError(Exception):
     pass
@@ -257,14 +260,18 @@ wrnodev operating_point.txt
 """
 
 
-def write_deck(path, header, netlist, control, nodesets=None):
+def trim_circuit(header, netlist):
     body = DECK.read_text().replace("$ROOT", str(ROOT))
     if "\n.end" not in body:
         raise TrimError(f"{DECK} has no .end line")
     title, rest = body.split("\n", 1)
     rest = rest[: rest.rindex("\n.end")]
-    extra = f".include {nodesets}\n" if nodesets else ""
-    path.write_text(f"{title}\n.include {header}\n.include {netlist}\n{extra}{rest}\n{control}.end\n")
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+
+
+def write_deck(path, header, netlist, control, nodesets):
+    title, rest = trim_circuit(header, netlist).split("\n", 1)
+    path.write_text(f"{title}\n.include {nodesets}\n{rest}\n{control}.end\n")
 
 
 def run_ngspice(deck, work, what):
@@ -273,9 +280,37 @@ def run_ngspice(deck, work, what):
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle,
                                 stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^Error|aborted|singular", text, re.MULTILINE | re.IGNORECASE):
+    if result.returncode != 0 or NGSPICE_FAILURES.search(text):
         raise TrimError(f"ngspice failed in the {what}, see {log}")
     return text
+
+
+def reference_source(circuit):
+    """Name of the deck's 0.4 V reference source, the one that the ramp sweeps"""
+    names = REFERENCE.findall(circuit)
+    if len(names) != 1:
+        raise TrimError(f"the deck has {len(names)} 0.4 V reference sources, not one")
+    return names[0]
+
+
+def ramp_nodesets(circuit, work, stem):
+    """Node voltages reached by ramping VREF up from zero, written as .nodeset lines.
+
+    With fixed-seed mismatch, ngspice's own gmin and source stepping fail on the modulator's
+    blocks and its transient fallback leaves the loop filter latched. A DC sweep of the
+    reference from zero walks every bias up from the off state and converges at each step.
+    """
+    source = reference_source(circuit)
+    deck = work / f"{stem}_ramp.sp"
+    deck.write_text(f"{circuit}\n.control\ndc {source} 0 0.4 0.02\nwrnodev {stem}_ramp.txt\n.endc\n.end\n")
+    run_ngspice(deck, work, "reference ramp")
+    solved = (work / f"{stem}_ramp.txt").read_text().splitlines()
+    nodesets = [line.replace(".ic ", ".nodeset ", 1) for line in solved if line.startswith(".ic ")]
+    if not nodesets:
+        raise TrimError("the reference ramp wrote no node voltages")
+    path = work / f"{stem}_nodesets.sp"
+    path.write_text("\n".join(nodesets) + "\n")
+    return path
 
 
 def run_codes(header, netlist, folder, vdd, codes=CODES):
@@ -283,10 +318,12 @@ def run_codes(header, netlist, folder, vdd, codes=CODES):
     work = Path(folder) / "trim"
     work.mkdir(parents=True, exist_ok=True)
 
-    # Solve the operating point once at the nominal code. Its node voltages seed every later
-    # operating point as nodesets, which takes each from about 10 s of gmin stepping to 0.5 s.
+    # Solve the operating point once at the nominal code, from the reference ramp. Its node
+    # voltages seed every later operating point as nodesets, which takes each from about 10 s
+    # of gmin stepping to 0.5 s.
+    ramp = ramp_nodesets(trim_circuit(header, netlist), work, "trim")
     deck = work / "operating_point.sp"
-    write_deck(deck, header, netlist, OPERATING_POINT)
+    write_deck(deck, header, netlist, OPERATING_POINT, ramp)
     text = run_ngspice(deck, work, "operating point")
     steps = read_figures(text, ["dac_step_ua", "eld_step_ua", "out_dm_mv"])
     if abs(steps["out_dm_mv"]) > 100:
