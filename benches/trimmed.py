@@ -27,9 +27,9 @@ def write_deck(source, code, header, netlist, folder):
     title, rest = body.split("\n", 1)
     circuit, control = f"{title}\n.include {header}\n.include {netlist}\n{rest}".split("\n.control", 1)
 
-    # start from the operating point of the reference ramp
-    print(f"trimmed: ramping the reference of {source.name}", flush=True)
-    nodesets = trim.ramp_nodesets(circuit, folder, source.stem)
+    # start from the operating point of the supply ramp
+    print(f"trimmed: ramping the supply of {source.name}", flush=True)
+    nodesets = trim.ramp_nodesets(circuit, folder, source.stem, float(os.environ["SIGNOFF_VDD"]))
     deck = folder / f"{source.stem}.sp"
     deck.write_text(f"{circuit}\n.include {nodesets}\n.control{control}")
     return deck

@@ -150,3 +150,17 @@ class Choice(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SupplyRamp(unittest.TestCase):
+    def test_finds_the_analog_supply(self):
+        circuit = "title\nVddd vddd 0 {vddd}\nVdda vdda 0 {vdd}\nVref vref_s 0 0.4\n"
+        self.assertEqual(trim.supply_source(circuit), "Vdda")
+
+    def test_missing_supply_fails(self):
+        with self.assertRaises(trim.TrimError):
+            trim.supply_source("title\nVddd vddd 0 {vddd}\n")
+
+    def test_two_supplies_fail(self):
+        with self.assertRaises(trim.TrimError):
+            trim.supply_source("title\nVdda vdda 0 {vdd}\nV2 vdda 0 {vdd}\n")

@@ -33,7 +33,7 @@ FIT_ITERATIONS = 15
 DAC_DELAY = 0.5 * PERIOD + 0.4e-9
 
 NGSPICE_FAILURES = re.compile(r"^Error|aborted|singular|Transient op|Timestep too small", re.MULTILINE | re.IGNORECASE)
-REFERENCE = re.compile(r"^(V\w*ref\w*)\s+\S+\s+0\s+(?:dc\s+)?0\.4\s*$", re.MULTILINE | re.IGNORECASE)
+SUPPLY = re.compile(r"^(V\w*)\s+vdda\s+0\s+(?:dc\s+)?\{vdd\}\s*$", re.MULTILINE | re.IGNORECASE)
 
 
 class TrimError(Exception):
@@ -285,29 +285,30 @@ def run_ngspice(deck, work, what):
     return text
 
 
-def reference_source(circuit):
-    """Name of the deck's 0.4 V reference source, the one that the ramp sweeps"""
-    names = REFERENCE.findall(circuit)
+def supply_source(circuit):
+    """Name of the deck's analog supply source, the one that the ramp sweeps"""
+    names = SUPPLY.findall(circuit)
     if len(names) != 1:
-        raise TrimError(f"the deck has {len(names)} 0.4 V reference sources, not one")
+        raise TrimError(f"the deck has {len(names)} sources 'V... vdda 0 {{vdd}}', not one")
     return names[0]
 
 
-def ramp_nodesets(circuit, work, stem):
-    """Node voltages reached by ramping VREF up from zero, written as .nodeset lines.
+def ramp_nodesets(circuit, work, stem, vdd):
+    """Node voltages reached by ramping vdda up from zero, written as .nodeset lines.
 
-    With fixed-seed mismatch, ngspice's own gmin and source stepping fail on the modulator's
-    blocks and its transient fallback leaves the loop filter latched. A DC sweep of the
-    reference from zero walks every bias up from the off state and converges at each step.
+    With fixed-seed mismatch and at some corners, ngspice's own gmin and source stepping fail
+    on the DAC, and its transient fallback leaves the loop filter latched. A DC sweep of the
+    analog supply from zero, with the logic supply and its static states already up, brings
+    every bias up from the off state and converges at each 10 mV step.
     """
-    source = reference_source(circuit)
+    source = supply_source(circuit)
     deck = work / f"{stem}_ramp.sp"
-    deck.write_text(f"{circuit}\n.control\ndc {source} 0 0.4 0.02\nwrnodev {stem}_ramp.txt\n.endc\n.end\n")
-    run_ngspice(deck, work, "reference ramp")
+    deck.write_text(f"{circuit}\n.control\ndc {source} 0 {vdd:g} 0.01\nwrnodev {stem}_ramp.txt\n.endc\n.end\n")
+    run_ngspice(deck, work, "supply ramp")
     solved = (work / f"{stem}_ramp.txt").read_text().splitlines()
     nodesets = [line.replace(".ic ", ".nodeset ", 1) for line in solved if line.startswith(".ic ")]
     if not nodesets:
-        raise TrimError("the reference ramp wrote no node voltages")
+        raise TrimError("the supply ramp wrote no node voltages")
     path = work / f"{stem}_nodesets.sp"
     path.write_text("\n".join(nodesets) + "\n")
     return path
@@ -318,10 +319,10 @@ def run_codes(header, netlist, folder, vdd, codes=CODES):
     work = Path(folder) / "trim"
     work.mkdir(parents=True, exist_ok=True)
 
-    # Solve the operating point once at the nominal code, from the reference ramp. Its node
+    # Solve the operating point once at the nominal code, from the supply ramp. Its node
     # voltages seed every later operating point as nodesets, which takes each from about 10 s
     # of gmin stepping to 0.5 s.
-    ramp = ramp_nodesets(trim_circuit(header, netlist), work, "trim")
+    ramp = ramp_nodesets(trim_circuit(header, netlist), work, "trim", vdd)
     deck = work / "operating_point.sp"
     write_deck(deck, header, netlist, OPERATING_POINT, ramp)
     text = run_ngspice(deck, work, "operating point")
