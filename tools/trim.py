@@ -33,6 +33,7 @@ FIT_ITERATIONS = 15
 DAC_DELAY = 0.5 * PERIOD + 0.4e-9
 
 NGSPICE_FAILURES = re.compile(r"^Error|aborted|singular|Transient op|Timestep too small", re.MULTILINE | re.IGNORECASE)
+RAMP_FAILURES = re.compile(r"^Error|aborted|singular|Timestep too small|Transient op failed", re.MULTILINE | re.IGNORECASE)
 SUPPLY = re.compile(r"^(V\w*)\s+vdda\s+0\s+(?:dc\s+)?\{vdd\}\s*$", re.MULTILINE | re.IGNORECASE)
 
 
@@ -274,13 +275,13 @@ def write_deck(path, header, netlist, control, nodesets):
     path.write_text(f"{title}\n.include {nodesets}\n{rest}\n{control}.end\n")
 
 
-def run_ngspice(deck, work, what):
+def run_ngspice(deck, work, what, failures=None):
     log = work / f"{deck.stem}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle,
                                 stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or NGSPICE_FAILURES.search(text):
+    if result.returncode != 0 or (failures or NGSPICE_FAILURES).search(text):
         raise TrimError(f"ngspice failed in the {what}, see {log}")
     return text
 
@@ -299,12 +300,14 @@ def ramp_nodesets(circuit, work, stem, vdd):
     With fixed-seed mismatch and at some corners, ngspice's own gmin and source stepping fail
     on the DAC, and its transient fallback leaves the loop filter latched. A DC sweep of the
     analog supply from zero, with the logic supply and its static states already up, brings
-    every bias up from the off state and converges at each 10 mV step.
+    every bias up from the off state and converges at each 10 mV step. The first point, with
+    vdda at zero, may need the transient fallback itself; the steps after it are Newton
+    solutions from their neighbours, so the last point is a true operating point.
     """
     source = supply_source(circuit)
     deck = work / f"{stem}_ramp.sp"
     deck.write_text(f"{circuit}\n.control\ndc {source} 0 {vdd:g} 0.01\nwrnodev {stem}_ramp.txt\n.endc\n.end\n")
-    run_ngspice(deck, work, "supply ramp")
+    run_ngspice(deck, work, "supply ramp", RAMP_FAILURES)
     solved = (work / f"{stem}_ramp.txt").read_text().splitlines()
     nodesets = [line.replace(".ic ", ".nodeset ", 1) for line in solved if line.startswith(".ic ")]
     if not nodesets:
