@@ -129,8 +129,14 @@ echo "slow_loop_share = $&slow_share"
 * output noise, referred to the input point by point
 * Reset first, because the operating point fails to converge from the state that ac leaves.
 reset
-noise v(outp,outn) Vsigp dec 30 10 625k
+noise v(outp,outn) Vsigp dec 30 10 625k 1
 setplot noise1
+
+* write every device's density for the ranking
+let inref_gain2 = ac1.gain2
+set filetype=ascii
+write noise_devices.raw
+
 let density2 = onoise_spectrum^2/ac1.gain2
 let weighted = density2*frequency
 let points = length(weighted)

@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import boxcar  # noqa: E402
+import noise_rank  # noqa: E402
 import trim  # noqa: E402
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -49,6 +50,8 @@ def main(argv=None):
     parser.add_argument("deck", type=Path)
     parser.add_argument("--boxcar", action="store_true",
                         help="measure the boxcar error and gain of the run's mod_run.txt")
+    parser.add_argument("--rank", action="store_true",
+                        help="rank the in-band noise of the run's noise_devices.raw by device")
     args = parser.parse_args(argv)
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -72,6 +75,17 @@ def main(argv=None):
     for line in figures(text):
         print(line)
 
+    # rank the noise by device
+    if args.rank:
+        ranking, total = noise_rank.rank(*noise_rank.read_ascii_raw(folder / "noise_devices.raw"))
+        print(f"noise by block, of {math.sqrt(total) * 1e6:.2f} uV in band:")
+        for key, power in noise_rank.blocks(ranking):
+            if power > 0.001 * total:
+                print(f"  {key:32s} {math.sqrt(power) * 1e6:8.2f} uV {100 * power / total:6.1f} %")
+        print("noise by device:")
+        for path, power in ranking[:25]:
+            print(f"  {path:32s} {math.sqrt(power) * 1e6:8.2f} uV {100 * power / total:6.1f} %")
+
     # measure the modulator's record
     if args.boxcar:
         vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
@@ -87,6 +101,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, trim.TrimError, boxcar.BoxcarError, KeyError, OSError, ValueError) as failure:
+    except (RuntimeError, trim.TrimError, boxcar.BoxcarError, noise_rank.RankError, KeyError, OSError, ValueError) as failure:
         print(f"trimmed: {failure}", file=sys.stderr)
         sys.exit(1)
