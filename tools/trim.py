@@ -32,6 +32,10 @@ FIT_ITERATIONS = 15
 # themselves; this delay only serves the small-signal search.
 DAC_DELAY = 0.5 * PERIOD + 0.4e-9
 
+NGSPICE_FAILURES = re.compile(r"^Error|aborted|singular|Transient op|Timestep too small", re.MULTILINE | re.IGNORECASE)
+RAMP_FAILURES = re.compile(r"^Error|aborted|singular|Timestep too small|Transient op failed", re.MULTILINE | re.IGNORECASE)
+SUPPLY = re.compile(r"^(V\w*)\s+vdda\s+0\s+(?:dc\s+)?\{vdd\}\s*$", re.MULTILINE | re.IGNORECASE)
+
 
 class TrimError(Exception):
     pass
@@ -257,25 +261,60 @@ wrnodev operating_point.txt
 """
 
 
-def write_deck(path, header, netlist, control, nodesets=None):
+def trim_circuit(header, netlist):
     body = DECK.read_text().replace("$ROOT", str(ROOT))
     if "\n.end" not in body:
         raise TrimError(f"{DECK} has no .end line")
     title, rest = body.split("\n", 1)
     rest = rest[: rest.rindex("\n.end")]
-    extra = f".include {nodesets}\n" if nodesets else ""
-    path.write_text(f"{title}\n.include {header}\n.include {netlist}\n{extra}{rest}\n{control}.end\n")
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 
 
-def run_ngspice(deck, work, what):
+def write_deck(path, header, netlist, control, nodesets):
+    title, rest = trim_circuit(header, netlist).split("\n", 1)
+    path.write_text(f"{title}\n.include {nodesets}\n{rest}\n{control}.end\n")
+
+
+def run_ngspice(deck, work, what, failures=None):
     log = work / f"{deck.stem}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle,
                                 stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^Error|aborted|singular", text, re.MULTILINE | re.IGNORECASE):
+    if result.returncode != 0 or (failures or NGSPICE_FAILURES).search(text):
         raise TrimError(f"ngspice failed in the {what}, see {log}")
     return text
+
+
+def supply_source(circuit):
+    """Name of the deck's analog supply source, the one that the ramp sweeps"""
+    names = SUPPLY.findall(circuit)
+    if len(names) != 1:
+        raise TrimError(f"the deck has {len(names)} sources 'V... vdda 0 {{vdd}}', not one")
+    return names[0]
+
+
+def ramp_nodesets(circuit, work, stem, vdd):
+    """Node voltages reached by ramping vdda up from zero, written as .nodeset lines.
+
+    With fixed-seed mismatch and at some corners, ngspice's own gmin and source stepping fail
+    on the DAC, and its transient fallback leaves the loop filter latched. A DC sweep of the
+    analog supply from zero, with the logic supply and its static states already up, brings
+    every bias up from the off state and converges at each 10 mV step. The first point, with
+    vdda at zero, may need the transient fallback itself; the steps after it are Newton
+    solutions from their neighbours, so the last point is a true operating point.
+    """
+    source = supply_source(circuit)
+    deck = work / f"{stem}_ramp.sp"
+    deck.write_text(f"{circuit}\n.control\ndc {source} 0 {vdd:g} 0.01\nwrnodev {stem}_ramp.txt\n.endc\n.end\n")
+    run_ngspice(deck, work, "supply ramp", RAMP_FAILURES)
+    solved = (work / f"{stem}_ramp.txt").read_text().splitlines()
+    nodesets = [line.replace(".ic ", ".nodeset ", 1) for line in solved if line.startswith(".ic ")]
+    if not nodesets:
+        raise TrimError("the supply ramp wrote no node voltages")
+    path = work / f"{stem}_nodesets.sp"
+    path.write_text("\n".join(nodesets) + "\n")
+    return path
 
 
 def run_codes(header, netlist, folder, vdd, codes=CODES):
@@ -283,10 +322,12 @@ def run_codes(header, netlist, folder, vdd, codes=CODES):
     work = Path(folder) / "trim"
     work.mkdir(parents=True, exist_ok=True)
 
-    # Solve the operating point once at the nominal code. Its node voltages seed every later
-    # operating point as nodesets, which takes each from about 10 s of gmin stepping to 0.5 s.
+    # Solve the operating point once at the nominal code, from the supply ramp. Its node
+    # voltages seed every later operating point as nodesets, which takes each from about 10 s
+    # of gmin stepping to 0.5 s.
+    ramp = ramp_nodesets(trim_circuit(header, netlist), work, "trim", vdd)
     deck = work / "operating_point.sp"
-    write_deck(deck, header, netlist, OPERATING_POINT)
+    write_deck(deck, header, netlist, OPERATING_POINT, ramp)
     text = run_ngspice(deck, work, "operating point")
     steps = read_figures(text, ["dac_step_ua", "eld_step_ua", "out_dm_mv"])
     if abs(steps["out_dm_mv"]) > 100:
