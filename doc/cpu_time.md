@@ -28,3 +28,67 @@ One `.ci/run` on a clean clone (2026-12-23, 8 cores) took 32 min 29 s of wall ti
 wall time is just above the 30-minute aim and well inside the 120-minute limit. A second run on
 a clean clone of the same design, with only documents changed, took 27 min 11 s (sign-off
 1,631 s) and gave the same verdict, SIGNOFF OPEN with 10 of 20 rows met.
+
+## The 128-cycle run after the shared flip-flop
+
+### Profile
+
+The profile comes from ngspice's `rusage` on mod_boxcar's own deck, cut to 15 cycles, at tt on
+the schematic, with one ngspice thread and code 7. In its first form (chgtol 1e-15, step limit
+0.5 ns) the run accepted 175 time points a cycle and rejected 27 % more. Between the clock edges
+the step sat at the 0.5 ns limit (42 points a cycle), and the rest fell within 1.5 ns after each
+clock edge, at steps of 10 to 50 ps. Each point took 3.2 Newton iterations, and loading the
+devices took 86 % of the time (about 5 ms an iteration for the whole circuit).
+
+| Block | MOS devices |
+|---|---|
+| DAC (15 units, references, clock inverters) | 509 |
+| flash (15 comparators) | 478 |
+| OTA and its trim switches | 51 |
+| bias | 27 |
+| clock buffers | 8 |
+
+To find what sets the step, each block was run alone for 15 cycles at tt, with the options of
+attempt 1 and a 2.5 ns step limit. Its clock came through clkgen and its bias from the bias
+block. The DAC's sel inputs replayed a recorded code through 50 Ohm, with the virtual grounds
+and the quantizer sum held by resistors. The flash saw a 1.7 MHz sine through R_S with the OTA
+outputs held.
+
+| Run, 15 cycles | Points a cycle | Newton iterations | Transient CPU |
+|---|---|---|---|
+| DAC alone | 84 | 4,836 | 16 s |
+| flash alone | 73 | 4,960 | 19 s |
+| whole modulator | 81 | 5,587 | 45 s |
+
+The DAC and the flash each need about as many points as the whole modulator, because both switch
+on the same clock edges. So the number of points is set by the edges, and the time of a point by
+the device count. The OTA is no cost driver, even with its larger input pair. Slower ckd edges
+(clkgen's ckd driver at a quarter of its width) raised the iterations by 20 %, and faster DAC
+clock inverters (twice their width) changed nothing, so neither was kept.
+
+### Attempts
+
+Every attempt is one `time signoff sim signoff/limberbiquad.toml mod_boxcar --corner tt` on the
+schematic, trim search included (about 45 s). The machine ran other simulations at the same
+time (load average 5 to 6 on 8 cores), so the CPU times scatter by about 10 %.
+
+| Attempt | Change | CPU minutes | err_pct |
+|---|---|---|---|
+| 0 | shared flip-flop, as merged | 9.5 | 2.4678 |
+| 1 | chgtol at its default of 1e-14, step limit 1 ns, cascoded DAC units, one inverter less a unit | 5.7 | 2.4677 |
+| 2 | KLU as the linear solver | 6.1 | 2.4677 |
+
+After the merge of the tripled reference amplifier and the supply-ramp operating points, the
+deck of attempt 2 took 5.1 CPU-minutes at tt with the same err_pct, which shows the scatter.
+
+Raising chgtol to its default cut the iterations by 38 % on the 15-cycle run and left every
+code unchanged, because the small logic nodes no longer set the step. A step limit of 2.5 ns
+stopped on "timestep too small" at vref after 28 cycles, and 1 ns saved another 10 % of the
+iterations on a 32-cycle run. KLU takes exactly the same steps and factors the matrix in a third of the time,
+which saved 7 % on a 32-cycle run, but the full run did not show it against the machine's
+load. chgtol at 1e-13 changed 9 of the first 12 codes, trap integration needed more iterations
+than gear, and vntol at 1e-5 or trtol at 10 saved less than 3 %. None of these was kept.
+
+The run stays above its budget of 5 CPU-minutes at tt. The remaining cost is the device count
+of the DAC's flip-flops (18 logic devices a unit) and of the flash, whose comparators are not
+part of this work.

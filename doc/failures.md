@@ -243,21 +243,21 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
   common-mode current of 0.28 uA a side.
 - Fix in the DAC: the source and the sink are cascodes with their own gate biases (pc, nc),
   and each reference is the same stack with its lower gate on its upper drain. The DAC's own
-  share of the error (share_err_pct) is now +0.06 % at tt, -0.97 % at ss_hot, -0.52 % at
+  share of the error (share_err_pct) is now +0.06 % at tt, -0.96 % at ss_hot, -0.52 % at
   ss_cold and +0.56 % at ff_cold, and the common-mode current is 0.04 to 0.23 uA a side.
-- Cause, in the bias block, not mended here: ibdac runs 0.54 % above VREF / (4 R_REF) at
-  1.08 V, 1.60 % at 1.2 V and 2.58 % at 1.32 V (tt, 27 C, DC sweep with a DAC reference as
-  load). Of this, a constant 0.52 % is the copy ratio of XMR1 against XMR0, and the rest is
-  the reference amplifier's systematic offset: vr sits 0.03 % above VREF at 1.08 V and 2.04 %
-  at 1.32 V, because the drain of XMA3 (amid) follows the supply while that of XMA4 (adiode)
-  stays at 0.28 V. dac_levels prints it as ibdac_err_pct: +1.60 % at tt, +0.45 % at ss_hot,
-  -0.21 % at ss_cold and +2.88 % at ff_cold, so fs_err_pct stays +1.67, -0.52, -0.73 and
-  +3.46 %.
+- Cause, in the bias block, not mended here: ibdac runs 0.56 % above VREF / (4 R_REF) at
+  1.08 V, 1.62 % at 1.2 V and 2.59 % at 1.32 V (tt, 27 C, DC sweep with a DAC reference as
+  load, reference amplifier at three times its first current). Of this, a constant 0.52 % is
+  the copy ratio of XMR1 against XMR0, and the rest is the reference amplifier's systematic
+  offset: vr sits 0.05 % above VREF at 1.08 V and 2.05 % at 1.32 V, because the drain of XMA3
+  (amid) follows the supply while that of XMA4 (adiode) stays near 0.28 V. dac_levels prints
+  it as ibdac_err_pct: +1.62 % at tt, +0.46 % at ss_hot, -0.21 % at ss_cold and +2.90 % at
+  ff_cold, so fs_err_pct stays at +1.68, -0.50, -0.72 and +3.48 %.
 
 ## DAC sink headroom at 125 C
 
-- Failed: at ss_hot the DAC's share of the full scale is -0.97 %, against -0.5 % or better
-  at the other corners (dac_levels, schematic).
+- Failed: at ss_hot the DAC's share of the full scale is -0.96 %, against at most 0.56 % in
+  magnitude at the other corners (dac_levels, schematic).
 - Cause: at 1.08 V the sink's drain sits at 0.30 V. At 125 C the cascode XMKC needs about
   0.14 V to stay saturated in weak inversion, and XMK's overdrive grows, so no choice of nc
   keeps both devices out of triode (a sweep of nc from 0.40 V to 0.62 V kept the ss, 125 C
