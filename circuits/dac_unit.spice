@@ -57,11 +57,13 @@ Xmkeep mf m vddd vssa dac_keep
 Xgate mf en force x vddd vssa dac_aoi21
 
 * slave, transparent while ckd is high
-* The switch driver's output bitn also feeds the keeper, so the slave needs no inverter of
-* its own.
 Xslave x bit ckp ckn vddd vssa dac_tg
+Xs bit s vddd vssa dac_inv
+Xskeep s bit vddd vssa dac_keep
+
+* switch drive
+* bit is driven through the slave gate by the reset gate, bitn by its own inverter
 Xbitn bit bitn vddd vssa dac_inv
-Xskeep bitn bit vddd vssa dac_keep
 
 * feedback source and steering
 * 3 x 3.5u / 10u: flicker goes as 1/L^2
