@@ -44,14 +44,15 @@ Xmod vip vin clk rst_n vref t3 t2 t1 t0 dout0 dout1 dout2 dout3 dout4 dout5 dout
 * because 1e-15 made the small logic nodes set the step and cost a third more time points.
 * KLU takes the same steps as the default solver and factors in a third of its time. It
 * must not be set on a bench that runs .noise.
-.options reltol=1e-3 abstol=1e-10 chgtol=1e-14 klu
+* rshunt puts 1 TOhm from every node to ground, at most about 1 pA a node. Without it the
+* step collapsed on "timestep too small" at vref at ss_cold and ff_cold.
+.options reltol=1e-3 abstol=1e-10 chgtol=1e-14 klu rshunt=1e12
 
 .control
 save vdda vddd vip vin clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 i(vdda) i(vddd)
 let stop = 5.875u
 * Let the step grow to 1 ns between the clock edges, where the truncation error alone
-* limits it. The print step of 0.5 ns would otherwise cap it there. A 2.5 ns limit stopped
-* on "timestep too small" at vref after 28 cycles.
+* limits it. The print step of 0.5 ns would otherwise cap it there.
 tran 0.5n 5.875u 0 1n
 
 * analog power after the reset

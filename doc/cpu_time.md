@@ -77,9 +77,14 @@ time (load average 5 to 6 on 8 cores), so the CPU times scatter by about 10 %.
 | 0 | shared flip-flop, as merged | 9.5 | 2.4678 |
 | 1 | chgtol at its default of 1e-14, step limit 1 ns, cascoded DAC units, one inverter less a unit | 5.7 | 2.4677 |
 | 2 | KLU as the linear solver | 6.1 | 2.4677 |
+| 3 | rshunt of 1 TOhm on every node, and the DAC slave's own inverter back | 7.9 | 2.4678 |
 
 After the merge of the tripled reference amplifier and the supply-ramp operating points, the
 deck of attempt 2 took 5.1 CPU-minutes at tt with the same err_pct, which shows the scatter.
+Attempt 3 is no speed-up. It is what the runs at ss_cold and ff_cold needed to finish (Design
+failures, section Time step collapse in the modulator runs), and its 7.9 minutes were measured
+at a load average of 7 to 8. The slave's inverter came back because the noise bench presets its
+node.
 
 Raising chgtol to its default cut the iterations by 38 % on the 15-cycle run and left every
 code unchanged, because the small logic nodes no longer set the step. A step limit of 2.5 ns

@@ -276,9 +276,13 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
 - Not mended yet. Halving R_S with twice the ELD unit current would keep k0 and give about
   1.5 ns, at about 0.1 mW more and twice the ELD current drawn from the OTA outputs.
 
-## Maximum time step of the modulator runs
+## Time step collapse in the modulator runs
 
-- Failed: with the transient's step limit raised to 2.5 ns, mod_boxcar stopped on
-  "timestep too small" at vref after 28 cycles (tt, schematic).
-- Cause: not found. The same run with the limit at 1 ns or at the print step passed.
-- Fix: a 1 ns limit in benches/mod_sine.spice, which both modulator benches use.
+- Failed: with chgtol at its default of 1e-14, mod_boxcar stopped on "timestep too small"
+  with trouble at vref: at tt after 28 cycles with a 2.5 ns step limit, and with a 1 ns
+  limit at ff_cold after 24 cycles and at ss_cold after 126 cycles (schematic). The step fell
+  to about 1e-21 s each time.
+- Cause: not found. vref hangs on 1 kOhm and 10 pF from the bench's source, so it is not
+  itself floating, and the first cut met the same stop with the default abstol.
+- Fix: rshunt = 1e12 in benches/mod_sine.spice, which both modulator benches use. The
+  ff_cold deck that had stopped at 600 ns then ran through 650 ns in half the iterations.
