@@ -97,3 +97,20 @@ than gear, and vntol at 1e-5 or trtol at 10 saved less than 3 %. None of these w
 The run stays above its budget of 5 CPU-minutes at tt. The remaining cost is the device count
 of the DAC's flip-flops (18 logic devices a unit) and of the flash, whose comparators are not
 part of this work.
+
+### Corners
+
+Every corner below ran the deck of attempt 3 with `signoff sim ... mod_boxcar --corner CORNER`
+on the schematic, two runs at a time, at a load average of 6 to 8. The trim search is part of
+the time, and its supply ramp took most of the time at ss_cold, where 14 of its 109 points fell
+back to a transient operating point.
+
+| Corner | CPU minutes | of which trim search | Code | err_pct | gain_err_pct | offset_pct |
+|---|---|---|---|---|---|---|
+| tt | 7.9 | 0.5 | 7 | 2.4678 | -1.16 | 0.23 |
+| ss_hot | 6.9 | 0.5 | 0 | 1.6032 | -0.40 | 0.12 |
+| ss_cold | 19.9 | 10.4 | 2 | 3.4958 | +0.78 | 0.51 |
+| ff_cold | 7.4 | 0.6 | 15 | 2.0334 | -2.65 | 0.24 |
+
+The budget of 8 CPU-minutes at any corner is missed at ss_cold, by the trim search more than by
+the transient (9.5 minutes).

@@ -286,3 +286,12 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
   itself floating, and the first cut met the same stop with the default abstol.
 - Fix: rshunt = 1e12 in benches/mod_sine.spice, which both modulator benches use. The
   ff_cold deck that had stopped at 600 ns then ran through 650 ns in half the iterations.
+
+## Boxcar error at ss_cold after the first window
+
+- Failed: mod_boxcar gave err_pct = 3.50 % at ss_cold against 3 %, with its worst window at
+  cycle 34, the first one that counts (schematic, code 2). At tt the worst window is at
+  cycle 33 too (2.47 %), and at ff_cold it lies at cycle 120 (2.03 %).
+- Cause: not found. The gain error at ss_cold is +0.78 % and the offset 0.51 %, so most of the
+  error sits in the first windows after the reset, where the loop is still settling.
+- Not mended yet.
