@@ -292,6 +292,6 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
 - Failed: mod_boxcar gave err_pct = 3.50 % at ss_cold against 3 %, with its worst window at
   cycle 34, the first one that counts (schematic, code 2). At tt the worst window is at
   cycle 33 too (2.47 %), and at ff_cold it lies at cycle 120 (2.03 %).
-- Cause: not found. The gain error at ss_cold is +0.78 % and the offset 0.51 %, so most of the
-  error sits in the first windows after the reset, where the loop is still settling.
+- Cause: not found. The gain error at ss_cold is +0.78 % and the offset 0.51 %, neither
+  enough alone, and the worst window lies at the start of the measured span.
 - Not mended yet.
