@@ -42,11 +42,10 @@ Xmod vip vin clk rst_n vref t3 t2 t1 t0 dout0 dout1 dout2 dout3 dout4 dout5 dout
 * It gave the same boxcar error as 1e-4 over 40 cycles in 0.6 of the CPU time. With the
 * default abstol it stopped on "timestep too small" at vref. chgtol stays at its default,
 * because 1e-15 made the small logic nodes set the step and cost a third more time points.
-* KLU takes the same steps as the default solver and factors in a third of its time. It
-* must not be set on a bench that runs .noise.
 * rshunt puts 1 TOhm from every node to ground, at most about 1 pA a node. Without it the
-* step collapsed on "timestep too small" at vref at ss_cold and ff_cold.
-.options reltol=1e-3 abstol=1e-10 chgtol=1e-14 klu rshunt=1e12
+* step collapsed on "timestep too small" at vref at ss_cold and ff_cold. KLU is not set,
+* because the supply ramp's first point then stops on a singular matrix at the flash.
+.options reltol=1e-3 abstol=1e-10 chgtol=1e-14 rshunt=1e12
 
 .control
 save vdda vddd vip vin clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 i(vdda) i(vddd)

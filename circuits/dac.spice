@@ -12,32 +12,29 @@
 .subckt dac sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 ckd rst_n vgp vgn qp qn ibdac ibeld vdda vddd vssa
 
 * feedback sink reference
+* ibdac enters at the cascode gates, and XRN drops 30 mV from there to the lower gates nf.
+* Each reference is its unit's stack with the lower gate on the upper drain, so the reference
+* and the units hold their lower devices at the same drain voltage whatever vcmi does.
+* 3 kOhm: 30 mV at 10 uA, which keeps XMK near saturation at 1.08 V
+XRN ibdac nf vssa rppd w=1u l=11.6u b=0
 * 14 fingers of 0.715u against the unit's 3 of 0.7u: 2.0989 uA a unit from 10 uA, so that
 * 15 I_u (R1 + 100 Ohm) = 250 mV with R1 and R_REF at their typical values
-XMKR kr ibdac vssa vssa sg13_lv_nmos w=10.005u l=8u ng=14 as=2.116p ad=1.851p ps=17.35u pd=15.18u
+XMKR kr nf vssa vssa sg13_lv_nmos w=10.005u l=8u ng=14 as=2.116p ad=1.851p ps=17.35u pd=15.18u
 * cascode, XMKR's widening on 14 of the unit's XMKC fingers
-XMKRC ibdac nc kr vssa sg13_lv_nmos w=80.04u l=4u ng=14 as=16.92p ad=14.81p ps=91.69u pd=85.22u
+XMKRC nf ibdac kr vssa sg13_lv_nmos w=80.04u l=4u ng=14 as=16.92p ad=14.81p ps=91.69u pd=85.22u
 
 * feedback source reference
 * 14 unit fingers: 9.795 uA into the PMOS reference
-XMKP kp ibdac vssa vssa sg13_lv_nmos w=9.8u l=8u ng=14 as=2.072p ad=1.862p ps=17.12u pd=15.12u
+XMKP kp nf vssa vssa sg13_lv_nmos w=9.8u l=8u ng=14 as=2.072p ad=1.862p ps=17.12u pd=15.12u
 * 14 unit XMKC fingers
-XMKPC pf nc kp vssa sg13_lv_nmos w=78.4u l=4u ng=14 as=16.58p ad=14.50p ps=90.05u pd=83.58u
+XMKPC pc ibdac kp vssa sg13_lv_nmos w=78.4u l=4u ng=14 as=16.58p ad=14.50p ps=90.05u pd=83.58u
+* 12 kOhm: 0.12 V from the lower gates pf to the cascode gates pc, so XMS keeps about 0.22 V
+* and XMKPC stays saturated at 125 C and 1.08 V
+XRP pf pc vssa rppd w=1u l=46u b=0
 * 14 fingers against 3 in each unit, as on the sink side
 XMSR pr pf vdda vdda sg13_lv_pmos w=49.0u l=10u ng=14 as=10.36p ad=9.31p ps=61.92u pd=54.32u
 * 14 unit XMSC fingers
 XMSRC pf pc pr vdda sg13_lv_pmos w=112u l=4u ng=14 as=23.7p ad=20.7p ps=123.6u pd=117.2u
-
-* cascode gates
-* pc comes from ibdac alone and nc from pc, so neither waits for the other at start-up.
-* 3 x 0.7u / 8u: about one unit current into the pc diode
-XMNP pc ibdac vssa vssa sg13_lv_nmos w=2.1u l=8u ng=3 as=0.504p ad=0.504p ps=4.24u pd=4.24u
-* 3.5u / 10u, three times a source finger's density: XMS keeps about 0.27 V across it
-XMPB pc pc vdda vdda sg13_lv_pmos w=3.5u l=10u ng=1 as=0.84p ad=0.84p ps=4.54u pd=4.54u
-* copy of XMPB into the nc diode
-XMPN nc pc vdda vdda sg13_lv_pmos w=3.5u l=10u ng=1 as=0.84p ad=0.84p ps=4.54u pd=4.54u
-* 1.6u / 8u, 1.3 times a sink finger's density: nc about 0.46 V at tt
-XMNB nc nc vssa vssa sg13_lv_nmos w=1.6u l=8u ng=1 as=0.384p ad=0.384p ps=3.74u pd=3.74u
 
 * ELD sink reference
 * eld_ratio times the unit's sink device, so 10 uA gives eld_unit a unit
@@ -65,21 +62,21 @@ Cw_ckn ckn vssa 15f
 Cw_ckp ckp vssa 15f
 
 * units, bit 1 in reset on even units and 0 on odd ones
-Xu0 sel0 rst_n vssa ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
-Xu1 sel1 vddd rst ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
-Xu2 sel2 rst_n vssa ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
-Xu3 sel3 vddd rst ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
-Xu4 sel4 rst_n vssa ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
-Xu5 sel5 vddd rst ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
-Xu6 sel6 rst_n vssa ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
-Xu7 sel7 vddd rst ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
-Xu8 sel8 rst_n vssa ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
-Xu9 sel9 vddd rst ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
-Xu10 sel10 rst_n vssa ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
-Xu11 sel11 vddd rst ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
-Xu12 sel12 rst_n vssa ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
-Xu13 sel13 vddd rst ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
-Xu14 sel14 rst_n vssa ckn ckp vgp vgn qp qn pf pc ibdac nc pe ibeld vdda vddd vssa dac_unit
+Xu0 sel0 rst_n vssa ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu1 sel1 vddd rst ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu2 sel2 rst_n vssa ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu3 sel3 vddd rst ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu4 sel4 rst_n vssa ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu5 sel5 vddd rst ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu6 sel6 rst_n vssa ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu7 sel7 vddd rst ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu8 sel8 rst_n vssa ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu9 sel9 vddd rst ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu10 sel10 rst_n vssa ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu11 sel11 vddd rst ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu12 sel12 rst_n vssa ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu13 sel13 vddd rst ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu14 sel14 rst_n vssa ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
 
 * wire estimates
 Cw_sel0 sel0 vssa 3f
@@ -106,6 +103,6 @@ Cw_qn qn vssa 20f
 Cw_ibdac ibdac vssa 10f
 Cw_ibeld ibeld vssa 10f
 Cw_pc pc vssa 20f
-Cw_nc nc vssa 20f
+Cw_nf nf vssa 20f
 
 .ends dac

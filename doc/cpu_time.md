@@ -77,7 +77,7 @@ time (load average 5 to 6 on 8 cores), so the CPU times scatter by about 10 %.
 | 0 | shared flip-flop, as merged | 9.5 | 2.4678 |
 | 1 | chgtol at its default of 1e-14, step limit 1 ns, cascoded DAC units, one inverter less a unit | 5.7 | 2.4677 |
 | 2 | KLU as the linear solver | 6.1 | 2.4677 |
-| 3 | rshunt of 1 TOhm on every node, and the DAC slave's own inverter back | 7.9 | 2.4678 |
+| 3 | rshunt of 1 TOhm on every node, the DAC slave's own inverter back | 7.9 | 2.4678 |
 
 After the merge of the tripled reference amplifier and the supply-ramp operating points, the
 deck of attempt 2 took 5.1 CPU-minutes at tt with the same err_pct, which shows the scatter.
@@ -91,7 +91,8 @@ code unchanged, because the small logic nodes no longer set the step. A step lim
 stopped on "timestep too small" at vref after 28 cycles, and 1 ns saved another 10 % of the
 iterations on a 32-cycle run. KLU takes exactly the same steps and factors the matrix in a third of the time,
 which saved 7 % on a 32-cycle run, but the full run did not show it against the machine's
-load. chgtol at 1e-13 changed 9 of the first 12 codes, trap integration needed more iterations
+load. KLU was dropped again, because mod_sine's supply ramp stops on its singular-matrix
+warning at zero supply. chgtol at 1e-13 changed 9 of the first 12 codes, trap integration needed more iterations
 than gear, and vntol at 1e-5 or trtol at 10 saved less than 3 %. None of these was kept.
 
 The run stays above its budget of 5 CPU-minutes at tt. The remaining cost is the device count

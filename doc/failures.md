@@ -241,10 +241,11 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
   10 uA input at tt, the source rose from +0.4 % to +1.8 % and the sink from -0.9 % to
   -0.5 % between 1.08 V and 1.32 V. Source and sink also differed by 1.7 %, which made the
   common-mode current of 0.28 uA a side.
-- Fix in the DAC: the source and the sink are cascodes with their own gate biases (pc, nc),
-  and each reference is the same stack with its lower gate on its upper drain. The DAC's own
-  share of the error (share_err_pct) is now +0.06 % at tt, -0.96 % at ss_hot, -0.52 % at
-  ss_cold and +0.56 % at ff_cold, and the common-mode current is 0.04 to 0.23 uA a side.
+- Fix in the DAC: the source and the sink are cascodes, and each reference is the same stack
+  with its lower gate on its upper drain. The cascode gates sit a resistor drop from the lower
+  gates (30 mV on the sink side, 0.12 V on the source side). The DAC's own share of the error
+  (share_err_pct) is now -0.02 % at tt, -1.11 % at ss_hot, -0.53 % at ss_cold and +0.51 % at
+  ff_cold, and the common-mode current is 0.01 to 0.19 uA a side.
 - Cause, in the bias block, not mended here: ibdac runs 0.56 % above VREF / (4 R_REF) at
   1.08 V, 1.62 % at 1.2 V and 2.59 % at 1.32 V (tt, 27 C, DC sweep with a DAC reference as
   load, reference amplifier at three times its first current). Of this, a constant 0.52 % is
@@ -256,13 +257,25 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
 
 ## DAC sink headroom at 125 C
 
-- Failed: at ss_hot the DAC's share of the full scale is -0.96 %, against at most 0.56 % in
+- Failed: at ss_hot the DAC's share of the full scale is -1.11 %, against at most 0.53 % in
   magnitude at the other corners (dac_levels, schematic).
 - Cause: at 1.08 V the sink's drain sits at 0.30 V. At 125 C the cascode XMKC needs about
   0.14 V to stay saturated in weak inversion, and XMK's overdrive grows, so no choice of nc
   keeps both devices out of triode (a sweep of nc from 0.40 V to 0.62 V kept the ss, 125 C
   unit within 0.981 to 0.982 of its reference at 1.08 V).
 - Not mended yet. A wider XMK would lower its overdrive but raise the DAC's thermal noise.
+
+## Cascode gate bias and the supply ramp
+
+- Failed: with the cascode gates biased by diode branches of their own (a PMOS diode fed from
+  ibdac, and an NMOS diode fed from a copy of it), the trim search's supply ramp at ss_cold
+  fell back to a transient operating point at 14 of its 109 points and took 10.4 CPU-minutes,
+  against 5 points and 2.7 minutes with the self-cascode DAC (mod_boxcar, schematic).
+- Cause: at low supply the two diode branches are off and their nodes are held only by
+  leakage.
+- Fix: the cascode gates sit a resistor drop from the lower gates, in the reference current's
+  own path, which adds no branch and no node that can float. The same ramp then needed 6
+  fallbacks and 2.6 minutes.
 
 ## ELD sum settling
 
@@ -285,7 +298,10 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
 - Cause: not found. vref hangs on 1 kOhm and 10 pF from the bench's source, so it is not
   itself floating, and the first cut met the same stop with the default abstol.
 - Fix: rshunt = 1e12 in benches/mod_sine.spice, which both modulator benches use. The
-  ff_cold deck that had stopped at 600 ns then ran through 650 ns in half the iterations.
+  ff_cold deck that had stopped at 600 ns then ran through 650 ns in half the iterations, and
+  the full runs at every corner finished.
+- Note that KLU, which was tried for speed, made mod_sine's supply ramp stop on a singular
+  matrix at the flash's top node at zero supply, so it is not set.
 
 ## Boxcar error at ss_cold after the first window
 
