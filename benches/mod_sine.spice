@@ -40,19 +40,16 @@ Xmod vip vin clk rst_n vref t3 t2 t1 t0 dout0 dout1 dout2 dout3 dout4 dout5 dout
 
 * The loop's signals are tenths of a volt, so a relative tolerance of 1e-3 is enough here.
 * It gave the same boxcar error as 1e-4 over 40 cycles in 0.6 of the CPU time. With the
-* default abstol it stopped on "timestep too small" at vref. chgtol stays at its default,
-* because 1e-15 made the small logic nodes set the step and cost a third more time points.
-* rshunt puts 1 TOhm from every node to ground, at most about 1 pA a node. Without it the
-* step collapsed on "timestep too small" at vref at ss_cold and ff_cold. KLU is not set,
-* because the supply ramp's first point then stops on a singular matrix at the flash.
-.options reltol=1e-3 abstol=1e-10 chgtol=1e-14 rshunt=1e12
+* default abstol and chgtol it stopped on "timestep too small" at vref.
+* chgtol must stay at 1e-15. At its default of 1e-14 the run took 40 % fewer iterations,
+* but the step collapsed on "timestep too small" at vref at ss_cold and ff_cold, with or
+* without rshunt and with the step limited to 1 ns.
+.options reltol=1e-3 abstol=1e-10 chgtol=1e-15
 
 .control
 save vdda vddd vip vin clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 i(vdda) i(vddd)
 let stop = 5.875u
-* Let the step grow to 1 ns between the clock edges, where the truncation error alone
-* limits it. The print step of 0.5 ns would otherwise cap it there.
-tran 0.5n 5.875u 0 1n
+tran 0.5n 5.875u
 
 * analog power after the reset
 let start = 75e-9

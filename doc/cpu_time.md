@@ -81,10 +81,15 @@ time (load average 5 to 6 on 8 cores), so the CPU times scatter by about 10 %.
 
 After the merge of the tripled reference amplifier and the supply-ramp operating points, the
 deck of attempt 2 took 5.1 CPU-minutes at tt with the same err_pct, which shows the scatter.
-Attempt 3 is no speed-up. It is what the runs at ss_cold and ff_cold needed to finish (Design
-failures, section Time step collapse in the modulator runs), and its 7.9 minutes were measured
-at a load average of 7 to 8. The slave's inverter came back because the noise bench presets its
-node.
+Attempt 3 is no speed-up. The runs at ss_cold and ff_cold had stopped on a collapsed time
+step, and rshunt let them finish once, but a later ss_cold run stopped again (Design failures,
+section Time step collapse in the modulator runs). Its 7.9 minutes were measured at a load
+average of 7 to 8. The slave's inverter came back because the noise bench presets its node.
+
+None of the three attempts stays in the deck. The modulator runs are back at the first cut's
+chgtol of 1e-15 and 0.5 ns step limit, without KLU or rshunt, because a run that can stop at a
+corner is worth less than a fast one. The budget of 5 CPU-minutes at tt stays out of reach
+with what the DAC, the clock buffers and the deck's options can change.
 
 Raising chgtol to its default cut the iterations by 38 % on the 15-cycle run and left every
 code unchanged, because the small logic nodes no longer set the step. A step limit of 2.5 ns

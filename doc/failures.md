@@ -294,14 +294,14 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
 - Failed: with chgtol at its default of 1e-14, mod_boxcar stopped on "timestep too small"
   with trouble at vref: at tt after 28 cycles with a 2.5 ns step limit, and with a 1 ns
   limit at ff_cold after 24 cycles and at ss_cold after 126 cycles (schematic). The step fell
-  to about 1e-21 s each time.
+  to about 1e-21 s each time. With rshunt = 1e12 added, ff_cold and ss_cold finished once,
+  but ss_cold stopped again after 74 cycles once the DAC's cascode bias had changed.
 - Cause: not found. vref hangs on 1 kOhm and 10 pF from the bench's source, so it is not
   itself floating, and the first cut met the same stop with the default abstol.
-- Fix: rshunt = 1e12 in benches/mod_sine.spice, which both modulator benches use. The
-  ff_cold deck that had stopped at 600 ns then ran through 650 ns in half the iterations, and
-  the full runs at every corner finished.
-- Note that KLU, which was tried for speed, made mod_sine's supply ramp stop on a singular
-  matrix at the flash's top node at zero supply, so it is not set.
+- Not mended: benches/mod_sine.spice keeps the first cut's chgtol of 1e-15 and the 0.5 ns
+  step limit, which costs the 40 % of the iterations that the default chgtol saved. KLU,
+  tried for speed, also made mod_sine's supply ramp stop on a singular matrix at the flash's
+  top node at zero supply.
 
 ## Boxcar error at ss_cold after the first window
 
