@@ -104,12 +104,13 @@ The run stays above its budget of 5 CPU-minutes at tt. The remaining cost is the
 of the DAC's flip-flops (18 logic devices a unit) and of the flash, whose comparators are not
 part of this work.
 
-### Corners
+### Corners with the deck of attempt 3
 
 Every corner below ran the deck of attempt 3 with `signoff sim ... mod_boxcar --corner CORNER`
-on the schematic, two runs at a time, at a load average of 6 to 8. The trim search is part of
-the time, and its supply ramp took most of the time at ss_cold, where 14 of its 109 points fell
-back to a transient operating point.
+on the schematic, two runs at a time, at a load average of 6 to 8. The DAC's cascode gates were
+then biased by diode branches of their own. The trim search is part of the time, and its supply
+ramp took most of the time at ss_cold, where 14 of its 109 points fell back to a transient
+operating point. With the cascode gates on resistor drops, the same ramp took 1 minute.
 
 | Corner | CPU minutes | of which trim search | Code | err_pct | gain_err_pct | offset_pct |
 |---|---|---|---|---|---|---|
