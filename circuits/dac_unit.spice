@@ -77,8 +77,8 @@ XSPP vgp bit ps vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XSPN vgn bitn ps vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * feedback sink and steering
-* The sink is XMK under the cascode XMKC, whose gate nc has its own bias. Its reference in
-* dac has the same stack with XMK's gate on the top drain, so both XMK devices see the same
+* The sink is XMK under the cascode XMKC, whose gate nc sits 30 mV above nf. Its reference
+* in dac has the same stack with XMK's gate on the top drain, so both XMK devices see the same
 * drain voltage whatever vcmi does.
 * 3 x 0.7u / 8u: flicker goes as 1/L^2, and a low gm/Id for thermal noise
 XMK nk nf vssa vssa sg13_lv_nmos w=2.1u l=8u ng=3 as=0.504p ad=0.504p ps=4.24u pd=4.24u
