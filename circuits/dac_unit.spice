@@ -68,8 +68,8 @@ Xbitn bit bitn vddd vssa dac_inv
 * feedback source and steering
 * 3 x 3.5u / 10u: flicker goes as 1/L^2
 XMS pm pf vdda vdda sg13_lv_pmos w=10.5u l=10u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
-* 3 x 8u / 4u cascode on pc: the source's drain follows vcmi with the supply, 0.25 V away
-* from the reference diode's, and a plain source gained about 1.3 % over the supply range
+* 3 x 8u / 4u cascode on pc: the source's drain follows vcmi, about 0.3 V below its
+* reference's, and a plain source gained about 1.3 % over the supply range
 XMSC ps pc pm vdda sg13_lv_pmos w=24u l=4u ng=3 as=5.76p ad=5.76p ps=26.14u pd=26.14u
 * 1u / 0.13u: a few mV of drop, small charge
 XSPP vgp bit ps vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
