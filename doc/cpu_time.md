@@ -121,3 +121,9 @@ operating point. With the cascode gates on resistor drops, the same ramp took 1 
 
 The budget of 8 CPU-minutes at any corner is missed at ss_cold, by the trim search more than by
 the transient (9.5 minutes).
+
+### Final deck
+
+With the first cut's options and the DAC as it stands (cascode gates on resistor drops), the
+128-cycle run took 12.0 CPU-minutes at tt at a load average of about 7 (err_pct 2.4677,
+gain_err_pct -1.11, offset_pct 0.25, code 7).

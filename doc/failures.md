@@ -234,7 +234,8 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
 
 - Failed: the full scale 15 I_u (R1 + 100 Ohm) missed 250 mV by +1.59 % at tt, -0.77 % at
   ss_hot, -1.63 % at ss_cold and +3.94 % at ff_cold (dac_levels, schematic), and
-  mod_boxcar printed a gain error of -1.08 % at tt.
+  mod_boxcar printed a gain error of -1.08 % at tt. After the fix below it prints -1.11 % at
+  tt, because the bias block's part remains.
 - Cause, in the DAC: the unit source was a plain PMOS whose drain sits near vcmi, 0.25 to
   0.4 V below the drain of its diode reference, and the self-cascode sink had too little output
   resistance for the 0.05 to 0.12 V between its drain and its reference's. With an ideal
