@@ -253,8 +253,8 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
   the copy ratio of XMR1 against XMR0, and the rest is the reference amplifier's systematic
   offset: vr sits 0.05 % above VREF at 1.08 V and 2.05 % at 1.32 V, because the drain of XMA3
   (amid) follows the supply while that of XMA4 (adiode) stays near 0.28 V. dac_levels prints
-  it as ibdac_err_pct: +1.62 % at tt, +0.46 % at ss_hot, -0.21 % at ss_cold and +2.90 % at
-  ff_cold, so fs_err_pct stays at +1.68, -0.50, -0.72 and +3.48 %.
+  it as ibdac_err_pct: +1.60 % at tt, +0.42 % at ss_hot, -0.23 % at ss_cold and +2.88 % at
+  ff_cold, so fs_err_pct stays at +1.58, -0.69, -0.76 and +3.41 %.
 
 ## DAC sink headroom at 125 C
 
