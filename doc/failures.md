@@ -282,7 +282,8 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
 
 - Failed: after a full-scale step of the ELD DAC (694 mV differential), the quantizer sum
   needs 13.8 ns at tt and 12.9 ns at ss_cold to come within 10 mV of its final value
-  (dac_settle, schematic), against the 9.5 ns from the DAC clock edge to the comparators'
+  (dac_settle, schematic, run before the cascode gates moved to resistor drops, which left
+  the ELD cells as they were), against the 9.5 ns from the DAC clock edge to the comparators'
   sampling edge less their 3 ns decision.
 - Cause: the sum settles with one time constant of about 3 ns at tt, R_S (4 kOhm) against
   the flash's input capacitance. At the sampling edge the sum is still about 16 mV short,
