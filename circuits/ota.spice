@@ -28,14 +28,16 @@ XM3 x1 cmc vssa vssa sg13_lv_nmos w=8u l=2u ng=2 as=2.826p ad=1.520p ps=17.41u p
 * same as XM3
 XM4 x2 cmc vssa vssa sg13_lv_nmos w=8u l=2u ng=2 as=2.826p ad=1.520p ps=17.41u pd=8.76u
 
-* second stage: gm2 about 1 mS puts the output pole well above the 70 MHz UGB
-XM5 outp x1 vssa vssa sg13_lv_nmos w=10u l=0.25u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+* second stage
+* gm2 about 2.3 mS keeps the output pole, loaded by C1, C2 and R_S, well above the UGB, so
+* the UGB is gm1 / Cc and tracks the network through the constant-gm bias and the trim
+XM5 outp x1 vssa vssa sg13_lv_nmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 * same as XM5
-XM6 outn x2 vssa vssa sg13_lv_nmos w=10u l=0.25u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-* 12 x 10 uA each: the output also carries the ELD and network currents
-XM7 outp pb vdda vdda sg13_lv_pmos w=48u l=0.5u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u
+XM6 outn x2 vssa vssa sg13_lv_nmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* 24 x 10 uA each: the output also carries the ELD and network currents
+XM7 outp pb vdda vdda sg13_lv_pmos w=96u l=0.5u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u
 * same as XM7
-XM8 outn pb vdda vdda sg13_lv_pmos w=48u l=0.5u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u
+XM8 outn pb vdda vdda sg13_lv_pmos w=96u l=0.5u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u
 
 * Miller compensation: rppd nulling resistor, Cc trimmed with C1 and C2
 * 1 kOhm, about 1/gm2, moves the right-half-plane zero out
