@@ -1,44 +1,77 @@
-* StrongARM comparator
+* Preamplified StrongARM comparator
 
 .subckt comparator inp inn refp refn ck q qb vddd vssa
 
-* signal and reference pairs
-* The clocked switches sit between the pairs and the latch, not in a common tail. With a tail the
-* gates were bootstrapped by a tail node swinging from about 0.7 V to ground, and the kickback
-* through unequal source impedances moved the +-280 mV thresholds by 5 to over 20 mV. With the
-* sources grounded the channels stay formed through reset.
-* W L = 3.2 um^2: 2.8 mV Vt sigma each, about 5.6 mV input offset for the four devices
-XMsigp dx inp vssa vssa sg13_lv_nmos w=8u l=0.4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-* same as XMsigp, the pairs must match so that the threshold is refp - refn
-XMsign dy inn vssa vssa sg13_lv_nmos w=8u l=0.4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-* same as XMsigp
-XMrefp dy refp vssa vssa sg13_lv_nmos w=8u l=0.4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-* same as XMsigp
-XMrefn dx refn vssa vssa sg13_lv_nmos w=8u l=0.4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* Offset budget from the kit's Pelgrom terms (NMOS delvto 3.9 mV um, PMOS 2.2 mV um) at tt:
+*   preamplifier pairs, 16 um^2 a device: 0.98 mV Vt sigma, about 2.0 mV input-referred
+*   StrongARM, about 5.5 mV at its own input, 1.8 mV after a preamplifier gain of about 3
+*   load resistors, 0.3 mV
+* That is about 2.7 mV rms in all, against 7 mV.
 
-* clocked switches
-* W = 4 um: in series with the pair, half its width, so the switch adds little to the discharge
-XMswx sx ck dx vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* same as XMswx
-XMswy sy ck dy vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* preamplifier pairs
+* Each pair compares a signal pin with the reference pin that equals it at the threshold (inp with
+* refp, inn with refn), so both pairs are balanced at the threshold whatever its value, and need
+* no linear range beyond a few tens of mV. A pair that compared inp with inn would see the whole
+* 280 mV across it at the outer thresholds and be switched off.
+* The pairs run without a clock, so the gate charge never changes at a clock edge and the ladder
+* taps see no kickback from them.
+* W/L = 16/1 um: 16 um^2 for 0.98 mV Vt sigma, wide enough for weak inversion, which keeps the
+* tails above 0.1 V at the lowest common mode (0.40 V at ss_cold)
+XMpa1 px inp sa vssa sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* same as XMpa1
+XMpa2 py refp sa vssa sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* same as XMpa1
+XMpb1 px refn sb vssa sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* same as XMpa1
+XMpb2 py inn sb vssa sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
-* drain capacitors
-* 100 fF holds the step on dx and dy to a few tens of mV when the switches close and sx and sy
-* dump their charge. The step reaches the gates through Cgd, and without these capacitors the
-* kickback still shifted the +280 mV threshold by more than 1 mV at ss_cold.
-XCdx dx vssa cap_cmim w=8.16u l=8.16u
-* same as XCdx
-XCdy dy vssa cap_cmim w=8.16u l=8.16u
+* preamplifier tails
+* Both tails are copies of one bias diode, because the pairs must carry equal currents for the
+* threshold to hold when the ladder's common mode differs from that of qp and qn. Resistor tails
+* gave the pair at the higher common mode twice the current of the other, which moved the
+* outer thresholds by about 30 mV for 45 mV between the two common modes.
+* The two tails still sit about 0.24 V apart at the outer thresholds, and in weak inversion
+* their current rises by 18 % over that step at L = 2 um, so a threshold then moves by about
+* 0.18 mV for each mV between the common modes. L = 6 um brings that to 0.13 mV at tt and
+* 0.22 mV at ss_cold. A cascode would not fit above the 0.12 V left at ss_cold.
+* W/L = 12/6 um a finger: weak inversion, saturated from 0.1 V at ss_cold
+XMbias nb nb vssa vssa sg13_lv_nmos w=12u l=6u ng=1 as=4.08p ad=4.08p ps=25.36u pd=25.36u
+* three fingers of XMbias, 3 uA at tt
+XMta sa nb vssa vssa sg13_lv_nmos w=36u l=6u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u
+* same as XMta
+XMtb sb nb vssa vssa sg13_lv_nmos w=36u l=6u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u
+* w = 0.5 um, l = 1919 um: 980 kOhm, 1 uA into XMbias at tt, so that the tails follow the loads
+* across the resistor corners
+XRbias vddd nb vssa rppd w=0.5u l=1919u b=0
+
+* preamplifier loads
+* The gain is the load drop over 2 n kT/q, so the loads are sized for drop, not resistance.
+* w = 0.5 um, l = 260 um: 133 kOhm, 0.4 V drop at tt for a gain of about 4, which still leaves
+* the pairs saturated at ss_hot with the gate at 0.68 V
+XRlx vddd px vssa rppd w=0.5u l=260u b=0
+* same as XRlx
+XRly vddd py vssa rppd w=0.5u l=260u b=0
+
+* StrongARM input pair
+* px falls when inp is above the threshold, so py drives the side of outx, which must fall then.
+* W/L = 4/0.5 um: 2 um^2 for 2.8 mV Vt sigma, and little gate charge kicked back into px and py
+XMix dx py st vssa sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* same as XMix
+XMiy dy px st vssa sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* clocked tail
+* W = 4 um: decides in about 0.5 ns with 3 mV at the StrongARM input
+XMtail st ck vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * cross-coupled latch
-* W = 2 um: regeneration speed against the load of the SR latch
-XMlatn1 outx outy sx vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* L = 0.25 um: 0.5 um^2 for 5.5 mV Vt sigma, and the 2 nm length spread of the kit is 0.8 %
+XMlatn1 outx outy dx vssa sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * same as XMlatn1
-XMlatn2 outy outx sy vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* W = 2 um: pulls the winning side back to vddd fast
-XMlatp1 outx outy vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlatn2 outy outx dy vssa sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* W/L = 2/0.25 um: same area as the NMOS, pulls the winning side back to vddd
+XMlatp1 outx outy vddd vddd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * same as XMlatp1
-XMlatp2 outy outx vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlatp2 outy outx vddd vddd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * precharge
 * W = 1 um: resets every node well within the 12.5 ns low phase
@@ -46,9 +79,9 @@ XMpreox outx ck vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 * same as XMpreox
 XMpreoy outy ck vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * same as XMpreox
-XMpredx sx ck vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpredx dx ck vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * same as XMpreox
-XMpredy sy ck vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpredy dy ck vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output buffers
 * Two inverters a side give outx and outy the same load whatever the state of the SR
@@ -94,6 +127,8 @@ Cw_inp inp vssa 2f
 Cw_inn inn vssa 2f
 Cw_refp refp vssa 2f
 Cw_refn refn vssa 2f
+Cw_px px vssa 2f
+Cw_py py vssa 2f
 Cw_ck ck vssa 2f
 Cw_q q vssa 2f
 Cw_qb qb vssa 2f
