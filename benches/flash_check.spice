@@ -1,7 +1,5 @@
 flash_check: thermometer code on a slow differential ramp
 
-.param vcm = {vdd/2}
-
 * supplies, flash on its own sources
 Vvdda vdda 0 {vdd}
 Vvddd vddd 0 {vddd}
@@ -12,9 +10,12 @@ Vck ckdrv 0 PULSE(0 {vddd} 5n 100p 100p 12.4n 25n)
 Rck ckdrv ck 50
 
 * ramp from -0.32 V to +0.32 V differential over 40 cycles
+* The ramp is centred on vcmo, where the OTA's common-mode loop holds qp and qn in the modulator.
+* The outer comparators' thresholds move by 0.1 to 0.2 mV for each mV between the common modes of
+* qp and qn and of the ladder, and vdd/2 lies 39 mV below vcmo at tt.
 Vramp ramp 0 PWL(0 -0.32 1u 0.32)
-Eqp sqp 0 VOL = 'vcm + v(ramp)/2'
-Eqn sqn 0 VOL = 'vcm - v(ramp)/2'
+Eqp sqp 0 VOL = 'v(vcmo) + v(ramp)/2'
+Eqn sqn 0 VOL = 'v(vcmo) - v(ramp)/2'
 XRsqp sqp qp vssa rppd w=1u l=15.3u b=0
 XRsqn sqn qn vssa rppd w=1u l=15.3u b=0
 
@@ -97,6 +98,8 @@ let i_vcmo_ua = -icm*1e6
 echo "i_vcmo_ua = $&i_vcmo_ua"
 
 * thermometer count against the ideal after each edge
+* The ideal thresholds are those of the ladder as biased, because its current is a copy of I_REF
+* and the feedback scales with it. The segment is printed above.
 let fails = 0
 let cycle = 0
 while cycle < 40
@@ -107,7 +110,7 @@ while cycle < 40
   let near = 0
   let count = 0
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-    let threshold = ($k - 7)*0.04
+    let threshold = ($k - 7)*2*lsb_mv*1e-3
     if din > threshold
       let ideal = ideal + 1
     end

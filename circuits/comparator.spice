@@ -2,11 +2,12 @@
 
 .subckt comparator inp inn refp refn ck q qb vddd vssa
 
-* Offset budget from the kit's Pelgrom terms (NMOS delvto 3.9 mV um, PMOS 2.2 mV um) at tt:
-*   preamplifier pairs, 16 um^2 a device: 0.98 mV Vt sigma, about 2.0 mV input-referred
-*   StrongARM, about 5.5 mV at its own input, 1.8 mV after a preamplifier gain of about 3
-*   load resistors, 0.3 mV
-* That is about 2.7 mV rms in all, against 7 mV.
+* Offset budget from the kit's Pelgrom terms (delvto 3.9 mV um NMOS, 2.2 mV um PMOS) at tt:
+*   preamplifier pairs, 8 um^2 a device: 1.4 mV Vt sigma, 2.8 mV at the input, because each
+*   gate sees half the input and the two pairs average
+*   StrongARM, about 5.5 mV at its own input, 1.7 mV after the preamplifier gain of 3.4
+*   load resistors, 0.2 mV
+* That is about 3.3 mV rms in all, against 7 mV.
 
 * preamplifier pairs
 * Each pair compares a signal pin with the reference pin that equals it at the threshold (inp with
@@ -15,15 +16,17 @@
 * 280 mV across it at the outer thresholds and be switched off.
 * The pairs run without a clock, so the gate charge never changes at a clock edge and the ladder
 * taps see no kickback from them.
-* W/L = 16/1 um: 16 um^2 for 0.98 mV Vt sigma, wide enough for weak inversion, which keeps the
-* tails above 0.1 V at the lowest common mode (0.40 V at ss_cold)
-XMpa1 px inp sa vssa sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* W/L = 8/1 um: 8 um^2 for 1.4 mV Vt sigma, and weak inversion, which keeps the tails at 0.1 V
+* at the lowest common mode (0.40 V at ss_cold). At 16/1 um the offset fell by a fifth, but each
+* comparator put 35 fF on qp and qn against 18 fF, and the preamplifier's bandwidth was 45 MHz
+* against 75 MHz.
+XMpa1 px inp sa vssa sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * same as XMpa1
-XMpa2 py refp sa vssa sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMpa2 py refp sa vssa sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * same as XMpa1
-XMpb1 px refn sb vssa sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMpb1 px refn sb vssa sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * same as XMpa1
-XMpb2 py inn sb vssa sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMpb2 py inn sb vssa sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * preamplifier tails
 * Both tails are copies of one bias diode, because the pairs must carry equal currents for the
@@ -31,9 +34,9 @@ XMpb2 py inn sb vssa sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd
 * gave the pair at the higher common mode twice the current of the other, which moved the
 * outer thresholds by about 30 mV for 45 mV between the two common modes.
 * The two tails still sit about 0.24 V apart at the outer thresholds, and in weak inversion
-* their current rises by 18 % over that step at L = 2 um, so a threshold then moves by about
-* 0.18 mV for each mV between the common modes. L = 6 um brings that to 0.13 mV at tt and
-* 0.22 mV at ss_cold. A cascode would not fit above the 0.12 V left at ss_cold.
+* their current rises by 18 % over that step at L = 2 um. At L = 6 um an outer threshold still
+* moves by about 0.1 mV at tt and 0.2 mV at ss_cold for each mV between the common modes. A
+* cascode would not fit above the 0.1 V left at ss_cold.
 * W/L = 12/6 um a finger: weak inversion, saturated from 0.1 V at ss_cold
 XMbias nb nb vssa vssa sg13_lv_nmos w=12u l=6u ng=1 as=4.08p ad=4.08p ps=25.36u pd=25.36u
 * three fingers of XMbias, 3 uA at tt
@@ -46,15 +49,16 @@ XRbias vddd nb vssa rppd w=0.5u l=1919u b=0
 
 * preamplifier loads
 * The gain is the load drop over 2 n kT/q, so the loads are sized for drop, not resistance.
-* w = 0.5 um, l = 260 um: 133 kOhm, 0.4 V drop at tt for a gain of about 4, which still leaves
-* the pairs saturated at ss_hot with the gate at 0.68 V
-XRlx vddd px vssa rppd w=0.5u l=260u b=0
+* w = 0.5 um, l = 196 um: 100 kOhm, 0.3 V drop at tt for a gain of 3.4 and a 2.1 ns time
+* constant. The resistor's own capacitance takes a third of that, so the narrowest rppd is used.
+XRlx vddd px vssa rppd w=0.5u l=196u b=0
 * same as XRlx
-XRly vddd py vssa rppd w=0.5u l=260u b=0
+XRly vddd py vssa rppd w=0.5u l=196u b=0
 
 * StrongARM input pair
 * px falls when inp is above the threshold, so py drives the side of outx, which must fall then.
-* W/L = 4/0.5 um: 2 um^2 for 2.8 mV Vt sigma, and little gate charge kicked back into px and py
+* W/L = 4/0.5 um: 2 um^2 for 2.8 mV Vt sigma. The pair is cut off in reset, so it adds little to
+* the load of px and py while they settle.
 XMix dx py st vssa sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * same as XMix
 XMiy dy px st vssa sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u

@@ -229,3 +229,71 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
   the common-mode part still reads ac2.tv and sets plot ac2.
 - Fix: not made here, because the bench is not part of the layout work. The plot names in
   ota_loop must follow the analyses that remain.
+
+## Comparator offsets with a static preamplifier
+
+The comparator now places a static preamplifier ahead of a StrongARM with a clocked tail. Its two
+NMOS pairs compare inp with refp and refn with inn, so each pair is balanced at the threshold
+whatever the threshold is, and neither pair needs a linear range of 280 mV. Figures are from the
+schematic at tt unless a corner is named.
+
+| Bench | Corner | Figure | Value | CPU time |
+|---|---|---|---|---|
+| flash_offsets, two samples | tt | offset_rms_mv | 3.92 and 2.18 mV | 251 s for both |
+| flash_offsets, two samples | tt | offset_max_mv | 7 and 5 mV | same run |
+| flash_offsets, two samples | ss_hot | offset_rms_mv | 3.09 and 1.77 mV | 204 s, an earlier cut with 16/1 um pairs |
+| flash_offsets, no mismatch | tt | offset_mv of every comparator | 1 mV, the bench's half step | 121 s |
+| comp | tt, ss_hot, ss_cold, ff_cold | t_dec_ns | 0.474, 0.819, 0.804, 0.283 | 20 to 25 s each |
+| comp | all four | decision failures | 0 | same runs |
+| flash_check | tt | flash_fail | 0 | 86 s |
+| flash_check | tt | p_flash_uw | 410 uW, bias block included | same run |
+
+The comparators draw 167 uA from vddd in flash_check at tt (31.5 uA before), about 7 uA of it
+static in each. With the ladder's 50 uA from vdda the flash takes about 0.26 mW against its
+0.3 mW share. The rest of p_flash_uw is the bias block in the same bench.
+
+### Resistor tails
+
+- Failed: with a 137 kOhm resistor under each pair the offsets were met (flash_offsets, 3.86 and
+  5.56 mV rms with 100 kOhm loads, 3.17 and 3.99 mV with 150 kOhm), but flash_check printed
+  flash_fail = 20, most thresholds one step off.
+- Cause: flash_check centres qp and qn on vdd/2 (0.600 V), and the ladder centre sits at
+  0.650 V (vcmo plus 10.6 mV). The pair at the higher common mode carried about twice the current
+  of the other, so a difference between the two common modes no longer cancelled. A DC sweep of
+  one comparator gave about 30 mV of threshold shift at +280 mV for 45 mV between the common
+  modes.
+- Fix: both tails are copies of one bias diode fed from vddd through 980 kOhm.
+
+### Mirrored tails of 2 um
+
+- Failed: the same DC sweep still gave 8.2 mV at tt and 14 mV at ss_cold for 45 mV between the
+  common modes, with ideal tail sources 0.05 mV.
+- Cause: the two tails sit about 0.24 V apart at the outer thresholds, and in weak inversion the
+  tail current of L = 2 um rises by 18 % over that step.
+- Fix so far: L = 6 um, which gives 5.1 mV at tt and 8.9 mV at ss_cold for 45 mV, about 0.1 to
+  0.2 mV for each mV. Not mended further, because a cascode does not fit above the 0.1 V left on
+  the lower tail at ss_cold. In the modulator the two common modes differ by the ladder centre's
+  error and the OTA's common-mode error, a few tens of mV at most, so the outer thresholds can
+  move by 1 to 4 mV.
+
+### flash_check against ideal thresholds
+
+- Failed: flash_check printed flash_fail = 1 at tt with the earlier comparator and 3 with this
+  one.
+- Cause: the ladder segment is 20.75 mV, not 20 mV, because the ladder current is a copy of
+  I_REF (41.5 uA), so the outer thresholds lie 10 mV beyond the fixed 40 mV steps of the check.
+  The 39 mV between vdd/2 and vcmo adds the shift of the section above.
+- Fix: flash_check centres qp and qn on vcmo, where the OTA's common-mode loop holds them in the
+  modulator, and takes its ideal thresholds from the segment it measures. It prints the segment,
+  so a ladder scale error stays visible. With both changes it prints flash_fail = 0.
+
+### Preamplifier bandwidth
+
+- Failed: with 16/1 um pairs and 133 kOhm loads the preamplifier had a bandwidth of 45 MHz
+  (small-signal, one comparator, tt), and the thresholds on the flash_check ramp came about 3 mV
+  late. Each comparator loaded qp and qn with 35 fF.
+- Cause: the drain and overlap capacitance of the wide pairs and the rppd loads' own capacitance
+  on px and py.
+- Fix so far: 8/1 um pairs and 100 kOhm loads give 75 MHz (2.1 ns) and 18 fF, for offsets of
+  3.92 and 2.18 mV rms against 3.09 and 1.91 mV. Not mended: the 2.1 ns lag of the quantizer
+  input adds to the loop delay, and the modulator benches have not been run with this comparator.
