@@ -241,7 +241,7 @@ schematic at tt unless a corner is named.
 |---|---|---|---|---|
 | flash_offsets, two samples | tt | offset_rms_mv | 3.92 and 2.18 mV | 251 s for both |
 | flash_offsets, two samples | tt | offset_max_mv | 7 and 5 mV | same run |
-| flash_offsets, two samples | ss_hot | offset_rms_mv | 3.09 and 1.77 mV | 204 s, an earlier cut with 16/1 um pairs |
+| flash_offsets, two samples | ss_hot | offset_rms_mv | 4.19 and 2.72 mV, largest 9 mV | 200 s for both |
 | flash_offsets, no mismatch | tt | offset_mv of every comparator | 1 mV, the bench's half step | 121 s |
 | comp | tt, ss_hot, ss_cold, ff_cold | t_dec_ns | 0.474, 0.819, 0.804, 0.283 | 20 to 25 s each |
 | comp | all four | decision failures | 0 | same runs |
@@ -273,8 +273,8 @@ static in each. With the ladder's 50 uA from vdda the flash takes about 0.26 mW 
 - Fix so far: L = 6 um, which gives 5.1 mV at tt and 8.9 mV at ss_cold for 45 mV, about 0.1 to
   0.2 mV for each mV. Not mended further, because a cascode does not fit above the 0.1 V left on
   the lower tail at ss_cold. In the modulator the two common modes differ by the ladder centre's
-  error and the OTA's common-mode error, a few tens of mV at most, so the outer thresholds can
-  move by 1 to 4 mV.
+  error (10.6 mV in flash_check at tt) and the OTA's common-mode error (within 10 mV at the
+  corners), so the outer thresholds can move by 1 to 5 mV there.
 
 ### flash_check against ideal thresholds
 
