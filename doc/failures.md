@@ -247,6 +247,8 @@ schematic at tt unless a corner is named.
 | comp | all four | decision failures | 0 | same runs |
 | flash_check | tt | flash_fail | 0 | 86 s |
 | flash_check | tt | p_flash_uw | 410 uW, bias block included | same run |
+| flash_check | ss_cold, ss_hot, ff_cold | flash_fail | 0 at each | 80, 78 and 97 s |
+| flash_check | ss_cold, ss_hot, ff_cold | p_flash_uw | 287, 325 and 531 uW, bias block included | same runs |
 
 The comparators draw 167 uA from vddd in flash_check at tt (31.5 uA before), about 7 uA of it
 static in each. With the ladder's 50 uA from vdda the flash takes about 0.26 mW against its
