@@ -242,7 +242,7 @@ schematic at tt unless a corner is named.
 | flash_offsets, two samples | tt | offset_rms_mv | 3.92 and 2.18 mV | 251 s for both |
 | flash_offsets, two samples | tt | offset_max_mv | 7 and 5 mV | same run |
 | flash_offsets, two samples | ss_hot | offset_rms_mv | 4.19 and 2.72 mV, largest 9 mV | 200 s for both |
-| flash_offsets, no mismatch | tt | offset_mv of every comparator | 1 mV, the bench's half step | 121 s |
+| flash_offsets, no mismatch | tt, ss_cold, ff_cold | offset_mv of every comparator | 1 mV, the bench's half step | 121, 117 and 83 s |
 | comp | tt, ss_hot, ss_cold, ff_cold | t_dec_ns | 0.474, 0.819, 0.804, 0.283 | 20 to 25 s each |
 | comp | all four | decision failures | 0 | same runs |
 | flash_check | tt | flash_fail | 0 | 86 s |
