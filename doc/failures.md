@@ -178,10 +178,9 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
   about 4) ahead of the tailed StrongARM. The zero threshold decided in 0.45 ns at tt, but each
   pair sees 280 mV across it at the outer thresholds and is fully switched, so its gain there
   is near zero and the +280 mV comparator again failed its 1 mV decisions (comp, tt).
-- Not mended yet: the comparator needs a linear range of +-280 mV between signal and reference
-  and its pairs in saturation at the decision (for example degenerated preamplifier pairs, or
-  per-device source switches with decoupled ladder taps). The offsets stand in
-  `signoff/pending`.
+- Fix: each threshold gets its own pair of preamplifier pairs, balanced exactly at that
+  threshold, so no pair needs a linear range (section "Comparator offsets with a static
+  preamplifier" below).
 
 ## Drawn core below the OTA's bandwidth
 
