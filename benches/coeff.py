@@ -32,7 +32,8 @@ def run_transient(code, header, netlist, folder):
 
     log = work / "run.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle, stderr=subprocess.STDOUT,
+                                env=trim.ONE_THREAD)
     text = log.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^Error|aborted", text, re.MULTILINE):
         raise RuntimeError(f"ngspice failed at code {code}, see {log}")

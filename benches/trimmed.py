@@ -66,7 +66,8 @@ def main(argv=None):
     log = folder / f"{deck.stem}.log"
     print(f"trimmed: running {deck.name}", flush=True)
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                env=trim.ONE_THREAD)
     text = log.read_text(errors="replace")
     failure = FAILURES.search(text)
     if result.returncode != 0 or failure:

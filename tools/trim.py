@@ -32,6 +32,9 @@ FIT_ITERATIONS = 15
 # themselves; this delay only serves the small-signal search.
 DAC_DELAY = 0.5 * PERIOD + 0.4e-9
 
+# one thread for each ngspice run, whoever starts it
+ONE_THREAD = dict(os.environ, OMP_NUM_THREADS="1")
+
 NGSPICE_FAILURES = re.compile(r"^Error|aborted|singular|Transient op|Timestep too small", re.MULTILINE | re.IGNORECASE)
 RAMP_FAILURES = re.compile(r"^Error|aborted|singular|Timestep too small|Transient op failed", re.MULTILINE | re.IGNORECASE)
 SUPPLY = re.compile(r"^(V\w*)\s+vdda\s+0\s+(?:dc\s+)?\{vdd\}\s*$", re.MULTILINE | re.IGNORECASE)
@@ -279,7 +282,7 @@ def run_ngspice(deck, work, what, failures=None):
     log = work / f"{deck.stem}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle,
-                                stderr=subprocess.STDOUT)
+                                stderr=subprocess.STDOUT, env=ONE_THREAD)
     text = log.read_text(errors="replace")
     if result.returncode != 0 or (failures or NGSPICE_FAILURES).search(text):
         raise TrimError(f"ngspice failed in the {what}, see {log}")
