@@ -6,11 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SINE_RUN := build/sine/spec/mod_sine/tt
 
-<<<<<<< HEAD
-.PHONY: all sine test signoff pending corners crossings clean
-=======
-.PHONY: all sine test signoff pending corners layout clean
->>>>>>> layout
+.PHONY: all sine test signoff pending corners crossings layout clean
 
 all: test
 

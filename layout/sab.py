@@ -541,9 +541,11 @@ def draw_core(layout, ports, devices):
     block.add_row(pick(made, "xcore_xrz1", "xcore_xm5", "xcore_xm3", "xcore_xmb1", "xcore_xmb2", "xcore_xm4",
                        "xcore_xm6", "xcore_xrz2"), "ptap", "vssa")
 
-    # PMOS: bias, input pair about the tail, second-stage sources
-    block.add_row(pick(made, "xcore_xmb3", "xcore_xm7", "xcore_xm1_a", "xcore_xm2_a", "xcore_xmt", "xcore_xm2_b",
-                       "xcore_xm1_b", "xcore_xm8"), "ntap", "vdda", True)
+    # PMOS: bias, tail and second-stage sources
+    block.add_row(pick(made, "xcore_xmb3", "xcore_xm7", "xcore_xmt", "xcore_xm8"), "ntap", "vdda", True)
+
+    # input pair cross-coupled in a well of its own, tied to the tail
+    block.add_row(pick(made, "xcore_xm1_a", "xcore_xm2_a", "xcore_xm2_b", "xcore_xm1_b"), "ntap", "xcore_tail", True)
     place_rest(block, made)
     return block.build(ports)
 
