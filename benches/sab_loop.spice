@@ -1,14 +1,8 @@
-Drawn biquad core: OTA loop gain with its bias, network, quantizer sum and DACs as load
+Drawn biquad core: OTA loop gain with its bias, network, quantizer sum and DAC as load
 .param code=7
 .param tb3={floor(code/8)} tb2={floor(code/4)-2*floor(code/8)} tb1={floor(code/2)-2*floor(code/4)} tb0={code-2*floor(code/2)}
 
-.include $ROOT/circuits/ota.spice
-.include $ROOT/circuits/sab.spice
-.include $ROOT/circuits/bias.spice
-.include $ROOT/circuits/dac_unit.spice
 .include $ROOT/circuits/dac.spice
-.include $ROOT/circuits/eld_dac.spice
-.include $ROOT/circuits/comparator.spice
 .include $ROOT/circuits/flash.spice
 
 * supplies and trim code
@@ -40,10 +34,9 @@ Xnet vip vin vgp vgn outp outn t3 t2 t1 t0 0 sab_network
 Vinjp gp vgp dc 0 ac 0.5
 Vinjn gn vgn dc 0 ac 0.5 180
 Xota gp gn outp outn vcmo ibn t3 t2 t1 t0 vdda 0 ota
-Xdac sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n vgp vgn ibdac vdda vddd 0 dac
+Xdac sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n vgp vgn qp qn ibdac ibeld vdda vddd 0 dac
 XRSP outp qp 0 rppd w=1u l=15.4u b=0
 XRSN outn qn 0 rppd w=1u l=15.4u b=0
-Xeld sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n qp qn ibeld vdda vddd 0 eld_dac
 Xflash qp qn ckq ibflash vcmo d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 vdda vddd 0 flash
 
 * DC servo, bench only: it holds the outputs balanced in the operating point against the
@@ -54,36 +47,7 @@ Cservo servo 0 1
 Gservop vgp 0 servo 0 1m
 Gservon 0 vgn servo 0 1m
 
-* passive spread, bench only, for the trim code
-Vrtest rtest 0 1
-XRtest rtest 0 0 rppd w=1u l=30u b=0
-Vctest ctest 0 dc 0 ac 1
-XCtest ctest 0 cap_cmim w=40u l=40u
-
 .control
-* Set the code that trims R x C back to typical (code 7 there) from the passive spread.
-op
-let rtest = -1/i(vrtest)
-let vt = v(vdda)
-set rtest = "$&rtest"
-set vt = "$&vt"
-ac lin 1 1e6 1e6
-let ctest = imag(-i(vctest))/(2*pi*1e6)
-let spread = $rtest*ctest/(7777.5*2.4064e-12)
-let code = floor((1.0313/spread - 0.77)/0.03733 + 0.5)
-let code = (code gt 15)*15 + (code le 15)*code
-let code = (code gt 0)*code
-echo "spread = $&spread"
-echo "code = $&code"
-let bit3 = floor(code/8)
-let bit2 = floor(code/4) - 2*bit3
-let bit1 = floor(code/2) - 4*bit3 - 2*bit2
-let bit0 = code - 8*bit3 - 4*bit2 - 2*bit1
-alter vt3 = $&bit3*$vt
-alter vt2 = $&bit2*$vt
-alter vt1 = $&bit1*$vt
-alter vt0 = $&bit0*$vt
-
 save outp outn vgp vgn gp gn i(vdda)
 
 * operating point

@@ -302,8 +302,9 @@ def channel_order(nets):
 class Block:
     """Rows of devices, each with its own channel below and above, and a spine per net on the left."""
 
-    def __init__(self, layout, name, track=TRACK):
+    def __init__(self, layout, name, track=TRACK, spine=None):
         self.track = track
+        self.spine = spine or track
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.draw = Drawing(layout, self.cell)
@@ -414,7 +415,7 @@ class Block:
         nets = sorted({track[0] for track in tracks})
         spine_nets = [net for net in channel_order([net for net in nets if net in ports or
                                                     sum(track[0] == net for track in tracks) > 1]) if net]
-        spine_x = {net: -2.0 - index * self.track for index, net in enumerate(spine_nets)}
+        spine_x = {net: -2.0 - index * self.spine for index, net in enumerate(spine_nets)}
         for track in tracks:
             net, track_y, left, right = track
             if net in spine_x:
@@ -568,7 +569,9 @@ def draw_cmfb(layout, ports, devices):
 
 
 def draw_network(layout, ports, devices):
-    block = Block(layout, "sab_network")
+    # Wide pitches: the trim banks' bit nodes float when their switches are off, and their
+    # coupling to each other and to the other bank moved C2 against C1 by code.
+    block = Block(layout, "sab_network", track=2 * TRACK, spine=3 * TRACK)
     made, sizes = make_all(layout, devices)
 
     # C1 and C2 units in common centroid
