@@ -185,16 +185,14 @@ def make_mos(layout, name, model, nodes, sizes, fingers=None, width=None):
     strap_bottom, strap_top = height + 0.10, height + 0.48
     extra = []
 
-    # widen source and drain strips and drop a via column on each
+    # Take each source and drain strip up through one via at its foot. A via column with Metal2
+    # along the whole strip put 214 fF between the input pair's drains and its tail.
     for index, (left, right) in enumerate(strips):
         middle = (left + right) / 2
-        extra.append(("Metal1", middle - 0.145, 0, middle + 0.145, height))
-        count = max(1, int((height - 0.1) / 0.5))
-        for step in range(count):
-            y = 0.145 + step * (height - 0.29) / max(count - 1, 1) if count > 1 else height / 2
-            extra.append(("Via1", middle - VIA / 2, y - VIA / 2, middle + VIA / 2, y + VIA / 2))
+        extra.append(("Metal1", middle - 0.145, 0, middle + 0.145, 0.42))
+        extra.append(("Via1", middle - VIA / 2, 0.145 - VIA / 2, middle + VIA / 2, 0.145 + VIA / 2))
         net = drain if index % 2 else source
-        device.pins.append((net, middle, 0.0, height, -1, "Metal2", STUB))
+        device.pins.append((net, middle, 0.0, 0.3, -1, "Metal2", STUB))
 
     # gate strap with contacts over the fingers' end caps
     first, last = gates[0][0], gates[-1][1]
