@@ -33,6 +33,8 @@ Rin vcmi vin 100
 Xnet vip vin vgp vgn outp outn t3 t2 t1 t0 0 sab_network
 Vinjp gp vgp dc 0 ac 0.5
 Vinjn gn vgn dc 0 ac 0.5 180
+Iinjp 0 vgp dc 0 ac 0
+Iinjn 0 vgn dc 0 ac 0
 Xota gp gn outp outn vcmo ibn t3 t2 t1 t0 vdda 0 ota
 Xdac sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n vgp vgn qp qn ibdac ibeld vdda vddd 0 dac
 XRSP outp qp 0 rppd w=1u l=15.4u b=0
@@ -48,7 +50,7 @@ Gservop vgp 0 servo 0 1m
 Gservon 0 vgn servo 0 1m
 
 .control
-save outp outn vgp vgn gp gn i(vdda)
+save outp outn vgp vgn gp gn i(vinjp) i(vinjn) i(vdda)
 
 * operating point
 op
@@ -64,8 +66,19 @@ meas ac ugb_hz when adb=0 fall=1
 let ugb_mhz = ugb_hz/1e6
 echo "ugb_mhz = $&ugb_mhz"
 
-* differential return ratio
-let t = -(v(vgp)-v(vgn))/(v(gp)-v(gn))
+* differential return ratio by voltage and current injection
+* The input pair's gate capacitance is no open circuit above 100 MHz, so voltage injection
+* alone reads high there. The two runs are combined as T = (Tv Ti - 1)/(Tv + Ti + 2).
+let tvd = -(v(vgp)-v(vgn))/(v(gp)-v(gn))
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 0.5
+alter @iinjn[acmag] = 0.5
+alter @iinjn[acphase] = 180
+ac dec 40 1e3 10e9
+let idforward = i(vinjn) - i(vinjp)
+let tid = (1 - idforward)/idforward
+let t = (ac1.tvd*tid - 1)/(ac1.tvd + tid + 2)
 let tdb = db(t)
 let tph = cph(t)*180/pi
 
@@ -74,6 +87,6 @@ meas ac f_cross when tdb=0 cross=last from=30e6
 meas ac ph_cross find tph at=f_cross
 let pm_deg = 180 + ph_cross - 360*floor((360 + ph_cross)/360)
 echo "pm_deg = $&pm_deg"
-wrdata sab_loop.txt tdb tph adb
+wrdata sab_loop.txt tdb tph ac1.adb
 .endc
 .end
