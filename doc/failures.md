@@ -229,3 +229,61 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
   the common-mode part still reads ac2.tv and sets plot ac2.
 - Fix: not made here, because the bench is not part of the layout work. The plot names in
   ota_loop must follow the analyses that remain.
+
+## Drawn core on the resized OTA
+
+Figures in this section are from `signoff sim signoff/sab.toml sab_loop --corner CORNER`,
+extracted unless marked schematic (`--schematic`), each at the code that the trim search picks
+at that corner.
+
+- Failed: LVS of ota_core, with the input pair's bodies on a net of their own.
+  Cause: the resized pair has its well on its source (tail), and the script still drew it in the
+  PMOS row whose well is tied to vdda. The first fix tied the new well's taps to "tail", but
+  a flattened inner net is named "xcore_tail", so the taps formed a net of their own.
+  Fix: the pair is drawn as a cross-coupled row (halves A B B A) in its own well, whose taps
+  carry xcore_tail. The tail source moved to the vdda row.
+- Failed: the trim search stopped at ff_cold on "rational fit misses the response by 14 %".
+  Cause: the network's bit nodes coupled to each other and to the other bank (490 fF between
+  bit nodes in all, 35 fF between one C1 and one C2 bit node) along adjacent spines and tracks at
+  0.5 um spacing. A bit node floats while its switch is off, so the coupling moved C2 against
+  C1 by code, and at codes 8 to 15 the low-frequency peak of the loaded filter's
+  transimpedance rose to 16 to 18 times its DC value (4 to 5 on the schematic). The search's
+  16-pole fit of one point a decade can't follow that peak.
+  Fix: sab_network uses a 1.6 um track pitch and a 2.4 um spine pitch. The peak then stays
+  within 2.5 to 5.5 times DC at every code, and the search picks code 15 at ff_cold, as on the
+  schematic.
+- Failed: ugb_mhz = 58.7 at ss_hot (code 0) against 63.1 on the schematic at the same code.
+  Cause: each source and drain strip carried a via column with Metal2 along its whole length.
+  Along the input pair's 48 fingers of 18 um that gave 214 fF from each of x1 and x2 to the
+  tail. With those two capacitors removed by hand from the same netlist, ugb_mhz was 62.4.
+  Fix: each strip goes up through one via at its foot, which leaves 84.5 fF from x1 and x2 to
+  the tail, most of it the kit's own Metal1 strips.
+- Failed: operating points of the trim search and of sab_loop on the extracted core. Gmin and
+  source stepping fail, and ngspice's transient fallback returns outputs 1.15 V apart with the
+  DC servo still at its start. The reference ramp of the search fails the same way at its
+  first point (vref = 0) at tt and ss_cold. The schematic core converges in the same decks.
+  Cause: not found. Neither the extracted capacitors, the resistor bodies that the extraction
+  leaves floating, the layout model flag nor the split fingers alone account for it.
+  Fix: signoff/sab.toml sets rshunt=1e11. A shunt of 1e10 still failed the ramp at ss_cold,
+  and one of 1e9 failed it at tt.
+- Failed: `signoff run signoff/sab.toml` judges ota_ugb and ota_pm as met on the schematic only,
+  because sab_loop lists ota, bias, dac_unit and comparator, which have no layout.
+  Cause: benches/trim.spice takes those four blocks from the netlist, and without them the
+  search stops on "unknown subckt ... bias". The trim logs show that ngspice ignores the
+  schematic copies of ota_core, ota_cmfb and sab_network that come after the extracted ones.
+  Fix: not mended yet.
+
+Parasitic loss of bandwidth on the drawn core:
+
+| Corner | Code | ugb_mhz | pm_deg | Code, schematic | ugb_mhz, schematic | pm_deg, schematic |
+|---|---|---|---|---|---|---|
+| tt | 6 | 75.2 | 71.7 | 7 | 75.0 | 75.2 |
+| ss_hot | 0 | 61.2 | 73.0 | 0 | 63.1 | 76.0 |
+| ss_cold | 1 | 64.0 | 70.7 | 2 | 64.6 | 74.4 |
+| ff_cold | 15 | 93.7 | 72.8 | 15 | 94.6 | 76.5 |
+
+At equal codes the extracted core loses 3.0 % of UGB at ss_hot and 1.0 % at ff_cold. The
+loss comes from the 84.5 fF between each first-stage node and the tail, and about 50 fF from
+each of z1 and z2 to ground. At tt and ss_cold the search picks one code lower on the
+extracted core, which gives back most of the loss. The phase margin falls by 3 to 4 deg at
+every corner.
