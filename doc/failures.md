@@ -246,9 +246,9 @@ at that corner.
   Cause: the network's bit nodes coupled to each other and to the other bank (490 fF between
   bit nodes in all, 35 fF between one C1 and one C2 bit node) along adjacent spines and tracks at
   0.5 um spacing. A bit node floats while its switch is off, so the coupling moved C2 against
-  C1 by code, and at codes 8 to 15 the low-frequency peak of the loaded filter's
-  transimpedance rose to 16 to 18 times its DC value (4 to 5 on the schematic). The search's
-  16-pole fit of one point a decade can't follow that peak.
+  C1 by code. The low-frequency peak of the loaded filter's transimpedance reached 17.7 times
+  its DC value at code 8 and 16.1 at code 15, against 4.4 and 4.9 on the schematic. The
+  search's 16-pole fit of ten points a decade can't follow that peak.
   Fix: sab_network uses a 1.6 um track pitch and a 2.4 um spine pitch. The peak then stays
   within 2.5 to 5.5 times DC at every code, and the search picks code 15 at ff_cold, as on the
   schematic.
@@ -260,12 +260,13 @@ at that corner.
   the tail, most of it the kit's own Metal1 strips.
 - Failed: operating points of the trim search and of sab_loop on the extracted core. Gmin and
   source stepping fail, and ngspice's transient fallback returns outputs 1.15 V apart with the
-  DC servo still at its start. The reference ramp of the search fails the same way at its
-  first point (vref = 0) at tt and ss_cold. The schematic core converges in the same decks.
-  Cause: not found. Neither the extracted capacitors, the resistor bodies that the extraction
-  leaves floating, the layout model flag nor the split fingers alone account for it.
+  DC servo still at its start. The reference ramp of the search fails the same way, from its
+  first point (vref = 0), at tt and ss_hot. The schematic core converges in the same ramp at
+  ss_cold and in the same operating point at tt.
+  Cause: not found. Neither the resistor bodies that the extraction leaves floating, the
+  layout flag of the MOS model nor the split fingers alone account for it.
   Fix: signoff/sab.toml sets rshunt=1e11. A shunt of 1e10 still failed the ramp at ss_cold,
-  and one of 1e9 failed it at tt.
+  and one of 1e9 failed it at tt, on the schematic core too.
 - Failed: `signoff run signoff/sab.toml` judges ota_ugb and ota_pm as met on the schematic only,
   because sab_loop lists ota, bias, dac_unit and comparator, which have no layout.
   Cause: benches/trim.spice takes those four blocks from the netlist, and without them the
@@ -283,7 +284,7 @@ Parasitic loss of bandwidth on the drawn core:
 | ff_cold | 15 | 93.7 | 72.8 | 15 | 94.6 | 76.5 |
 
 At equal codes the extracted core loses 3.0 % of UGB at ss_hot and 1.0 % at ff_cold. The
-loss comes from the 84.5 fF between each first-stage node and the tail, and about 50 fF from
-each of z1 and z2 to ground. At tt and ss_cold the search picks one code lower on the
+loss comes from the 84.5 fF between each first-stage node and the tail, and 46 and 57 fF from
+z1 and z2 to ground. At tt and ss_cold the search picks one code lower on the
 extracted core, which gives back most of the loss. The phase margin falls by 3 to 4 deg at
 every corner.
