@@ -258,15 +258,17 @@ at that corner.
   tail. With those two capacitors removed by hand from the same netlist, ugb_mhz was 62.4.
   Fix: each strip goes up through one via at its foot, which leaves 84.5 fF from x1 and x2 to
   the tail, most of it the kit's own Metal1 strips.
-- Failed: operating points of the trim search and of sab_loop on the extracted core. Gmin and
-  source stepping fail, and ngspice's transient fallback returns outputs 1.15 V apart with the
-  DC servo still at its start. The reference ramp of the search fails the same way, from its
-  first point (vref = 0), at tt and ss_hot. The schematic core converges in the same ramp at
-  ss_cold and in the same operating point at tt.
+- Failed: operating points of the trim search and of sab_loop on the extracted core. With the
+  search's first operating point taken from the nominal code, or from a ramp of the reference,
+  gmin and source stepping failed, and ngspice's transient fallback returned outputs 1.15 V
+  apart with the DC servo still at its start. The schematic core converged in the same decks.
+  With the supply ramp that the search and the trimmed benches now use, every corner
+  converges, but at ss_cold 14 to 16 of the ramp's points need gmin stepping and the bench
+  takes 12 min 16 s of wall time instead of about one minute.
   Cause: not found. Neither the resistor bodies that the extraction leaves floating, the
   layout flag of the MOS model nor the split fingers alone account for it.
-  Fix: signoff/sab.toml sets rshunt=1e11. A shunt of 1e10 still failed the ramp at ss_cold,
-  and one of 1e9 failed it at tt, on the schematic core too.
+  Fix: signoff/sab.toml sets rshunt=1e11, which removes every fallback (ss_cold in 67 s).
+  The figures agree with the unshunted runs to 0.01 %.
 - Failed: `signoff run signoff/sab.toml` judges ota_ugb and ota_pm as met on the schematic only,
   because sab_loop lists ota, bias, dac_unit and comparator, which have no layout.
   Cause: benches/trim.spice takes those four blocks from the netlist, and without them the
