@@ -263,8 +263,9 @@ at that corner.
   gmin and source stepping failed, and ngspice's transient fallback returned outputs 1.15 V
   apart with the DC servo still at its start. The schematic core converged in the same decks.
   With the supply ramp that the search and the trimmed benches now use, every corner
-  converges, but at ss_cold 14 to 16 of the ramp's points need gmin stepping and the bench
-  takes 12 min 16 s of wall time instead of about one minute.
+  ends on an operating point, but at ss_cold 8 points of the search's ramp and 7 of
+  sab_loop's fall back on the transient op, and the bench takes 12 min 16 s of wall time
+  instead of about one minute.
   Cause: not found. Neither the resistor bodies that the extraction leaves floating, the
   layout flag of the MOS model nor the split fingers alone account for it.
   Fix: signoff/sab.toml sets rshunt=1e11, which removes every fallback (ss_cold in 67 s).
