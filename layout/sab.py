@@ -185,16 +185,14 @@ def make_mos(layout, name, model, nodes, sizes, fingers=None, width=None):
     strap_bottom, strap_top = height + 0.10, height + 0.48
     extra = []
 
-    # widen source and drain strips and drop a via column on each
+    # Take each source and drain strip up through one via at its foot. A via column with Metal2
+    # along the whole strip put 214 fF between the input pair's drains and its tail.
     for index, (left, right) in enumerate(strips):
         middle = (left + right) / 2
-        extra.append(("Metal1", middle - 0.145, 0, middle + 0.145, height))
-        count = max(1, int((height - 0.1) / 0.5))
-        for step in range(count):
-            y = 0.145 + step * (height - 0.29) / max(count - 1, 1) if count > 1 else height / 2
-            extra.append(("Via1", middle - VIA / 2, y - VIA / 2, middle + VIA / 2, y + VIA / 2))
+        extra.append(("Metal1", middle - 0.145, 0, middle + 0.145, 0.42))
+        extra.append(("Via1", middle - VIA / 2, 0.145 - VIA / 2, middle + VIA / 2, 0.145 + VIA / 2))
         net = drain if index % 2 else source
-        device.pins.append((net, middle, 0.0, height, -1, "Metal2", STUB))
+        device.pins.append((net, middle, 0.0, 0.3, -1, "Metal2", STUB))
 
     # gate strap with contacts over the fingers' end caps
     first, last = gates[0][0], gates[-1][1]
@@ -302,8 +300,9 @@ def channel_order(nets):
 class Block:
     """Rows of devices, each with its own channel below and above, and a spine per net on the left."""
 
-    def __init__(self, layout, name, track=TRACK):
+    def __init__(self, layout, name, track=TRACK, spine=None):
         self.track = track
+        self.spine = spine or track
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.draw = Drawing(layout, self.cell)
@@ -414,7 +413,7 @@ class Block:
         nets = sorted({track[0] for track in tracks})
         spine_nets = [net for net in channel_order([net for net in nets if net in ports or
                                                     sum(track[0] == net for track in tracks) > 1]) if net]
-        spine_x = {net: -2.0 - index * self.track for index, net in enumerate(spine_nets)}
+        spine_x = {net: -2.0 - index * self.spine for index, net in enumerate(spine_nets)}
         for track in tracks:
             net, track_y, left, right = track
             if net in spine_x:
@@ -541,9 +540,11 @@ def draw_core(layout, ports, devices):
     block.add_row(pick(made, "xcore_xrz1", "xcore_xm5", "xcore_xm3", "xcore_xmb1", "xcore_xmb2", "xcore_xm4",
                        "xcore_xm6", "xcore_xrz2"), "ptap", "vssa")
 
-    # PMOS: bias, input pair about the tail, second-stage sources
-    block.add_row(pick(made, "xcore_xmb3", "xcore_xm7", "xcore_xm1_a", "xcore_xm2_a", "xcore_xmt", "xcore_xm2_b",
-                       "xcore_xm1_b", "xcore_xm8"), "ntap", "vdda", True)
+    # PMOS: bias, tail and second-stage sources
+    block.add_row(pick(made, "xcore_xmb3", "xcore_xm7", "xcore_xmt", "xcore_xm8"), "ntap", "vdda", True)
+
+    # input pair cross-coupled in a well of its own, tied to the tail
+    block.add_row(pick(made, "xcore_xm1_a", "xcore_xm2_a", "xcore_xm2_b", "xcore_xm1_b"), "ntap", "xcore_tail", True)
     place_rest(block, made)
     return block.build(ports)
 
@@ -566,7 +567,9 @@ def draw_cmfb(layout, ports, devices):
 
 
 def draw_network(layout, ports, devices):
-    block = Block(layout, "sab_network")
+    # Wide pitches: the trim banks' bit nodes float when their switches are off, and their
+    # coupling to each other and to the other bank moved C2 against C1 by code.
+    block = Block(layout, "sab_network", track=2 * TRACK, spine=3 * TRACK)
     made, sizes = make_all(layout, devices)
 
     # C1 and C2 units in common centroid

@@ -298,3 +298,65 @@ static in each. With the ladder's 50 uA from vdda the flash takes about 0.26 mW 
 - Fix so far: 8/1 um pairs and 100 kOhm loads give 75 MHz (2.1 ns) and 18 fF, for offsets of
   3.92 and 2.18 mV rms against 3.09 and 1.91 mV. Not mended: the 2.1 ns lag of the quantizer
   input adds to the loop delay, and the modulator benches have not been run with this comparator.
+
+## Drawn core on the resized OTA
+
+Figures in this section are from `signoff sim signoff/sab.toml sab_loop --corner CORNER`,
+extracted unless marked schematic (`--schematic`), each at the code that the trim search picks
+at that corner.
+
+- Failed: LVS of ota_core, with the input pair's bodies on a net of their own.
+  Cause: the resized pair has its well on its source (tail), and the script still drew it in the
+  PMOS row whose well is tied to vdda. The first fix tied the new well's taps to "tail", but
+  a flattened inner net is named "xcore_tail", so the taps formed a net of their own.
+  Fix: the pair is drawn as a cross-coupled row (halves A B B A) in its own well, whose taps
+  carry xcore_tail. The tail source moved to the vdda row.
+- Failed: the trim search stopped at ff_cold on "rational fit misses the response by 14 %".
+  Cause: the network's bit nodes coupled to each other and to the other bank (490 fF between
+  bit nodes in all, 35 fF between one C1 and one C2 bit node) along adjacent spines and tracks at
+  0.5 um spacing. A bit node floats while its switch is off, so the coupling moved C2 against
+  C1 by code. The low-frequency peak of the loaded filter's transimpedance reached 17.7 times
+  its DC value at code 8 and 16.1 at code 15, against 4.4 and 4.9 on the schematic. The
+  search's 16-pole fit of ten points a decade can't follow that peak.
+  Fix: sab_network uses a 1.6 um track pitch and a 2.4 um spine pitch. The peak then stays
+  within 2.5 to 5.5 times DC at every code, and the search picks code 15 at ff_cold, as on the
+  schematic.
+- Failed: ugb_mhz = 58.7 at ss_hot (code 0) against 63.1 on the schematic at the same code.
+  Cause: each source and drain strip carried a via column with Metal2 along its whole length.
+  Along the input pair's 48 fingers of 18 um that gave 214 fF from each of x1 and x2 to the
+  tail. With those two capacitors removed by hand from the same netlist, ugb_mhz was 62.4.
+  Fix: each strip goes up through one via at its foot, which leaves 84.5 fF from x1 and x2 to
+  the tail, most of it the kit's own Metal1 strips.
+- Failed: operating points of the trim search and of sab_loop on the extracted core. With the
+  search's first operating point taken from the nominal code, or from a ramp of the reference,
+  gmin and source stepping failed, and ngspice's transient fallback returned outputs 1.15 V
+  apart with the DC servo still at its start. The schematic core converged in the same decks.
+  With the supply ramp that the search and the trimmed benches now use, every corner
+  ends on an operating point, but at ss_cold 8 points of the search's ramp and 7 of
+  sab_loop's fall back on the transient op, and the bench takes 12 min 16 s of wall time
+  instead of about one minute.
+  Cause: not found. Neither the resistor bodies that the extraction leaves floating, the
+  layout flag of the MOS model nor the split fingers alone account for it.
+  Fix: signoff/sab.toml sets rshunt=1e11, which removes every fallback (ss_cold in 67 s).
+  The figures agree with the unshunted runs to 0.01 %.
+- Failed: `signoff run signoff/sab.toml` judges ota_ugb and ota_pm as met on the schematic only,
+  because sab_loop lists ota, bias, dac_unit and comparator, which have no layout.
+  Cause: benches/trim.spice takes those four blocks from the netlist, and without them the
+  search stops on "unknown subckt ... bias". The trim logs show that ngspice ignores the
+  schematic copies of ota_core, ota_cmfb and sab_network that come after the extracted ones.
+  Fix: not mended yet.
+
+Parasitic loss of bandwidth on the drawn core:
+
+| Corner | Code | ugb_mhz | pm_deg | Code, schematic | ugb_mhz, schematic | pm_deg, schematic |
+|---|---|---|---|---|---|---|
+| tt | 6 | 75.2 | 71.7 | 7 | 75.0 | 75.2 |
+| ss_hot | 0 | 61.2 | 73.0 | 0 | 63.1 | 76.0 |
+| ss_cold | 1 | 64.0 | 70.7 | 2 | 64.6 | 74.4 |
+| ff_cold | 15 | 93.7 | 72.8 | 15 | 94.6 | 76.5 |
+
+At equal codes the extracted core loses 3.0 % of UGB at ss_hot and 1.0 % at ff_cold. The
+loss comes from the 84.5 fF between each first-stage node and the tail, and 46 and 57 fF from
+z1 and z2 to ground. At tt and ss_cold the search picks one code lower on the
+extracted core, which gives back most of the loss. The phase margin falls by 3 to 4 deg at
+every corner.
