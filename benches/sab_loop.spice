@@ -2,6 +2,12 @@ Drawn biquad core: OTA loop gain with its bias, network, quantizer sum and DAC a
 .param code=7
 .param tb3={floor(code/8)} tb2={floor(code/4)-2*floor(code/8)} tb1={floor(code/2)-2*floor(code/4)} tb0={code-2*floor(code/2)}
 
+.include $ROOT/circuits/captrim.spice
+.include $ROOT/circuits/ota.spice
+.include $ROOT/circuits/sab.spice
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/dac_unit.spice
+.include $ROOT/circuits/comparator.spice
 .include $ROOT/circuits/dac.spice
 .include $ROOT/circuits/flash.spice
 

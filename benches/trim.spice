@@ -2,6 +2,14 @@ Loaded loop filter, small-signal response for the trim search
 .param code=7
 .param tb3={floor(code/8)} tb2={floor(code/4)-2*floor(code/8)} tb1={floor(code/2)-2*floor(code/4)} tb0={code-2*floor(code/2)}
 
+* Blocks that the configuration does not draw come from their schematics. ngspice keeps the
+* first definition of a subcircuit, so a cell of the configuration's netlist, drawn or not,
+* takes precedence over these copies.
+.include $ROOT/circuits/captrim.spice
+.include $ROOT/circuits/ota.spice
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/dac_unit.spice
+.include $ROOT/circuits/comparator.spice
 .include $ROOT/circuits/sab.spice
 .include $ROOT/circuits/dac.spice
 .include $ROOT/circuits/flash.spice
