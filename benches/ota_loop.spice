@@ -97,6 +97,10 @@ meas ac ugb_hz when adb=0 fall=1
 let ugb_mhz = ugb_hz/1e6
 echo "ugb_mhz = $&ugb_mhz"
 
+* UGB against its tt value at the trimmed code, 109.6 MHz (this bench, schematic)
+let ugb_track_pct = (ugb_mhz/109.6 - 1)*100
+echo "ugb_track_pct = $&ugb_track_pct"
+
 * differential return ratio by voltage injection, combined below with current injection
 let tvd = -(v(vgp)-v(vgn))/(v(gp)-v(gn))
 
@@ -134,6 +138,10 @@ meas ac f_pos when tph=-180 cross=1 to=3e6
 meas ac t_pos find tdb at=f_pos
 let lf_gm_db = -t_pos
 echo "lf_gm_db = $&lf_gm_db"
+
+* share of the C1 path in the return ratio's largest low-frequency value
+let c0 = 1 - 10^(-lf_gm_db/20)
+echo "c0 = $&c0"
 
 let iforward = -i(vinjc)
 let ti = (1 - iforward)/iforward
