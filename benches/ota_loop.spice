@@ -1,4 +1,4 @@
-OTA loop gain with the biquad network, quantizer sum and DACs as load
+OTA loop gain with the biquad network, quantizer sum and DAC as load
 .param code=7
 .param tb3={floor(code/8)} tb2={floor(code/4)-2*floor(code/8)} tb1={floor(code/2)-2*floor(code/4)} tb0={code-2*floor(code/2)}
 
@@ -51,35 +51,8 @@ Cservo servo 0 1
 Gservop vgp 0 servo 0 1m
 Gservon 0 vgn servo 0 1m
 
-* bias block of the common-mode loop
-Xbias2 vref ibn2 ibdac2 ibeld2 ibflash2 vcmo2 vcmi2 vdda 0 bias
-Edrv2 drv2 0 vcmi2 0 1
-
-* common-mode loop, broken between the CMFB diode and the load gates
-Rip2 drv2 vip2 100
-Rin2 drv2 vin2 100
-Xnet2 vip2 vin2 vgp2 vgn2 outp2 outn2 t3 t2 t1 t0 0 sab_network
-Xcore2 vgp2 vgn2 outp2 outn2 cmg ibn2 t3 t2 t1 t0 vdda 0 ota_core
-Xcmfb2 outp2 outn2 vcmo2 cmd ibn2 vdda 0 ota_cmfb
-Vinjc cmg cmd dc 0 ac 1
-Iinjc 0 cmd dc 0 ac 0
-Cw2p outp2 0 10f
-Cw2n outn2 0 10f
-Xdac2 sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n vgp2 vgn2 qp2 qn2 ibdac2 ibeld2 vdda vddd 0 dac
-XRSP2 outp2 qp2 0 rppd w=1u l=15.4u b=0
-XRSN2 outn2 qn2 0 rppd w=1u l=15.4u b=0
-Xflash2 qp2 qn2 ckq ibflash2 vcmo2 e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 vdda vddd 0 flash
-
-* DC servo, bench only: it holds the outputs balanced in the operating point against the
-* DAC's odd unit, and its 1e9 s time constant takes it out of every ac frequency
-Esense2 esense2 0 outp2 outn2 1
-Rservo2 esense2 servo2 1e9
-Cservo2 servo2 0 1
-Gservop2 vgp2 0 servo2 0 1m
-Gservon2 0 vgn2 servo2 0 1m
-
 .control
-save outp outn vgp vgn gp gn cmg cmd i(vinjc) i(vinjp) i(vinjn) i(vdda)
+save outp outn vgp vgn gp gn i(vinjp) i(vinjn) i(vdda)
 
 * operating point
 op
@@ -104,12 +77,6 @@ echo "ugb_track_pct = $&ugb_track_pct"
 * differential return ratio by voltage injection, combined below with current injection
 let tvd = -(v(vgp)-v(vgn))/(v(gp)-v(gn))
 
-* common-mode return ratio by voltage and current injection
-* The load gates are no open circuit at a few hundred MHz, so voltage injection alone
-* reads high there. The two runs are combined as T = (Tv Ti - 1)/(Tv + Ti + 2).
-let tv = -v(cmd)/v(cmg)
-alter @vinjc[acmag] = 0
-alter @iinjc[acmag] = 1
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 0.5
@@ -143,19 +110,6 @@ echo "lf_gm_db = $&lf_gm_db"
 let c0 = 1 - 10^(-lf_gm_db/20)
 echo "c0 = $&c0"
 
-let iforward = -i(vinjc)
-let ti = (1 - iforward)/iforward
-let tcm = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tcmdb = db(tcm)
-let tcmph = cph(tcm)*180/pi
-meas ac f_cm when tcmdb=0 cross=last
-meas ac ph_cm find tcmph at=f_cm
-let cm_pm_deg = 180 + ph_cm - 360*floor((360 + ph_cm)/360)
-let f_cm_mhz = f_cm/1e6
-echo "f_cm_mhz = $&f_cm_mhz"
-echo "cm_pm_deg = $&cm_pm_deg"
-
-wrdata ota_loop_cm.txt tcmdb tcmph
 wrdata ota_loop.txt tdb tph ac1.adb
 .endc
 .end

@@ -47,7 +47,7 @@ def figures(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run a deck at the trim code that this corner's search picks")
-    parser.add_argument("deck", type=Path)
+    parser.add_argument("deck", type=Path, nargs="+", help="decks run one after the other at the code")
     parser.add_argument("--boxcar", action="store_true",
                         help="measure the boxcar error and gain of the run's mod_run.txt")
     parser.add_argument("--rank", action="store_true",
@@ -61,20 +61,26 @@ def main(argv=None):
     best = trim.pick_code_from_environment(folder)
     print(f"code = {best.code}", flush=True)
 
-    # run the deck at that code
-    deck = write_deck(ROOT / args.deck, best.code, header, netlist, folder)
-    log = folder / f"{deck.stem}.log"
-    print(f"trimmed: running {deck.name}", flush=True)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                env=trim.ONE_THREAD)
-    text = log.read_text(errors="replace")
-    failure = FAILURES.search(text)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0) if failure else f"exit code {result.returncode}"
-        raise RuntimeError(f"ngspice run of {deck.name} failed ({reason}), see {log}")
-    for line in figures(text):
-        print(line)
+    # run each deck at that code
+    printed = {}
+    for source in args.deck:
+        deck = write_deck(ROOT / source, best.code, header, netlist, folder)
+        log = folder / f"{deck.stem}.log"
+        print(f"trimmed: running {deck.name}", flush=True)
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                    env=trim.ONE_THREAD)
+        text = log.read_text(errors="replace")
+        failure = FAILURES.search(text)
+        if result.returncode != 0 or failure:
+            reason = failure.group(0) if failure else f"exit code {result.returncode}"
+            raise RuntimeError(f"ngspice run of {deck.name} failed ({reason}), see {log}")
+        for line in figures(text):
+            name = line.split(" = ")[0]
+            if name in printed:
+                raise RuntimeError(f"{name} is printed by both {printed[name]} and {deck.name}")
+            printed[name] = deck.name
+            print(line)
 
     # rank the noise by device
     if args.rank:
