@@ -360,3 +360,47 @@ loss comes from the 84.5 fF between each first-stage node and the tail, and 46 a
 z1 and z2 to ground. At tt and ss_cold the search picks one code lower on the
 extracted core, which gives back most of the loss. The phase margin falls by 3 to 4 deg at
 every corner.
+
+## Phase margin of the resized OTA by voltage injection
+
+- Failed: with the 864 um input pair, ota_loop printed pm_deg = -150.9 at tt (schematic). The
+  return ratio rose back above 0 dB from 300 MHz and stayed at +4 to +6 dB up to 10 GHz.
+- Cause: the bench broke the loop with a series voltage source only. That reads the true return
+  ratio only while the OTA's input impedance is far above the network's source impedance at the
+  break, and the new pair's gate capacitance, about 1 pF a side, is not above 100 MHz.
+- Fix: the differential loop is now measured like the common-mode loop, by a voltage and a
+  current injection combined as T = (Tv Ti - 1)/(Tv + Ti + 2). ota_loop then gave 75.2 deg at
+  59 MHz (tt, schematic, first second stage).
+
+## Operating points under mismatch
+
+- Failed: with fixed-seed mismatch (trim search, tt, sample 1), ngspice's gmin and source
+  stepping failed and its transient fallback left the loop filter's outputs at 0.03 V and
+  1.19 V. The noise bench failed the same way at ss_hot without mismatch, in 4 min 49 s.
+- Cause: the fallback integrates from the all-zero state, and the benches' DC servo (1 F through
+  1 GOhm) cannot act within it. The same deck without the DAC converged, so Newton's trouble
+  lies in the DAC's operating point, but the node was not found.
+- Fix: every trimmed bench and the trim search start from the nodesets of a DC sweep of vdda
+  from zero in 10 mV steps (tools/trim.py, ramp_nodesets). The bench's own operating point then
+  converges from them, and a transient fallback there fails the bench.
+
+## Supply ramp at the cold corners
+
+- Failed: the supply ramp of the two-loop ota_loop deck fell back on the transient operating
+  point at three points of each mismatch sample at ff_cold and took more than 19 CPU-minutes.
+  A 100 GOhm shunt on every node (the one the drawn core's configuration uses) was not enough,
+  and neither were 1 and 10 GOhm or a ramp from half the supply.
+- Cause: not found. The trim search's deck, with one loop and one flash, ramped at the same
+  corner and samples without a fallback.
+- Fix: ota_loop runs as two decks, the differential loop (benches/ota_loop.spice) and the
+  common-mode loop (benches/ota_cm.spice), each with its own ramp.
+
+## UGB set by the output pole
+
+- Failed: after the input pair grew to gm1 of about 1 mS, the loaded UGB was 74.9 MHz at tt and
+  62.3 MHz at ss_hot (ota_loop, schematic), 17 % apart, against +-10 %.
+- Cause: the second stage (gm2 of 1.17 mS at ss_hot) drove C1, C2 and the quantizer sum, so the
+  output pole and not gm1/Cc set the crossing.
+- Fix so far: the second stage runs at twice its current. The UGB rose to 109.6 MHz at tt and
+  85.7 MHz at ss_hot, with 89 and 88 deg of margin, but it still moves by -22 % (ss_hot) and
+  more across temperature (the crossings). It stands in `signoff/pending`.
