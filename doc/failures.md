@@ -178,10 +178,9 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
   about 4) ahead of the tailed StrongARM. The zero threshold decided in 0.45 ns at tt, but each
   pair sees 280 mV across it at the outer thresholds and is fully switched, so its gain there
   is near zero and the +280 mV comparator again failed its 1 mV decisions (comp, tt).
-- Not mended yet: the comparator needs a linear range of +-280 mV between signal and reference
-  and its pairs in saturation at the decision (for example degenerated preamplifier pairs, or
-  per-device source switches with decoupled ladder taps). The offsets stand in
-  `signoff/pending`.
+- Fix: each threshold gets its own pair of preamplifier pairs, balanced exactly at that
+  threshold, so no pair needs a linear range (section "Comparator offsets with a static
+  preamplifier" below).
 
 ## Drawn core below the OTA's bandwidth
 
@@ -229,6 +228,182 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
   the common-mode part still reads ac2.tv and sets plot ac2.
 - Fix: not made here, because the bench is not part of the layout work. The plot names in
   ota_loop must follow the analyses that remain.
+
+## Comparator offsets with a static preamplifier
+
+The comparator now places a static preamplifier ahead of a StrongARM with a clocked tail. Its two
+NMOS pairs compare inp with refp and refn with inn, so each pair is balanced at the threshold
+whatever the threshold is, and neither pair needs a linear range of 280 mV. Figures are from the
+schematic at tt unless a corner is named.
+
+| Bench | Corner | Figure | Value | CPU time |
+|---|---|---|---|---|
+| flash_offsets, two samples | tt | offset_rms_mv | 3.92 and 2.18 mV | 251 s for both |
+| flash_offsets, two samples | tt | offset_max_mv | 7 and 5 mV | same run |
+| flash_offsets, two samples | ss_hot | offset_rms_mv | 4.19 and 2.72 mV, largest 9 mV | 200 s for both |
+| flash_offsets, no mismatch | tt, ss_cold, ff_cold | offset_mv of every comparator | 1 mV, the bench's half step | 121, 117 and 83 s |
+| comp | tt, ss_hot, ss_cold, ff_cold | t_dec_ns | 0.474, 0.819, 0.804, 0.283 | 20 to 25 s each |
+| comp | all four | decision failures | 0 | same runs |
+| flash_check | tt | flash_fail | 0 | 86 s |
+| flash_check | tt | p_flash_uw | 410 uW, bias block included | same run |
+| flash_check | ss_cold, ss_hot, ff_cold | flash_fail | 0 at each | 80, 78 and 97 s |
+| flash_check | ss_cold, ss_hot, ff_cold | p_flash_uw | 287, 325 and 531 uW, bias block included | same runs |
+
+The comparators draw 167 uA from vddd in flash_check at tt (31.5 uA before), about 7 uA of it
+static in each. With the ladder's 50 uA from vdda the flash takes about 0.26 mW against its
+0.3 mW share. The rest of p_flash_uw is the bias block in the same bench.
+
+### Resistor tails
+
+- Failed: with a 137 kOhm resistor under each pair the offsets were met (flash_offsets, 3.86 and
+  5.56 mV rms with 100 kOhm loads, 3.17 and 3.99 mV with 150 kOhm), but flash_check printed
+  flash_fail = 20, most thresholds one step off.
+- Cause: flash_check centres qp and qn on vdd/2 (0.600 V), and the ladder centre sits at
+  0.650 V (vcmo plus 10.6 mV). The pair at the higher common mode carried about twice the current
+  of the other, so a difference between the two common modes no longer cancelled. A DC sweep of
+  one comparator gave about 30 mV of threshold shift at +280 mV for 45 mV between the common
+  modes.
+- Fix: both tails are copies of one bias diode fed from vddd through 980 kOhm.
+
+### Mirrored tails of 2 um
+
+- Failed: the same DC sweep still gave 8.2 mV at tt and 14 mV at ss_cold for 45 mV between the
+  common modes, with ideal tail sources 0.05 mV.
+- Cause: the two tails sit about 0.24 V apart at the outer thresholds, and in weak inversion the
+  tail current of L = 2 um rises by 18 % over that step.
+- Fix so far: L = 6 um, which gives 5.1 mV at tt and 8.9 mV at ss_cold for 45 mV, about 0.1 to
+  0.2 mV for each mV. Not mended further, because a cascode does not fit above the 0.1 V left on
+  the lower tail at ss_cold. In the modulator the two common modes differ by the ladder centre's
+  error (10.6 mV in flash_check at tt) and the OTA's common-mode error (within 10 mV at the
+  corners), so the outer thresholds can move by 1 to 5 mV there.
+
+### flash_check against ideal thresholds
+
+- Failed: flash_check printed flash_fail = 1 at tt with the earlier comparator and 3 with this
+  one.
+- Cause: the ladder segment is 20.75 mV, not 20 mV, because the ladder current is a copy of
+  I_REF (41.5 uA), so the outer thresholds lie 10 mV beyond the fixed 40 mV steps of the check.
+  The 39 mV between vdd/2 and vcmo adds the shift of the section above.
+- Fix: flash_check centres qp and qn on vcmo, where the OTA's common-mode loop holds them in the
+  modulator, and takes its ideal thresholds from the segment it measures. It prints the segment,
+  so a ladder scale error stays visible. With both changes it prints flash_fail = 0.
+
+### Preamplifier bandwidth
+
+- Failed: with 16/1 um pairs and 133 kOhm loads the preamplifier had a bandwidth of 45 MHz
+  (small-signal, one comparator, tt), and the thresholds on the flash_check ramp came about 3 mV
+  late. Each comparator loaded qp and qn with 35 fF.
+- Cause: the drain and overlap capacitance of the wide pairs and the rppd loads' own capacitance
+  on px and py.
+- Fix so far: 8/1 um pairs and 100 kOhm loads give 75 MHz (2.1 ns) and 18 fF, for offsets of
+  3.92 and 2.18 mV rms against 3.09 and 1.91 mV. Not mended: the 2.1 ns lag of the quantizer
+  input adds to the loop delay, and the modulator benches have not been run with this comparator.
+
+## Drawn core on the resized OTA
+
+Figures in this section are from `signoff sim signoff/sab.toml sab_loop --corner CORNER`,
+extracted unless marked schematic (`--schematic`), each at the code that the trim search picks
+at that corner.
+
+- Failed: LVS of ota_core, with the input pair's bodies on a net of their own.
+  Cause: the resized pair has its well on its source (tail), and the script still drew it in the
+  PMOS row whose well is tied to vdda. The first fix tied the new well's taps to "tail", but
+  a flattened inner net is named "xcore_tail", so the taps formed a net of their own.
+  Fix: the pair is drawn as a cross-coupled row (halves A B B A) in its own well, whose taps
+  carry xcore_tail. The tail source moved to the vdda row.
+- Failed: the trim search stopped at ff_cold on "rational fit misses the response by 14 %".
+  Cause: the network's bit nodes coupled to each other and to the other bank (490 fF between
+  bit nodes in all, 35 fF between one C1 and one C2 bit node) along adjacent spines and tracks at
+  0.5 um spacing. A bit node floats while its switch is off, so the coupling moved C2 against
+  C1 by code. The low-frequency peak of the loaded filter's transimpedance reached 17.7 times
+  its DC value at code 8 and 16.1 at code 15, against 4.4 and 4.9 on the schematic. The
+  search's 16-pole fit of ten points a decade can't follow that peak.
+  Fix: sab_network uses a 1.6 um track pitch and a 2.4 um spine pitch. The peak then stays
+  within 2.5 to 5.5 times DC at every code, and the search picks code 15 at ff_cold, as on the
+  schematic.
+- Failed: ugb_mhz = 58.7 at ss_hot (code 0) against 63.1 on the schematic at the same code.
+  Cause: each source and drain strip carried a via column with Metal2 along its whole length.
+  Along the input pair's 48 fingers of 18 um that gave 214 fF from each of x1 and x2 to the
+  tail. With those two capacitors removed by hand from the same netlist, ugb_mhz was 62.4.
+  Fix: each strip goes up through one via at its foot, which leaves 84.5 fF from x1 and x2 to
+  the tail, most of it the kit's own Metal1 strips.
+- Failed: operating points of the trim search and of sab_loop on the extracted core. With the
+  search's first operating point taken from the nominal code, or from a ramp of the reference,
+  gmin and source stepping failed, and ngspice's transient fallback returned outputs 1.15 V
+  apart with the DC servo still at its start. The schematic core converged in the same decks.
+  With the supply ramp that the search and the trimmed benches now use, every corner
+  ends on an operating point, but at ss_cold 8 points of the search's ramp and 7 of
+  sab_loop's fall back on the transient op, and the bench takes 12 min 16 s of wall time
+  instead of about one minute.
+  Cause: not found. Neither the resistor bodies that the extraction leaves floating, the
+  layout flag of the MOS model nor the split fingers alone account for it.
+  Fix: signoff/sab.toml sets rshunt=1e11, which removes every fallback (ss_cold in 67 s).
+  The figures agree with the unshunted runs to 0.01 %.
+- Failed: `signoff run signoff/sab.toml` judges ota_ugb and ota_pm as met on the schematic only,
+  because sab_loop lists ota, bias, dac_unit and comparator, which have no layout.
+  Cause: benches/trim.spice takes those four blocks from the netlist, and without them the
+  search stops on "unknown subckt ... bias". The trim logs show that ngspice ignores the
+  schematic copies of ota_core, ota_cmfb and sab_network that come after the extracted ones.
+  Fix: not mended yet.
+
+Parasitic loss of bandwidth on the drawn core:
+
+| Corner | Code | ugb_mhz | pm_deg | Code, schematic | ugb_mhz, schematic | pm_deg, schematic |
+|---|---|---|---|---|---|---|
+| tt | 6 | 75.2 | 71.7 | 7 | 75.0 | 75.2 |
+| ss_hot | 0 | 61.2 | 73.0 | 0 | 63.1 | 76.0 |
+| ss_cold | 1 | 64.0 | 70.7 | 2 | 64.6 | 74.4 |
+| ff_cold | 15 | 93.7 | 72.8 | 15 | 94.6 | 76.5 |
+
+At equal codes the extracted core loses 3.0 % of UGB at ss_hot and 1.0 % at ff_cold. The
+loss comes from the 84.5 fF between each first-stage node and the tail, and 46 and 57 fF from
+z1 and z2 to ground. At tt and ss_cold the search picks one code lower on the
+extracted core, which gives back most of the loss. The phase margin falls by 3 to 4 deg at
+every corner.
+
+## Phase margin of the resized OTA by voltage injection
+
+- Failed: with the 864 um input pair, ota_loop printed pm_deg = -150.9 at tt (schematic). The
+  return ratio rose back above 0 dB from 300 MHz and stayed at +4 to +6 dB up to 10 GHz.
+- Cause: the bench broke the loop with a series voltage source only. That reads the true return
+  ratio only while the OTA's input impedance is far above the network's source impedance at the
+  break, and the new pair's gate capacitance, about 1 pF a side, is not above 100 MHz.
+- Fix: the differential loop is now measured like the common-mode loop, by a voltage and a
+  current injection combined as T = (Tv Ti - 1)/(Tv + Ti + 2). ota_loop then gave 75.2 deg at
+  59 MHz (tt, schematic, first second stage).
+
+## Operating points under mismatch
+
+- Failed: with fixed-seed mismatch (trim search, tt, sample 1), ngspice's gmin and source
+  stepping failed and its transient fallback left the loop filter's outputs at 0.03 V and
+  1.19 V. The noise bench failed the same way at ss_hot without mismatch, in 4 min 49 s.
+- Cause: the fallback integrates from the all-zero state, and the benches' DC servo (1 F through
+  1 GOhm) cannot act within it. The same deck without the DAC converged, so Newton's trouble
+  lies in the DAC's operating point, but the node was not found.
+- Fix: every trimmed bench and the trim search start from the nodesets of a DC sweep of vdda
+  from zero in 10 mV steps (tools/trim.py, ramp_nodesets). The bench's own operating point then
+  converges from them, and a transient fallback there fails the bench.
+
+## Supply ramp at the cold corners
+
+- Failed: the supply ramp of the two-loop ota_loop deck fell back on the transient operating
+  point at three points of each mismatch sample at ff_cold and took more than 19 CPU-minutes.
+  A 100 GOhm shunt on every node (the one the drawn core's configuration uses) was not enough,
+  and neither were 1 and 10 GOhm or a ramp from half the supply.
+- Cause: not found. The trim search's deck, with one loop and one flash, ramped at the same
+  corner and samples without a fallback.
+- Fix: ota_loop runs as two decks, the differential loop (benches/ota_loop.spice) and the
+  common-mode loop (benches/ota_cm.spice), each with its own ramp.
+
+## UGB set by the output pole
+
+- Failed: after the input pair grew to gm1 of about 1 mS, the loaded UGB was 74.9 MHz at tt and
+  62.3 MHz at ss_hot (ota_loop, schematic), 17 % apart, against +-10 %.
+- Cause: the second stage (gm2 of 1.17 mS at ss_hot) drove C1, C2 and the quantizer sum, so the
+  output pole and not gm1/Cc set the crossing.
+- Fix so far: the second stage runs at twice its current. The UGB rose to 109.6 MHz at tt and
+  85.7 MHz at ss_hot, with 89 and 88 deg of margin, but it still moves by -22 % (ss_hot) and
+  more across temperature (the crossings). It stands in `signoff/pending`.
 
 ## DAC full scale over supply and corner
 
