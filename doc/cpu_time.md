@@ -127,5 +127,7 @@ the transient (9.5 minutes).
 With the first cut's options and the DAC as it stands (cascode gates on resistor drops), the
 128-cycle run took 12.0 CPU-minutes at tt at a load average of about 7 (err_pct 2.4677,
 gain_err_pct -1.11, offset_pct 0.25, code 7). At ss_cold it took 15.0 CPU-minutes, 1.2 of them
-in the trim search (err_pct 3.4959, gain_err_pct +0.79, offset_pct 0.51, code 2). Both runs
-were made before the merge of the resized OTA and the comparator's preamplifier.
+in the trim search (err_pct 3.4959, gain_err_pct +0.79, offset_pct 0.51, code 2). mod_sine
+(232 cycles) took 19.6 CPU-minutes at tt (err_pct 1.0245, gain_err_pct -0.67, p_analog_mw
+0.972). All three runs were made before the merge of the resized OTA and the comparator's
+preamplifier.
