@@ -27,15 +27,19 @@ def run_transient(code, header, netlist, folder):
     title, rest = body.split("\n", 1)
     work = folder / "transient"
     work.mkdir(exist_ok=True)
+    circuit, control = f"{title}\n.include {header}\n.include {netlist}\n{rest}".split("\n.control", 1)
+
+    # start from the operating point of the supply ramp
+    nodesets = trim.ramp_nodesets(circuit, work, "coeff", float(os.environ["SIGNOFF_VDD"]))
     deck = work / "coeff.sp"
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
+    deck.write_text(f"{circuit}\n.include {nodesets}\n.control{control}")
 
     log = work / "run.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle, stderr=subprocess.STDOUT,
                                 env=trim.ONE_THREAD)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^Error|aborted", text, re.MULTILINE):
+    if result.returncode != 0 or trim.NGSPICE_FAILURES.search(text):
         raise RuntimeError(f"ngspice failed at code {code}, see {log}")
 
     # sample at the comparator clock's rising edges

@@ -37,9 +37,10 @@ def main():
     print(f"mod_boxcar: {CYCLES} cycles to {stop}", flush=True)
     log = folder / "mod_boxcar.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                env=trim.ONE_THREAD)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or "Error" in text or "aborted" in text or "too small" in text:
+    if result.returncode != 0 or trim.NGSPICE_FAILURES.search(text):
         raise RuntimeError(f"ngspice failed, see {log}")
     for line in text.splitlines():
         if line.startswith("p_analog_mw"):
