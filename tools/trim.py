@@ -36,6 +36,11 @@ DAC_DELAY = 0.5 * PERIOD + 0.4e-9
 ONE_THREAD = dict(os.environ, OMP_NUM_THREADS="1")
 
 NGSPICE_FAILURES = re.compile(r"^Error|aborted|singular|Transient op|Timestep too small", re.MULTILINE | re.IGNORECASE)
+# With 10 mV steps, Newton failed at a few points of some mismatch samples, and each point fell
+# back on a transient operating point of several CPU-minutes. On the worst deck found (trim
+# search, tt, sample 1) 10 mV steps took more than 18 CPU-minutes, 5 mV steps 49 s and 2 mV
+# steps 60 s, both without a fallback.
+RAMP_STEP = 0.0025
 RAMP_FAILURES = re.compile(r"^Error|aborted|singular|Timestep too small|Transient op failed", re.MULTILINE | re.IGNORECASE)
 SUPPLY = re.compile(r"^(V\w*)\s+vdda\s+0\s+(?:dc\s+)?\{vdd\}\s*$", re.MULTILINE | re.IGNORECASE)
 
@@ -303,13 +308,13 @@ def ramp_nodesets(circuit, work, stem, vdd):
     With fixed-seed mismatch and at some corners, ngspice's own gmin and source stepping fail
     on the DAC, and its transient fallback leaves the loop filter latched. A DC sweep of the
     analog supply from zero, with the logic supply and its static states already up, brings
-    every bias up from the off state and converges at each 10 mV step. The first point, with
+    every bias up from the off state and converges at each 2.5 mV step. The first point, with
     vdda at zero, may need the transient fallback itself; the steps after it are Newton
     solutions from their neighbours, so the last point is a true operating point.
     """
     source = supply_source(circuit)
     deck = work / f"{stem}_ramp.sp"
-    deck.write_text(f"{circuit}\n.control\ndc {source} 0 {vdd:g} 0.01\nwrnodev {stem}_ramp.txt\n.endc\n.end\n")
+    deck.write_text(f"{circuit}\n.control\ndc {source} 0 {vdd:g} {RAMP_STEP:g}\nwrnodev {stem}_ramp.txt\n.endc\n.end\n")
     run_ngspice(deck, work, "supply ramp", RAMP_FAILURES)
     solved = (work / f"{stem}_ramp.txt").read_text().splitlines()
     nodesets = [line.replace(".ic ", ".nodeset ", 1) for line in solved if line.startswith(".ic ")]

@@ -381,7 +381,7 @@ every corner.
   1 GOhm) cannot act within it. The same deck without the DAC converged, so Newton's trouble
   lies in the DAC's operating point, but the node was not found.
 - Fix: every trimmed bench and the trim search start from the nodesets of a DC sweep of vdda
-  from zero in 10 mV steps (tools/trim.py, ramp_nodesets). The bench's own operating point then
+  from zero (tools/trim.py, ramp_nodesets), now in 2.5 mV steps. The bench's own operating point then
   converges from them, and a transient fallback there fails the bench.
 
 ## Supply ramp at the cold corners
@@ -394,6 +394,11 @@ every corner.
   corner and samples without a fallback.
 - Fix: ota_loop runs as two decks, the differential loop (benches/ota_loop.spice) and the
   common-mode loop (benches/ota_cm.spice), each with its own ramp.
+- Failed again: the trim search's own ramp then took more than 18 CPU-minutes at tt for
+  mismatch sample 1 (sign-off run), with 10 mV steps.
+- Cause: the steps were too coarse for Newton from the previous point. The same deck ramped in
+  49 s with 5 mV steps and 60 s with 2 mV steps, without a fallback.
+- Fix: the ramp now steps by 2.5 mV.
 
 ## UGB set by the output pole
 
