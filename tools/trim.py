@@ -41,7 +41,9 @@ NGSPICE_FAILURES = re.compile(r"^Error|aborted|singular|Transient op|Timestep to
 # search, tt, sample 1) 10 mV steps took more than 18 CPU-minutes, 5 mV steps 49 s and 2 mV
 # steps 60 s, both without a fallback.
 RAMP_STEP = 0.0025
-RAMP_FAILURES = re.compile(r"^Error|aborted|singular|Timestep too small|Transient op failed", re.MULTILINE | re.IGNORECASE)
+# ngspice warns of a singular matrix at some ramp points and recovers by gmin stepping; a sweep
+# that cannot go on prints "aborted".
+RAMP_FAILURES = re.compile(r"^Error|aborted|Timestep too small|Transient op failed", re.MULTILINE | re.IGNORECASE)
 SUPPLY = re.compile(r"^(V\w*)\s+vdda\s+0\s+(?:dc\s+)?\{vdd\}\s*$", re.MULTILINE | re.IGNORECASE)
 
 
