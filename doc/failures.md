@@ -493,3 +493,17 @@ every corner.
 - Cause: not found. The gain error at ss_cold is +0.78 % and the offset 0.51 %, neither
   enough alone, and the worst window lies at the start of the measured span.
 - Not mended yet.
+
+## Planted Miller fault not caught
+
+- Failed: the planted fault that drops the OTA's Miller capacitors was not caught. With the
+  capacitors dropped, shrunk to a third or tied to the wrong node, the trim search stopped on a
+  rational fit that missed the loaded filter's response by 14 to 32 % rms (ota_loop, tt), so
+  ota_pm gave no value, and signoff counts a row without a value as no catch. The layout script
+  also stopped when the Miller bank was missing from the schematic.
+- Cause: an unstable or peaking OTA leaves no filter for the search to fit, which is the
+  right answer for the product but hides the row the fault aimed at.
+- Fix: the planted circuit fault is now the common-mode sense capacitors drawn 2u x 2u instead
+  of 12u x 12u (tests/faults/cmfb_lead.patch). The trim still works, and cmfb_pm falls to
+  42.6 deg at tt against 45 deg (ota_loop, extracted core), which a one-corner configuration of
+  signoff's fault check counted as caught.
