@@ -37,14 +37,14 @@ uses it yet.
 
 ## Loop filter: C1 against C2
 
-C2 - C1 is about 5 % of C1 after the refit, so the margin of the positive-feedback region and
+C2 - C1 is about 4.5 % of C1 (2.765 pF against 2.645 pF nominal), so the margin of the positive-feedback region and
 the NTF are the figures that mismatch of the two banks can move. The rows lf_gm_mismatch
 (ota_loop.lf_gm_db >= 1 dB), loop_pole_radius_mismatch and loop_ntf_peak_mismatch (trim, from
 the small-signal pulse samples) carry the samples.
 
 | Bench | Corner | Run | Sample 1 | Sample 2 | Without mismatch |
 |---|---|---|---|---|---|
-| ota_loop lf_gm_db | tt | signoff sim trim and ota_loop, before CI | | 3.97 dB | 4.08 dB |
+| ota_loop lf_gm_db | tt | signoff run before CI | | 3.97 dB | 4.08 dB |
 | ota_loop lf_gm_db | ff_cold | signoff sim ota_loop, before CI | 1.21 dB | 1.26 dB | 1.04 dB |
 | trim code | tt | signoff sim trim, before CI | 6 | 6 | 7 |
 | trim k1 | tt | the same | 1.640 | 1.679 | 1.644 |
