@@ -114,22 +114,26 @@ the README and in the documents named.
        so with k0 = 0.74 the loop's first sample is 1.22 to 1.29 against 1.664 and the NTF's
        poles sit at a radius of 0.82 to 0.95.
      - serious
-     - The direct path is sized from the measured filter, l1 + k0 = 1.664 at the trimmed code,
-       by the ELD DAC's unit current.
+     - The direct path is sized from the measured filter by the ELD cells' unit current
+       (k0 = 1.17 at tt). The OTA's faster second stage then raised l1 to 0.57, so the first
+       sample is 1.76 at tt, and the rows still miss (``signoff/pending``).
      - Project rows loop_pole_radius and loop_ntf_peak (bench coeff, transient samples
        n = 1..9 through ``tools/loop.py``) at every corner; their mismatch rows on the
-       small-signal samples (bench trim).
+       small-signal samples (bench trim). Not met.
    * - C2
      - Noise 81.8 uV at ss_hot against 40 uV.
      - serious
-     - Contributions ranked by device from .noise (doc/noise.md), then the input pair, loads
-       and reference leg resized from that ranking.
-     - Row noise (bench noise, estimate from .noise).
+     - Contributions ranked by device from .noise at every run of the noise bench
+       (doc/noise.md); the input pair grown to 216 um^2 a device and the reference amplifier
+       tripled from that ranking, 46.45 uV at ss_hot.
+     - Row noise (bench noise, estimate from .noise). Not met.
    * - C3
      - Loaded UGB +28 % at -40 C, trim codes at both ends of the range.
      - serious
-     - Constant-gm cell at the input pair's inversion level.
-     - Project row trim_code (1 to 14 at every corner); ota_loop's ugb_mhz at every corner.
+     - Weak-inversion constant-gm cell at the input pair's current density, and a second
+       stage at twice its current so that gm1/Cc sets the UGB.
+     - Project rows ugb_tracking (+-10 % of the tt value), trim_code (1 to 14) and lf_c0
+       (c0 >= 0.3 at tt). ugb_tracking and trim_code are not met.
    * - C4
      - Each bench picked its own trim code.
      - serious
@@ -142,20 +146,23 @@ the README and in the documents named.
    * - C5
      - ota_loop biased from an ideal current; an operating point from the transient fallback.
      - serious
-     - Every block bench is fed by the bias block from VREF through 1 kOhm and 10 pF.
+     - Every block bench is fed by the bias block from VREF through 1 kOhm and 10 pF. The
+       command benches start from the nodesets of a DC ramp of vdda in 2.5 mV steps.
      - The command benches stop when ngspice reports a transient operating point.
    * - C6
      - Full-scale gain falls with supply (+0.8 % to -4.6 %).
      - serious
-     - Full scale as a ratio at every supply.
+     - Cascoded DAC sources and sinks, each against a reference of the same stack, which
+       removes the DAC's own share. The bias block's ibdac still rises with supply.
      - Project rows gain_error (mod_boxcar) and gain_error_sine (mod_sine): a line through the
-       boxcars, fitted by ``tools/boxcar.py``.
+       boxcars, fitted by ``tools/boxcar.py``. gain_error is not met at tt and ff_cold.
    * - C7
      - CPU: 144 CPU-minutes for the first milestone's rows, 13.8 for one 128-cycle run.
      - serious
-     - One retiming flip-flop per element for both DACs; the trim search from the
-       small-signal response (about 45 CPU-s a corner for all 16 codes).
-     - doc/cpu_time.md.
+     - One retiming flip-flop per element drives both cells; the trim search from the
+       small-signal response (about 45 CPU-s a corner for all 16 codes); the 128-cycle run
+       profiled and three attempts recorded.
+     - doc/cpu_time.md; the budget stands in ``signoff/pending``.
    * - C8
      - Latch nodes set by .ic; a plot test skipped where matplotlib is installed.
      - minor
