@@ -178,7 +178,8 @@ the README and in the documents named.
      - c0 <= 0 for every OTA that meets ota_ugb with the plan's C2 - C1.
      - serious for the plan
      - C2 - C1 = (1 - c0)/(wu R1) with c0 >= 0.3 at the loaded tt UGB.
-     - Row sab_lf_gm at every corner and its mismatch row lf_gm_mismatch.
+     - Rows sab_lf_gm at every corner, lf_c0 at tt (0.37 on the extracted core) and the
+       mismatch row lf_gm_mismatch.
    * - D3
      - The two named noise sources leave 48 uV unassigned.
      - serious
