@@ -1,10 +1,34 @@
 # Simulation time
 
-Every figure below is CPU time of one ngspice process on one thread, measured here with
-`time signoff sim signoff/limberbiquad.toml BENCH --corner CORNER` on the schematic. The plan
-budgets 5 CPU-minutes for one 128-cycle transistor run at tt, under one minute for each of
-startup, ota_loop, bias_loop, comp, coeff and noise, and 30 minutes of wall time for CI on
-8 cores.
+Every figure below is CPU time of one ngspice process on one thread, measured with
+`time signoff sim signoff/limberbiquad.toml BENCH --corner CORNER` or taken from a CI run as
+said. The plan budgets 5 CPU-minutes for one 128-cycle transistor run at tt and 8 at any
+corner, one CPU-minute a corner for the trim search, and 30 minutes of wall time and 150
+CPU-minutes for CI on 8 cores.
+
+## Current design, CI run
+
+One `.ci/run` on a clean clone of commit 1f3b217 (2026-12-23, 8 cores, `time HOME= CI=true bash
+.ci/run`) took 26 min 39 s of wall time and 128.7 CPU-minutes (128.2 user, 0.5 system). The
+limberbiquad sign-off took 1,256 s for its rows and 327 s for the planted fault, the drawn core's
+sign-off ran beside it on two cores, and CI's own part (tests, layout) took under a minute.
+
+The transient benches dominate. Their times below are the spans between each run's deck and
+its log in that CI run, which equal the CPU time of one single-threaded ngspice on a machine
+that held about eight runs at once. The trim search and the supply ramps come on top.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | Budget |
+|---|---|---|---|---|---|
+| mod_boxcar, 128 cycles, transient | 11.3 min | 11.4 min | 11.5 min | 11.3 min | 5 min at tt, 8 at any corner |
+| mod_sine, 232 cycles, transient | 20.0 min | | | | |
+| trim search, 16 codes with its supply ramp | about 45 s | | about 1 min | | 1 min a corner |
+
+The trim search with two mismatch samples took 2 min 12 s of CPU at tt for its three runs
+(`time signoff sim signoff/limberbiquad.toml trim --corner tt`, before CI), and about a minute
+at ss_cold inside mod_boxcar (DAC work, before the last merge). The budgets of the 128-cycle run are
+missed and stand in `signoff/pending` (cpu_budget).
+
+## First cut
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Budget |
 |---|---|---|---|---|---|
