@@ -215,10 +215,11 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
 - Cause: the bench breaks the common-mode loop at cmc by instantiating ota_core and
   ota_cmfb, and a drawn cell's extracted netlist is one flat subcircuit, so neither existed.
 - Fix: the OTA is drawn as the two leaf cells ota_core and ota_cmfb, which puts cmc at a port,
-  and each carries its own layout key. Note that ota stays listed for its schematic, so a bench
-  that reaches the OTA only through ota (mod_sine, noise, startup, coeff, mod_boxcar)
-  still simulates the schematic core. Only ota_loop and sab_loop, which name ota_core and
-  ota_cmfb or include ota.spice themselves, simulate the layout.
+  and each carries its own layout key. Every command bench of signoff/limberbiquad.toml
+  (ota_loop, noise, trim, coeff, mod_boxcar, mod_sine) lists ota_core, ota_cmfb and
+  sab_network ahead of ota, and ngspice keeps the first definition of a subcircuit, so they
+  simulate the extracted cells. The deck bench startup gets the extracted sab_network and the
+  schematic OTA.
 
 ## ota_loop common-mode rows
 
