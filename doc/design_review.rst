@@ -193,7 +193,7 @@ the README and in the documents named.
    * - D5
      - l1 at the OTA output would miss the sum's pole.
      - minor; does not hold
-     - none: coeff and trim sample qp - qn with the ELD DAC and flash connected.
+     - none: coeff and trim sample qp - qn with the DAC's ELD cells and the flash connected.
      - coeff, trim.
    * - D6
      - The DAC reference noise depends on the static code.
