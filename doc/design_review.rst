@@ -116,7 +116,8 @@ the README and in the documents named.
      - serious
      - The direct path is sized from the measured filter by the ELD cells' unit current
        (k0 = 1.17 at tt). The OTA's faster second stage then raised l1 to 0.57, so the first
-       sample is 1.76 at tt, and the rows still miss (``signoff/pending``).
+       sample is 1.76 at tt (coeff, CI run, extracted core), and the rows still miss
+       (``signoff/pending``).
      - Project rows loop_pole_radius and loop_ntf_peak (bench coeff, transient samples
        n = 1..9 through ``tools/loop.py``) at every corner; their mismatch rows on the
        small-signal samples (bench trim). Not met.
@@ -125,7 +126,7 @@ the README and in the documents named.
      - serious
      - Contributions ranked by device from .noise at every run of the noise bench
        (doc/noise.md); the input pair grown to 216 um^2 a device and the reference amplifier
-       tripled from that ranking, 46.45 uV at ss_hot.
+       tripled from that ranking, 46.45 uV at ss_hot (noise bench, CI run, extracted core).
      - Row noise (bench noise, estimate from .noise). Not met.
    * - C3
      - Loaded UGB +28 % at -40 C, trim codes at both ends of the range.

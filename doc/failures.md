@@ -499,7 +499,8 @@ every corner.
 
 - Failed: the planted fault that drops the OTA's Miller capacitors was not caught. With the
   capacitors dropped, shrunk to a third or tied to the wrong node, the trim search stopped on a
-  rational fit that missed the loaded filter's response by 14 to 32 % rms (ota_loop, tt), so
+  rational fit that missed the loaded filter's response by 14 to 32 % rms (ota_loop, tt,
+  extracted core), so
   ota_pm gave no value, and signoff counts a row without a value as no catch. The layout script
   also stopped when the Miller bank was missing from the schematic.
 - Cause: an unstable or peaking OTA leaves no filter for the search to fit, which is the
@@ -508,3 +509,26 @@ every corner.
   of 12u x 12u (tests/faults/cmfb_lead.patch). The trim still works, and cmfb_pm falls to
   42.6 deg at tt against 45 deg (ota_loop, extracted core), which a one-corner configuration of
   signoff's fault check counted as caught.
+
+## Coefficient transient from a fallback operating point
+
+- Failed: in the sign-off run before CI, coeff printed k1 = 0.030 at tt and 0.0175 at ff_cold,
+  with transient samples that decayed from 0.32 instead of ramping (extracted core).
+- Cause: coeff's own transient deck started from ngspice's operating point, which fell back on
+  the transient method, and coeff only stopped on "Error" or "aborted", so the wrong state
+  passed silently.
+- Fix: coeff's transient starts from the supply ramp's nodesets like the other command
+  benches, and every command bench, mod_boxcar included, now stops on a transient operating
+  point. The CI run gave k1 = 1.706 at tt and 1.834 at ff_cold.
+
+## Drawn core's rows counted as schematic
+
+- Failed: `signoff run signoff/sab.toml` ended SIGNOFF FAIL on its two rows, "ota, bias,
+  dac_unit, comparator has no layout yet; met on the schematic", although sab_loop simulated
+  the extracted cells.
+- Cause: the trim search's deck took the ota wrapper, bias, DAC units and comparators from the
+  configuration's netlist, so sab.toml had to list those blocks as cells without layout, and
+  signoff then judged the figures as schematic ones.
+- Fix: benches/trim.spice and benches/sab_loop.spice include the schematics of the blocks
+  around the drawn core themselves, after the netlist, so sab.toml lists only the three drawn
+  cells. The same sign-off then passed on the extracted core (CI run).

@@ -5,7 +5,9 @@ Every mismatch figure comes from signoff's fixed-seed samples (`samples = 2` on 
 and 2. No bench draws its own random numbers, so each sample gives the same devices in every
 bench, and the model can read the per-element figures of the same seed. In `signoff run` the
 samples are drawn at tt. The samples at other corners below come from `signoff sim` runs of the
-bench named.
+bench named. The flash and DAC figures are from the schematic; the ota_loop and trim figures
+are from the extracted core (ota_core, ota_cmfb, sab_network) with the other blocks as
+schematics.
 
 ## Flash comparators
 
@@ -52,7 +54,7 @@ the small-signal pulse samples) carry the samples.
 | trim pole_radius | tt | the same | 0.783 | 0.781 | 0.781 |
 | trim ntf_peak | tt | the same | 3.80 | 3.72 | 3.96 |
 
-Sample 1 of ota_loop at tt failed in the run before CI on its supply ramp (10 mV steps then),
-which is why its cell is empty; the CI run gives both. The samples move k1 and k2 by up to 2.5 %
+Sample 1 of ota_loop at tt failed in the run before CI on its supply ramp (10 mV steps then);
+the CI run gave 4.16 dB for it and 3.97 dB for sample 2. The samples move k1 and k2 by up to 2.5 %
 and the trim code by one step, and the margin of the positive-feedback region stays above its
 1 dB at ff_cold, the corner where it is smallest.
