@@ -46,7 +46,7 @@ the small-signal pulse samples) carry the samples.
 
 | Bench | Corner | Run | Sample 1 | Sample 2 | Without mismatch |
 |---|---|---|---|---|---|
-| ota_loop lf_gm_db | tt | signoff run before CI | | 3.97 dB | 4.08 dB |
+| ota_loop lf_gm_db | tt | CI run | 4.16 dB | 3.97 dB | 4.08 dB |
 | ota_loop lf_gm_db | ff_cold | signoff sim ota_loop, before CI | 1.21 dB | 1.26 dB | 1.04 dB |
 | trim code | tt | signoff sim trim, before CI | 6 | 6 | 7 |
 | trim k1 | tt | the same | 1.640 | 1.679 | 1.644 |
@@ -54,7 +54,6 @@ the small-signal pulse samples) carry the samples.
 | trim pole_radius | tt | the same | 0.783 | 0.781 | 0.781 |
 | trim ntf_peak | tt | the same | 3.80 | 3.72 | 3.96 |
 
-Sample 1 of ota_loop at tt failed in the run before CI on its supply ramp (10 mV steps then);
-the CI run gave 4.16 dB for it and 3.97 dB for sample 2. The samples move k1 and k2 by up to 2.5 %
+The samples move k1 and k2 by up to 2.5 %
 and the trim code by one step, and the margin of the positive-feedback region stays above its
 1 dB at ff_cold, the corner where it is smallest.
