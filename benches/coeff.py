@@ -27,12 +27,10 @@ def run_transient(code, header, netlist, folder):
     title, rest = body.split("\n", 1)
     work = folder / "transient"
     work.mkdir(exist_ok=True)
-    circuit, control = f"{title}\n.include {header}\n.include {netlist}\n{rest}".split("\n.control", 1)
 
     # start from the operating point of the supply ramp
-    nodesets = trim.ramp_nodesets(circuit, work, "coeff", float(os.environ["SIGNOFF_VDD"]))
-    deck = work / "coeff.sp"
-    deck.write_text(f"{circuit}\n.include {nodesets}\n.control{control}")
+    deck = trim.ramped_deck(f"{title}\n.include {header}\n.include {netlist}\n{rest}", work, "coeff",
+                            float(os.environ["SIGNOFF_VDD"]))
 
     log = work / "run.log"
     with open(log, "w") as handle:

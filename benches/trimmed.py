@@ -26,14 +26,11 @@ def write_deck(source, code, header, netlist, folder):
     if count != 1:
         raise RuntimeError(f"{source} has {count} '.param ... code=7' lines, not one")
     title, rest = body.split("\n", 1)
-    circuit, control = f"{title}\n.include {header}\n.include {netlist}\n{rest}".split("\n.control", 1)
 
     # start from the operating point of the supply ramp
     print(f"trimmed: ramping the supply of {source.name}", flush=True)
-    nodesets = trim.ramp_nodesets(circuit, folder, source.stem, float(os.environ["SIGNOFF_VDD"]))
-    deck = folder / f"{source.stem}.sp"
-    deck.write_text(f"{circuit}\n.include {nodesets}\n.control{control}")
-    return deck
+    return trim.ramped_deck(f"{title}\n.include {header}\n.include {netlist}\n{rest}", folder, source.stem,
+                            float(os.environ["SIGNOFF_VDD"]))
 
 
 def figures(text):

@@ -327,6 +327,15 @@ def ramp_nodesets(circuit, work, stem, vdd):
     return path
 
 
+def ramped_deck(text, work, stem, vdd):
+    """Write a deck whose control section starts from the supply ramp's nodesets"""
+    circuit, control = text.split("\n.control", 1)
+    nodesets = ramp_nodesets(circuit, work, stem, vdd)
+    deck = work / f"{stem}.sp"
+    deck.write_text(f"{circuit}\n.include {nodesets}\n.control{control}")
+    return deck
+
+
 def run_codes(header, netlist, folder, vdd, codes=CODES):
     """Fit every code from one operating point and one small-signal run."""
     work = Path(folder) / "trim"
