@@ -133,15 +133,15 @@ echo "rref_ohm = $&rref"
 * reference currents and the unit's share of ibdac
 let ibdac_ua = i(Vmibdac)[0]*1e6
 let ibeld_ua = i(Vmibeld)[0]*1e6
-let ibdac_err_pct = (ibdac_ua*1e-6/(0.1/rref) - 1)*100
+let ibdac_err_pct = (ibdac_ua*1e-6/(0.4/rref) - 1)*100
 let unit_share = i_fs/15/(ibdac_ua*1e-6)
 echo "ibdac_ua = $&ibdac_ua"
 echo "ibeld_ua = $&ibeld_ua"
 echo "ibdac_err_pct = $&ibdac_err_pct"
 echo "unit_share = $&unit_share"
 
-* the DAC's own share of the full-scale error, against I_u / ibdac = R_REF / (6 (R1 + 100))
-let share_err_pct = (unit_share*6*(r1 + 100)/rref - 1)*100
+* the DAC's own share of the full-scale error, against I_u / ibdac = R_REF / (24 (R1 + 100))
+let share_err_pct = (unit_share*24*(r1 + 100)/rref - 1)*100
 echo "share_err_pct = $&share_err_pct"
 echo "fs_mv = $&fs_mv"
 echo "fs_err_pct = $&fs_err_pct"

@@ -15,26 +15,27 @@
 * ibdac enters at the cascode gates, and XRN drops 30 mV from there to the lower gates nf.
 * Each reference is its unit's stack with the lower gate on the upper drain, so the reference
 * and the units hold their lower devices at the same drain voltage whatever vcmi does.
-* 3 kOhm: 30 mV at 10 uA, which keeps XMK near saturation at 1.08 V
-XRN ibdac nf vssa rppd w=1u l=11.6u b=0
-* 14 fingers of 0.715u against the unit's 3 of 0.7u: 2.0989 uA a unit from 10 uA, so that
-* 15 I_u (R1 + 100 Ohm) = 250 mV with R1 and R_REF at their typical values
-XMKR kr nf vssa vssa sg13_lv_nmos w=10.005u l=8u ng=14 as=2.116p ad=1.851p ps=17.35u pd=15.18u
-* cascode, XMKR's widening on 14 of the unit's XMKC fingers
-XMKRC nf ibdac kr vssa sg13_lv_nmos w=80.04u l=4u ng=14 as=16.92p ad=14.81p ps=91.69u pd=85.22u
+* 750 Ohm: 30 mV at 40 uA, which keeps XMK near saturation at 1.08 V
+XRN ibdac nf vssa rppd w=4u l=11.6u b=0
+* 56 fingers of 0.715u against the unit's 3 of 0.7u: 2.0989 uA a unit from 40 uA, so that
+* 15 I_u (R1 + 100 Ohm) = 250 mV with R1 and R_REF at their typical values. The reference
+* runs at four times the first cut's current, which quarters its noise power at the units.
+XMKR kr nf vssa vssa sg13_lv_nmos w=40.02u l=8u ng=56 as=8.464p ad=7.404p ps=69.4u pd=60.72u
+* cascode, XMKR's widening on 56 of the unit's XMKC fingers
+XMKRC nf ibdac kr vssa sg13_lv_nmos w=320.16u l=4u ng=56 as=67.68p ad=59.24p ps=366.76u pd=340.88u
 
 * feedback source reference
-* 14 unit fingers: 9.795 uA into the PMOS reference
-XMKP kp nf vssa vssa sg13_lv_nmos w=9.8u l=8u ng=14 as=2.072p ad=1.862p ps=17.12u pd=15.12u
-* 14 unit XMKC fingers
-XMKPC pc ibdac kp vssa sg13_lv_nmos w=78.4u l=4u ng=14 as=16.58p ad=14.50p ps=90.05u pd=83.58u
-* 12 kOhm: 0.12 V from the lower gates pf to the cascode gates pc, so XMS keeps about 0.22 V
+* 56 unit fingers: 39.18 uA into the PMOS reference
+XMKP kp nf vssa vssa sg13_lv_nmos w=39.2u l=8u ng=56 as=8.288p ad=7.448p ps=68.48u pd=60.48u
+* 56 unit XMKC fingers
+XMKPC pc ibdac kp vssa sg13_lv_nmos w=313.6u l=4u ng=56 as=66.32p ad=58.0p ps=360.2u pd=334.32u
+* 3 kOhm: 0.12 V from the lower gates pf to the cascode gates pc, so XMS keeps about 0.22 V
 * and XMKPC stays saturated at 125 C and 1.08 V
-XRP pf pc vssa rppd w=1u l=46u b=0
-* 14 fingers against 3 in each unit, as on the sink side
-XMSR pr pf vdda vdda sg13_lv_pmos w=49.0u l=10u ng=14 as=10.36p ad=9.31p ps=61.92u pd=54.32u
-* 14 unit XMSC fingers
-XMSRC pf pc pr vdda sg13_lv_pmos w=112u l=4u ng=14 as=23.7p ad=20.7p ps=123.6u pd=117.2u
+XRP pf pc vssa rppd w=4u l=46u b=0
+* 56 fingers against 3 in each unit, as on the sink side
+XMSR pr pf vdda vdda sg13_lv_pmos w=196u l=10u ng=56 as=41.44p ad=37.24p ps=247.68u pd=217.28u
+* 56 unit XMSC fingers
+XMSRC pf pc pr vdda sg13_lv_pmos w=448u l=4u ng=56 as=94.8p ad=82.8p ps=494.4u pd=468.8u
 
 * ELD sink reference
 * eld_ratio times the unit's sink device, so 10 uA gives eld_unit a unit
