@@ -57,10 +57,12 @@ def run_transient(code, header, netlist, folder):
     return {n: float(response[n]) for n in trim.SAMPLES}
 
 
-def print_loop(prefix, samples, k1, k2):
-    denominator = loop.measured_denominator(samples, k1, k2)
+def print_loop(prefix, samples):
+    numerator, denominator, fit_rms = loop.measured_ntf(samples)
     print(f"{prefix}pole_radius = {loop.pole_radius(denominator):.4f}")
-    print(f"{prefix}ntf_peak = {loop.peak_gain(denominator):.4f}")
+    print(f"{prefix}ntf_peak = {loop.peak_gain(numerator, denominator):.4f}")
+    print(f"{prefix}ntf_zero_khz = {loop.zero_frequency(numerator, 1 / trim.PERIOD) / 1e3:.1f}")
+    print(f"{prefix}loop_fit_rms = {fit_rms:.2e}")
 
 
 def main():
@@ -76,7 +78,8 @@ def main():
     print(f"l1 = {best.l1:.4f}")
     print(f"k0 = {best.k0:.4f}")
     print(f"first_small = {best.loop_samples[1]:.4f}")
-    print_loop("small_", best.loop_samples, best.k1, best.k2)
+    print("coeff: small-signal samples " + " ".join(f"{best.loop_samples[n]:.4f}" for n in trim.SAMPLES))
+    print_loop("small_", best.loop_samples)
 
     # confirm it with one transient of the loop's pulse
     samples = run_transient(best.code, header, netlist, folder)
@@ -86,7 +89,7 @@ def main():
     print(f"k1 = {k1:.4f}")
     print(f"k2 = {k2:.4f}")
     print(f"first = {samples[1]:.4f}")
-    print_loop("", samples, k1, k2)
+    print_loop("", samples)
 
 
 if __name__ == "__main__":

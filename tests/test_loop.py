@@ -83,47 +83,77 @@ def ramp_samples(first, k1=1.66, k2=0.75, count=9):
     return samples
 
 
+def filter_samples(first, poles, gain=0.75, count=9):
+    """Pulse samples of a second-order filter with the given poles, first sample set apart."""
+    a1, a2 = -(poles[0] + poles[1]), poles[0] * poles[1]
+    samples = {1: first, 2: 2.41, 3: 2.41 + gain}
+    for n in range(4, count + 1):
+        samples[n] = -a1 * samples[n - 1] - a2 * samples[n - 2]
+    return samples, np.real([1.0, a1, a2])
+
+
 class MeasuredLoop(unittest.TestCase):
     def test_design_samples_give_design_ntf(self):
-        denominator = loop.measured_denominator(ramp_samples(0.5 * 1.66 + 0.125 * 0.75 + 0.74), 1.66, 0.75)
-        np.testing.assert_allclose(denominator[:4], DENOMINATOR, atol=1e-3)
-        np.testing.assert_allclose(denominator[4:], 0, atol=1e-12)
-        radius, peak = loop.pole_radius(denominator), loop.peak_gain(denominator)
-        print(f"\n  design loop: pole radius {radius:.4f}, peak gain {peak:.4f}")
+        numerator, denominator, fit_rms = loop.measured_ntf(ramp_samples(0.5 * 1.66 + 0.125 * 0.75 + 0.74))
+        np.testing.assert_allclose(numerator, [1, -2, 1], atol=1e-9)
+        np.testing.assert_allclose(denominator, DENOMINATOR, atol=1e-3)
+        radius, peak = loop.pole_radius(denominator), loop.peak_gain(numerator, denominator)
+        print(f"\n  design loop: pole radius {radius:.4f}, peak gain {peak:.4f}, fit {fit_rms:.1e}")
         self.assertAlmostEqual(radius, 0.311, places=3)
         self.assertAlmostEqual(peak, 2.827, places=3)
+        self.assertLess(fit_rms, 1e-9)
+        self.assertLess(loop.zero_frequency(numerator, FS), 1.0)
 
     def test_short_first_sample_moves_poles_out(self):
         # the first cut's filter gave l1 = 0.51 with k0 = 0.74
-        denominator = loop.measured_denominator(ramp_samples(0.51 + 0.74), 1.66, 0.75)
-        radius, peak = loop.pole_radius(denominator), loop.peak_gain(denominator)
+        numerator, denominator, _ = loop.measured_ntf(ramp_samples(0.51 + 0.74))
+        radius, peak = loop.pole_radius(denominator), loop.peak_gain(numerator, denominator)
         print(f"\n  first sample 1.25: pole radius {radius:.4f}, peak gain {peak:.4f}")
         self.assertGreater(radius, 0.8)
         self.assertGreater(peak, 5)
 
     def test_halved_or_negated_loop_is_caught(self):
         halved = {n: v / 2 for n, v in ramp_samples(1.664).items()}
-        self.assertGreater(loop.pole_radius(loop.measured_denominator(halved, 0.83, 0.375)), 0.5)
+        self.assertGreater(loop.pole_radius(loop.measured_ntf(halved)[1]), 0.5)
         negated = {n: -v for n, v in ramp_samples(1.664).items()}
-        self.assertGreater(loop.pole_radius(loop.measured_denominator(negated, -1.66, -0.75)), 1)
+        self.assertGreater(loop.pole_radius(loop.measured_ntf(negated)[1]), 1)
 
-    def test_tail_matters(self):
-        # the same nine samples with a wrong ramp beyond them give another loop
+    def test_known_filter_poles(self):
+        # a resonator at 300 kHz and a leaky pair at 0.98 and 0.995, each recovered exactly
+        angle = 2 * np.pi * 300e3 / FS
+        for poles in ([np.exp(1j * angle), np.exp(-1j * angle)], [0.98, 0.995]):
+            samples, expected = filter_samples(1.664, poles)
+            numerator, denominator, fit_rms = loop.measured_ntf(samples)
+            with self.subTest(poles=poles):
+                np.testing.assert_allclose(numerator, expected, atol=1e-9)
+                self.assertLess(fit_rms, 1e-9)
+        numerator, _, _ = loop.measured_ntf(filter_samples(1.664, [np.exp(1j * angle), np.exp(-1j * angle)])[0])
+        self.assertAlmostEqual(loop.zero_frequency(numerator, FS), 300e3, delta=1)
+
+    def test_denominator_adds_the_loop(self):
+        # NTF = A / (A + B), with B from the first three samples and the fitted poles
+        samples, filter_denominator = filter_samples(1.7, [0.98, 0.995])
+        _, denominator, _ = loop.measured_ntf(samples)
+        a1, a2 = filter_denominator[1:]
+        expected = [1.0, a1 + 1.7, a2 + 2.41 + a1 * 1.7, 3.16 + a1 * 2.41 + a2 * 1.7]
+        np.testing.assert_allclose(denominator, expected, atol=1e-9)
+
+    def test_tail_that_is_not_second_order_shows_in_the_fit(self):
         samples = ramp_samples(1.664)
-        right = loop.pole_radius(loop.measured_denominator(samples, 1.66, 0.75))
-        wrong = loop.pole_radius(loop.measured_denominator(samples, 1.66, 0.0))
-        self.assertGreater(abs(right - wrong), 0.05)
+        samples[7] += 0.3
+        self.assertGreater(loop.measured_ntf(samples)[2], 1e-2)
 
-    def test_gaps_and_nan_fail(self):
+    def test_gaps_short_and_nan_fail(self):
         samples = ramp_samples(1.664)
         del samples[4]
         with self.assertRaises(ValueError):
-            loop.measured_denominator(samples, 1.66, 0.75)
-        samples = ramp_samples(float("nan"))
+            loop.measured_ntf(samples)
         with self.assertRaises(ValueError):
-            loop.measured_denominator(samples, 1.66, 0.75)
+            loop.measured_ntf(ramp_samples(float("nan")))
         with self.assertRaises(ValueError):
-            loop.measured_denominator({}, 1.66, 0.75)
+            loop.measured_ntf(ramp_samples(1.664, count=5))
+        with self.assertRaises(ValueError):
+            loop.measured_ntf({})
 
 
 class CommandLine(unittest.TestCase):

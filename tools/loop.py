@@ -48,27 +48,34 @@ def signal_delay_cycles(f, fs, k1, k2, k0):
     return -np.angle(stf(f, fs, k1, k2, k0)) / omega
 
 
-def measured_denominator(samples, k1, k2):
-    """Denominator of NTF(z) in powers of z^-1 from the loop's pulse samples p[1..N].
+def measured_ntf(samples):
+    """NTF of the loop from its pulse samples p[1..N], as (numerator, denominator, fit_rms).
 
-    Beyond the last sample the pulse response is taken as the fitted ramp k1 + k2 (n - 1), so
-    the loop filter's sum closes as (1 - z^-1)^2 (1 + P(z)) with the ramp's tail in closed form.
+    The loop filter is taken as second order: beyond n = 3 its samples obey
+    p[n] + a1 p[n-1] + a2 p[n-2] = 0, with a1 and a2 fitted by least squares over n = 4..N.
+    Samples 1 to 3 carry the direct path, the OTA's delay and the DAC's half-cycle pulse and are
+    taken as they are. With A(z) = 1 + a1 z^-1 + a2 z^-2 and the loop L(z) = B(z)/A(z), the NTF
+    is A / (A + B). fit_rms is the rms of the recursion's residual over the rms of the samples.
     """
     if not samples or sorted(samples) != list(range(1, max(samples) + 1)):
         raise ValueError("pulse samples must be given for n = 1..N without gaps")
     values = np.array([float(samples[n]) for n in range(1, max(samples) + 1)])
-    if not np.all(np.isfinite(values)) or not (np.isfinite(k1) and np.isfinite(k2)):
-        raise ValueError("pulse samples and coefficients must be finite")
-    count = len(values)
+    if len(values) < 6:
+        raise ValueError(f"need at least 6 pulse samples, got {len(values)}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("pulse samples must be finite")
 
-    # (1 - z^-1)^2 (1 + sum p_n z^-n)
-    loop_sum = np.concatenate(([1.0], values, [0.0, 0.0]))
-    denominator = np.convolve(loop_sum, [1.0, -2.0, 1.0])[: count + 3]
+    # filter poles from the tail
+    previous = np.column_stack([values[2:-1], values[1:-2]])
+    (a1, a2), *_ = np.linalg.lstsq(previous, -values[3:], rcond=None)
+    residual = values[3:] + a1 * values[2:-1] + a2 * values[1:-2]
+    fit_rms = float(np.sqrt(np.mean(residual**2) / np.mean(values**2)))
 
-    # tail of the ramp from n = N + 1 on
-    denominator[count + 1] += k1 + count * k2
-    denominator[count + 2] -= k1 + (count - 1) * k2
-    return denominator
+    # loop numerator from the first three samples
+    filter_denominator = np.array([1.0, a1, a2])
+    numerator = np.convolve(filter_denominator, np.concatenate(([0.0], values[:3])))[:4]
+    denominator = np.concatenate((filter_denominator, [0.0])) + numerator
+    return filter_denominator, denominator, fit_rms
 
 
 def pole_radius(denominator):
@@ -79,12 +86,18 @@ def pole_radius(denominator):
     return float(np.max(np.abs(np.roots(coefficients))))
 
 
-def peak_gain(denominator, points=8192):
-    """Largest |NTF| over the unit circle, with the double zero at DC."""
+def peak_gain(numerator, denominator, points=8192):
+    """Largest |NTF| over the unit circle."""
     omega = np.linspace(0.0, np.pi, points)
     z_inv = np.exp(-1j * omega)
+    numerator = np.asarray(numerator, dtype=float)
     denominator = np.asarray(denominator, dtype=float)
-    return float(np.max(np.abs((1 - z_inv) ** 2 / np.polyval(denominator[::-1], z_inv))))
+    return float(np.max(np.abs(np.polyval(numerator[::-1], z_inv) / np.polyval(denominator[::-1], z_inv))))
+
+
+def zero_frequency(numerator, fs):
+    """Frequency of the NTF's zeros, 0 for real ones."""
+    return float(np.max(np.abs(np.angle(np.roots(numerator))))) * fs / (2 * np.pi)
 
 
 def main(argv=None):

@@ -422,7 +422,7 @@ def main(argv=None):
     except (TrimError, ValueError, OSError) as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1
-    denominator = loop.measured_denominator(best.loop_samples, best.k1, best.k2)
+    numerator, denominator, fit_rms = loop.measured_ntf(best.loop_samples)
     print(f"code = {best.code}")
     print(f"k1 = {best.k1:.4f}")
     print(f"k2 = {best.k2:.4f}")
@@ -430,7 +430,8 @@ def main(argv=None):
     print(f"k0 = {best.k0:.4f}")
     print(f"first = {best.loop_samples[1]:.4f}")
     print(f"pole_radius = {loop.pole_radius(denominator):.4f}")
-    print(f"ntf_peak = {loop.peak_gain(denominator):.4f}")
+    print(f"ntf_peak = {loop.peak_gain(numerator, denominator):.4f}")
+    print(f"loop_fit_rms = {fit_rms:.2e}")
     return 0
 
 
