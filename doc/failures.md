@@ -532,3 +532,20 @@ every corner.
 - Fix: benches/trim.spice and benches/sab_loop.spice include the schematics of the blocks
   around the drawn core themselves, after the netlist, so sab.toml lists only the three drawn
   cells. The same sign-off then passed on the extracted core (CI run).
+
+## NTF pole radius read from a ramp tail
+
+- Failed: coeff printed a pole radius of 0.83 to 0.88 and a peak gain of 3.7 to 7.7 at every
+  corner (CI run before this change, extracted core), although the transient samples differ
+  from the specified loop's mostly in their first sample.
+- Cause: tools/loop.py closed the loop's sum beyond n = 9 with the fitted ramp k1 + k2 (n - 1).
+  The measured filter is not a double integrator: its slope falls by about 1.7 % a cycle, so
+  the ramp did not join the ninth sample, and the step at n = 10 became the top coefficient of
+  a 12th-order denominator. Its roots sit near that coefficient's 12th root, about 0.8,
+  whatever the loop does.
+- Fix: the filter's two poles are fitted to samples 4 to 9 (p[n] + a1 p[n-1] + a2 p[n-2] = 0,
+  least squares) and the NTF is A / (A + B) with B from the first three samples. The fit's
+  residual is printed (loop_fit_rms, 5.7e-4 at tt) and is 1e-9 on the specified loop, which
+  gives 0.311 and 2.827 as before. On the CI samples the radius is 0.45 to 0.52 at tt, ss_hot
+  and ss_cold and 0.77 at ff_cold. The filter's poles are a complex pair near 290 kHz, so the
+  NTF's zeros sit there and not at DC (coeff prints ntf_zero_khz).
