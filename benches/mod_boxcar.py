@@ -30,8 +30,11 @@ def main():
             raise RuntimeError(f"benches/mod_sine.spice has no '{old}'")
         body = body.replace(old, new)
     title, rest = body.split("\n", 1)
-    deck = folder / "mod_boxcar.sp"
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
+
+    # start from the operating point of the supply ramp
+    print("mod_boxcar: ramping the supply", flush=True)
+    deck = trim.ramped_deck(f"{title}\n.include {header}\n.include {netlist}\n{rest}", folder, "mod_boxcar",
+                            float(os.environ["SIGNOFF_VDD"]))
 
     # simulate
     print(f"mod_boxcar: {CYCLES} cycles to {stop}", flush=True)
