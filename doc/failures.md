@@ -532,3 +532,42 @@ every corner.
 - Fix: benches/trim.spice and benches/sab_loop.spice include the schematics of the blocks
   around the drawn core themselves, after the netlist, so sab.toml lists only the three drawn
   cells. The same sign-off then passed on the extracted core (CI run).
+
+## Reference current over supply
+
+- Failed: ibdac rose with supply, +0.56 to +2.59 % against VREF / RREF from 1.08 to 1.32 V
+  (dac_levels, tt, schematic). bias_dc showed an amplifier offset v(vref) - v(vr) of -0.17,
+  -4.3 and -8.2 mV at 1.08, 1.2 and 1.32 V at tt (-9.3 mV at ff_cold, 1.32 V), while the
+  copy's own drain-voltage error stayed within -0.09 %.
+- Cause: amid follows vdda, and the NMOS mirror load has a gds near 8 uS at 20 uA at any
+  length, so the drain imbalance against adiode set the offset.
+- Fix: a low-voltage cascode mirror (MA3C, MA4C, RA) and pair cascodes (MA1C, MA2C) with their
+  gates on adiode. bias_dc gives -0.06 to +0.06 % at tt, -0.12 to +0.23 % at ss_hot, -0.15 to
+  0.00 % at ss_cold and -0.03 to +0.06 % at ff_cold over 1.08 to 1.32 V (schematic).
+- Attempts that did not work, all bias_dc and bias_loop, schematic:
+  - The cascode mirror alone left 0.3 to 0.7 % across the supply, from the pair's own drain
+    imbalance.
+  - Copies 1.5 or 2 times wider (for amid headroom) ran MA1 out of VSD at 1.32 V, up to
+    +0.5 % at ss_hot and ff_cold.
+  - A 192u/8u pair cut bias_pm to 48.6 deg at ff_cold through the pole at vr.
+  - A W/L = 6 pair put the tail at 1.03 V at ss_hot, with MA0 out of saturation at 1.08 V.
+  - Moderately inverted mirror devices (W/L 3 and 6) starved MA3C at ss_hot, down to -1 %.
+  - An rhigh RA changed nothing at ss_hot.
+  - One variant (mirror 48u/8u, pair cascodes 384u/1u, RA 45u) stopped the startup
+    transient at ss_cold.
+- Not mended: at ss_hot MA4C runs at only 0.1 V, and the loop gain there is 35 dB. At the
+  crossings, bias_dc gives +0.63 to +1.48 % at ff_hot_low and -0.59 % at ss_bcs (1.08 V)
+  (main: +1.13 to +3.35 % and -0.67 to +1.62 %).
+
+## Noise of the faster reference loop
+
+- Failed: the cascoded amplifier raised the bias block's share at ss_hot from 17.72 to
+  18.14 uV (noise bench, schematic). Its higher loop gain passes the in-loop noise of RREF,
+  MR0 and the amplifier more fully to ibdac.
+- Fix: the amplifier runs at 1.3 times the current at the same densities, with CC at
+  15 pF to hold the crossover. That gave 17.37 uV for the block and 39.48 uV in all
+  (noise, ss_hot, schematic, with MA0 at 1123u instead of the drawn 1116u).
+- The noise bench's supply ramp stopped at vdda = 0 ("trouble with node vref") for
+  amplifier scales of 1.2, 1.25 and 1.5 and for a scale of 1.25 in MA0 alone or in the
+  mirror alone, although the same circuits run in bias_dc and bias_loop. Not mended; the
+  ramp belongs to the bench script.
