@@ -12,30 +12,30 @@
 .subckt dac sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 ckd rst_n vgp vgn qp qn ibdac ibeld vdda vddd vssa
 
 * feedback sink reference
-* ibdac enters at the cascode gates, and XRN drops 30 mV from there to the lower gates nf.
-* Each reference is its unit's stack with the lower gate on the upper drain, so the reference
-* and the units hold their lower devices at the same drain voltage whatever vcmi does.
-* 750 Ohm: 30 mV at 40 uA, which keeps XMK near saturation at 1.08 V
-XRN ibdac nf vssa rppd w=4u l=11.6u b=0
-* 56 fingers of 0.715u against the unit's 3 of 0.7u: 2.0989 uA a unit from 40 uA, so that
-* 15 I_u (R1 + 100 Ohm) = 250 mV with R1 and R_REF at their typical values. The reference
-* runs at four times the first cut's current, which quarters its noise power at the units.
-XMKR kr nf vssa vssa sg13_lv_nmos w=40.02u l=8u ng=56 as=8.464p ad=7.404p ps=69.4u pd=60.72u
-* cascode, XMKR's widening on 56 of the unit's XMKC fingers
-XMKRC nf ibdac kr vssa sg13_lv_nmos w=320.16u l=4u ng=56 as=67.68p ad=59.24p ps=366.76u pd=340.88u
+* ibdac enters at the cascode gates, and XRN drops 0.1 V from there to the lower gates nf.
+* XMKR and XMKP sit under cascodes on the same gate, so both hold the same drain voltage.
+* The units have no cascode and rely on their degeneration instead, because their drains at
+* vcmi leave no room for one.
+* 2.5 kOhm: 0.1 V at 40 uA, the split that keeps XMKR and XMKRC saturated at 125 C
+XRN ibdac nf vssa rppd w=4u l=38.5u b=0
+* 56 fingers against the unit's 3, widened by 4 % with XRKR narrowed as much, so that
+* 15 I_u (R1 + 100 Ohm) = 250 mV with R1 and R_REF at their typical values
+XMKR kr nf skr vssa sg13_lv_nmos w=232.9u l=8u ng=56 as=49.25p ad=43.07p ps=262.7u pd=253.6u
+* the unit's XRK over 56/3
+XRKR skr vssa vssa rppd w=4u l=36.94u b=0
+* 56 x 5.6u / 4u: weak inversion, so it needs little of XMKR's drain
+XMKRC nf ibdac kr vssa sg13_lv_nmos w=313.6u l=4u ng=56 as=66.32p ad=58.0p ps=360.2u pd=334.32u
 
 * feedback source reference
-* 56 unit fingers: 39.18 uA into the PMOS reference
-XMKP kp nf vssa vssa sg13_lv_nmos w=39.2u l=8u ng=56 as=8.288p ad=7.448p ps=68.48u pd=60.48u
-* 56 unit XMKC fingers
-XMKPC pc ibdac kp vssa sg13_lv_nmos w=313.6u l=4u ng=56 as=66.32p ad=58.0p ps=360.2u pd=334.32u
-* 3 kOhm: 0.12 V from the lower gates pf to the cascode gates pc, so XMS keeps about 0.22 V
-* and XMKPC stays saturated at 125 C and 1.08 V
-XRP pf pc vssa rppd w=4u l=46u b=0
-* 56 fingers against 3 in each unit, as on the sink side
-XMSR pr pf vdda vdda sg13_lv_pmos w=196u l=10u ng=56 as=41.44p ad=37.24p ps=247.68u pd=217.28u
-* 56 unit XMSC fingers
-XMSRC pf pc pr vdda sg13_lv_pmos w=448u l=4u ng=56 as=94.8p ad=82.8p ps=494.4u pd=468.8u
+* same as XMKR, XRKR and XMKRC: ibdac into the PMOS diode
+XMKP kp nf skp vssa sg13_lv_nmos w=232.9u l=8u ng=56 as=49.25p ad=43.07p ps=262.7u pd=253.6u
+XRKP skp vssa vssa rppd w=4u l=36.94u b=0
+XMKPC pf ibdac kp vssa sg13_lv_nmos w=313.6u l=4u ng=56 as=66.32p ad=58.0p ps=360.2u pd=334.32u
+* the unit's XRS over 56/3
+XRSR ssr vdda vssa rppd w=4u l=112.6u b=0
+* a degenerated diode, 56 fingers against 3 in each unit, widened by 2.6 % with XRSR
+* narrowed as much, so that source and sink currents agree
+XMSR pf pf ssr ssr sg13_lv_pmos w=689.7u l=3u ng=56 as=145.8p ad=127.7p ps=735.8u pd=710.4u
 
 * ELD sink reference
 * eld_ratio times the unit's sink device, so 10 uA gives eld_unit a unit
@@ -63,21 +63,21 @@ Cw_ckn ckn vssa 15f
 Cw_ckp ckp vssa 15f
 
 * units, bit 1 in reset on even units and 0 on odd ones
-Xu0 sel0 rst_n vssa ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu1 sel1 vddd rst ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu2 sel2 rst_n vssa ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu3 sel3 vddd rst ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu4 sel4 rst_n vssa ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu5 sel5 vddd rst ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu6 sel6 rst_n vssa ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu7 sel7 vddd rst ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu8 sel8 rst_n vssa ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu9 sel9 vddd rst ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu10 sel10 rst_n vssa ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu11 sel11 vddd rst ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu12 sel12 rst_n vssa ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu13 sel13 vddd rst ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
-Xu14 sel14 rst_n vssa ckn ckp vgp vgn qp qn pf pc nf ibdac pe ibeld vdda vddd vssa dac_unit
+Xu0 sel0 rst_n vssa ckn ckp vgp vgn qp qn pf nf pe ibeld vdda vddd vssa dac_unit
+Xu1 sel1 vddd rst ckn ckp vgp vgn qp qn pf nf pe ibeld vdda vddd vssa dac_unit
+Xu2 sel2 rst_n vssa ckn ckp vgp vgn qp qn pf nf pe ibeld vdda vddd vssa dac_unit
+Xu3 sel3 vddd rst ckn ckp vgp vgn qp qn pf nf pe ibeld vdda vddd vssa dac_unit
+Xu4 sel4 rst_n vssa ckn ckp vgp vgn qp qn pf nf pe ibeld vdda vddd vssa dac_unit
+Xu5 sel5 vddd rst ckn ckp vgp vgn qp qn pf nf pe ibeld vdda vddd vssa dac_unit
+Xu6 sel6 rst_n vssa ckn ckp vgp vgn qp qn pf nf pe ibeld vdda vddd vssa dac_unit
+Xu7 sel7 vddd rst ckn ckp vgp vgn qp qn pf nf pe ibeld vdda vddd vssa dac_unit
+Xu8 sel8 rst_n vssa ckn ckp vgp vgn qp qn pf nf pe ibeld vdda vddd vssa dac_unit
+Xu9 sel9 vddd rst ckn ckp vgp vgn qp qn pf nf pe ibeld vdda vddd vssa dac_unit
+Xu10 sel10 rst_n vssa ckn ckp vgp vgn qp qn pf nf pe ibeld vdda vddd vssa dac_unit
+Xu11 sel11 vddd rst ckn ckp vgp vgn qp qn pf nf pe ibeld vdda vddd vssa dac_unit
+Xu12 sel12 rst_n vssa ckn ckp vgp vgn qp qn pf nf pe ibeld vdda vddd vssa dac_unit
+Xu13 sel13 vddd rst ckn ckp vgp vgn qp qn pf nf pe ibeld vdda vddd vssa dac_unit
+Xu14 sel14 rst_n vssa ckn ckp vgp vgn qp qn pf nf pe ibeld vdda vddd vssa dac_unit
 
 * wire estimates
 Cw_sel0 sel0 vssa 3f
@@ -103,7 +103,7 @@ Cw_qp qp vssa 20f
 Cw_qn qn vssa 20f
 Cw_ibdac ibdac vssa 10f
 Cw_ibeld ibeld vssa 10f
-Cw_pc pc vssa 20f
+Cw_pf pf vssa 20f
 Cw_nf nf vssa 20f
 
 .ends dac

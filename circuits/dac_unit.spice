@@ -46,7 +46,7 @@ XMNC y c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u p
 * that rst_n sets the slave whenever it is transparent, the operating point with ckd high
 * included. One flip-flop drives both the feedback cell and the ELD cell, so the two switch
 * on the same edge.
-.subckt dac_cell sel en force ckn ckp vgp vgn qp qn pf pc nf nc pe ne vdda vddd vssa
+.subckt dac_cell sel en force ckn ckp vgp vgn qp qn pf nf pe ne vdda vddd vssa
 
 * master, transparent while ckd is low
 Xmaster sel m ckn ckp vddd vssa dac_tg
@@ -66,31 +66,28 @@ Xskeep s bit vddd vssa dac_keep
 Xbitn bit bitn vddd vssa dac_inv
 
 * feedback source and steering
-* 3 x 3.5u / 10u: flicker goes as 1/L^2
-XMS pm pf vdda vdda sg13_lv_pmos w=10.5u l=10u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
-* 3 x 8u / 4u cascode on pc: the source's drain follows vcmi, about 0.3 V below its
-* reference's, and a plain source gained about 1.3 % over the supply range
-XMSC ps pc pm vdda sg13_lv_pmos w=24u l=4u ng=3 as=5.76p ad=5.76p ps=26.14u pd=26.14u
-* 1u / 0.13u: a few mV of drop, small charge
-XSPP vgp bit ps vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 140 kOhm: 0.3 V of degeneration, which takes the source's noise current towards 4kT/R
+XRS ss vdda vssa rppd w=1u l=542u b=0
+* 3 x 12u / 3u: weak inversion, which keeps pf high enough for XMKPC at 1.08 V and -40 C
+XMS ps pf ss ss sg13_lv_pmos w=36u l=3u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u
+* 1u / 0.13u, in a well tied to ps: the on switch works as the source's cascode, and
+* without body effect it leaves XRS and XMS about 0.1 V more
+XSPP vgp bit ps ps sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * same as XSPP
-XSPN vgn bitn ps vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSPN vgn bitn ps ps sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * feedback sink and steering
-* The sink is XMK under the cascode XMKC, whose gate nc sits 30 mV above nf. Its reference
-* in dac has the same stack with XMK's gate on the top drain, so both XMK devices see the same
-* drain voltage whatever vcmi does.
-* 3 x 0.7u / 8u: flicker goes as 1/L^2, and a low gm/Id for thermal noise
-XMK nk nf vssa vssa sg13_lv_nmos w=2.1u l=8u ng=3 as=0.504p ad=0.504p ps=4.24u pd=4.24u
-* 3 x 5.6u / 4u: near weak inversion, so it stays saturated down to vcmi at 1.08 V and -40 C
-XMKC ns nc nk vssa sg13_lv_nmos w=16.8u l=4u ng=3 as=4.032p ad=4.032p ps=18.94u pd=18.94u
+* 3 x 4u / 8u: moderate inversion, so it stays saturated under XRK with its drain at vcmi
+XMK ns nf sk vssa sg13_lv_nmos w=12u l=8u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+* 47 kOhm: 0.1 V, all that vcmi leaves at 1.08 V and 125 C
+XRK sk vssa vssa rppd w=1u l=181u b=0
 * 0.5u / 0.13u: a few mV of drop, small charge
 XSNP vgp bit ns vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * same as XSNP
 XSNN vgn bitn ns vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ELD source and steering
-* same device as XMS; the reference in dac sets the ELD unit current
+* 3 x 3.5u / 10u; the reference in dac sets the ELD unit current
 XMSE pse pe vdda vdda sg13_lv_pmos w=10.5u l=10u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
 * same as XSPP
 XSPPE qp bit pse vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -98,7 +95,7 @@ XSPPE qp bit pse vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XSPNE qn bitn pse vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ELD sink and steering
-* same device as XMK
+* 3 x 0.7u / 10u
 XMKE nse ne vssa vssa sg13_lv_nmos w=2.1u l=10u ng=3 as=0.504p ad=0.504p ps=4.24u pd=4.24u
 * same as XSNP
 XSNPE qp bit nse vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -108,8 +105,8 @@ XSNNE qn bitn nse vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 
 * Unit: bit = not((not sel and en) or force), taken on the rising edge of ckd. A unit that
 * sets in reset gets en = rst_n and force = 0, one that clears gets en = 1 and force = rst.
-.subckt dac_unit sel en force ckn ckp vgp vgn qp qn pf pc nf nc pe ne vdda vddd vssa
-Xcell sel en force ckn ckp vgp vgn qp qn pf pc nf nc pe ne vdda vddd vssa dac_cell
+.subckt dac_unit sel en force ckn ckp vgp vgn qp qn pf nf pe ne vdda vddd vssa
+Xcell sel en force ckn ckp vgp vgn qp qn pf nf pe ne vdda vddd vssa dac_cell
 Cw_sel sel vssa 2f
 Cw_vgp vgp vssa 5f
 Cw_vgn vgn vssa 5f
