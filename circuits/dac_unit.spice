@@ -70,8 +70,9 @@ Xbitn bit bitn vddd vssa dac_inv
 XRS ss vdda vssa rppd w=1u l=542u b=0
 * 3 x 12u / 3u: weak inversion, which keeps pf high enough for XMKPC at 1.08 V and -40 C
 XMS ps pf ss ss sg13_lv_pmos w=36u l=3u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u
-* 1u / 0.13u, in a well tied to ps: the on switch works as the source's cascode, and
-* without body effect it leaves XRS and XMS about 0.1 V more
+* 1u / 0.13u, in a well tied to ps: without body effect the switch needs about 0.1 V less,
+* which goes to XRS and XMS. The source has no cascode, because XMS under XRS holds its
+* current within 0.3 % of the reference's from 1.08 V to 1.32 V.
 XSPP vgp bit ps ps sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * same as XSPP
 XSPN vgn bitn ps ps sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -89,9 +90,9 @@ XSNN vgn bitn ns vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 * ELD source and steering
 * 3 x 3.5u / 10u; the reference in dac sets the ELD unit current
 XMSE pse pe vdda vdda sg13_lv_pmos w=10.5u l=10u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
-* same as XSPP
+* 1u / 0.13u: a few mV of drop, small charge
 XSPPE qp bit pse vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* same as XSPP
+* same as XSPPE
 XSPNE qn bitn pse vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ELD sink and steering

@@ -532,3 +532,65 @@ every corner.
 - Fix: benches/trim.spice and benches/sab_loop.spice include the schematics of the blocks
   around the drawn core themselves, after the netlist, so sab.toml lists only the three drawn
   cells. The same sign-off then passed on the extracted core (CI run).
+
+## Degenerated DAC units
+
+The DAC's sources and sinks now carry rppd degeneration instead of cascodes, which took the
+noise bench from 39.63 uV to 34.38 uV at ss_hot (see Noise, section Degenerated DAC units).
+The DAC's share of the full scale is now +0.13 % at ss_hot against -1.09 % before (dac_levels,
+schematic), so the entry on the DAC sink headroom at 125 C no longer holds. The attempts on
+the way are below.
+
+### Plain degenerated diodes as references
+
+- Failed: with the units degenerated and both references plain degenerated diodes, XMKP
+  copied 0.982 to 1.025 of ibdac between ss_cold and ff_cold, and the unit sink moved by
+  2 % over the same corners (operating point of the dac_levels circuit, schematic).
+- Cause: the kit's NMOS has an Early voltage of about 3 V at 2.1 uA in moderate inversion,
+  at L = 8 um as at 16 um (tt, DC sweep of one device). XMKP's drain sits on pf, which follows
+  the supply, while XMKR's drain sits on its gate.
+- Fix: XMKR and XMKP sit under cascodes on one gate (ibdac), with XRN dropping 0.1 V to nf,
+  so both hold the same drain voltage. XMKP now copies 0.999 to 1.004 of ibdac.
+
+### Self-cascoded PMOS reference under degeneration
+
+- Failed: keeping the self-cascoded PMOS reference (XMSRC with XRP) under 0.25 V of
+  degeneration left XMKPC with 14 to 89 mV across it at ss_cold, ss_hot and tt, and XMSR out
+  of saturation at every corner (operating point of the dac_levels circuit, schematic).
+- Cause: the degeneration lowers pf by its own drop, and the stack from vdda to vssa then
+  holds two cascodes, two degenerations and the PMOS diode within 1.08 V.
+- Fix: the PMOS reference is a degenerated diode, and XMS and XMSR work in weak inversion
+  (12u / 3u a finger), which lifts pf. XMKPC keeps 26 mV over its saturation voltage at
+  ss_cold and 40 mV at ss_hot.
+
+### Noise aim of 34 uV
+
+- Failed: the noise bench gives 34.38 uV at ss_hot against the aim of 34 uV (schematic DAC
+  and bias, extracted core, code 0).
+- Cause: the sink's drain sits at vcmi, 0.315 V at 1.08 V, which leaves 0.1 V for XRK, so the
+  NMOS units, their reference and the PMOS reference's feed still give 17.4 uV together. A
+  sink of 3 x 2.1u / 8u reached 34.13 uV but put share_err_pct at -1.04 % at ss_hot and the
+  common-mode current at 0.22 uA (dac_levels), and was not kept. The source's degeneration
+  is held at 0.3 V by XMKPC at ss_cold.
+- Not mended yet.
+
+### ELD sum settling
+
+- Failed: the sum still needs 12.54 ns at tt and 13.15 ns at ss_cold to come within 10 mV
+  (dac_settle, schematic), against 9.5 ns.
+- Cause: at tt the sum node carries 793 fF (AC at 10 MHz on the dac_settle circuit, qp at
+  0.815 V), of which the flash
+  takes 365 fF, the ELD cells 333 fF and the wire estimates 95 fF. Half-width ELD switches
+  gave 12.53 ns. Smaller ELD devices as well (2u / 2u source, 0.5u / 2.4u sink) cut the node
+  to 615 fF, but the error at 9.5 ns fell only from 3.7 % to 3.3 % of the step, and the step
+  fell by 10 %, which would move k0. The last 10 ns of the step settle with about 3.3 ns in
+  both cases, which the DAC's share does not set.
+- Not mended yet. The ELD cells are unchanged.
+
+### Modulator run stopped on its operating point
+
+- Failed: mod_boxcar at tt printed no figures, both on the previous DAC and on this one,
+  because ngspice fell back on a transient operating point and the bench stops on that.
+- Cause: the deck that mod_boxcar writes from mod_sine starts without the supply ramp's
+  nodesets, and Newton, gmin and source stepping all fail on the full modulator.
+- Not mended yet. The runs went to their end, so their CPU time stands.

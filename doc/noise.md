@@ -52,13 +52,45 @@ and the first ranking of the resized design (49.5 uV) put the reference amplifie
 block at 18 uV. Its widths and current were tripled at the same current densities, which took
 it to 10.5 uV and the total to 47.5 uV (noise bench, ss_hot, schematic).
 
+## Degenerated DAC units
+
+With ibdac and the DAC references at 40 uA, the noise bench gave 39.63 uV at ss_hot. Its
+ranking put 24.0 uV in the 15 units (the sources XMS 19.3 uV and the sinks XMK 14.1 uV
+together) and 14.9 uV in XMKR, XMSR and XMKP, nearly all of it channel thermal noise. The
+units' sources and sinks therefore carry rppd degeneration in place of their cascodes, 0.3 V
+on each source (XRS) and 0.1 V on each sink (XRK), and the references carry the same
+resistors scaled by 3/56. At a given headroom a degenerated source approaches 4kT I / V_R,
+well below the transistor it replaces. The source's steering switch, in a well tied to its
+source, works as the cascode. The sink has no room for one, because its drain sits at vcmi.
+
+Both runs are `signoff sim signoff/limberbiquad.toml noise --corner ss_hot`, with the DAC and
+bias block as schematics and the OTA and network extracted. The trim search chose code 0 in
+both.
+
+| Group | References at 40 uA | Degenerated units |
+|---|---|---|
+| Total | 39.63 uV | 34.38 uV |
+| DAC units, 15 | 23.95 uV | 16.53 uV |
+| DAC references | 14.93 uV | 12.17 uV |
+| bias block | 17.72 uV | 17.51 uV |
+| network (R1 of each side) | 16.25 uV | 16.24 uV |
+| OTA | 13.81 uV | 13.59 uV |
+
+| Device, after the change | Input noise | Share |
+|---|---|---|
+| sink degeneration XRK, 15 units | 10.81 uV | 9.9 % |
+| source degeneration XRS, 15 units | 8.78 uV | 6.5 % |
+| sink reference degeneration XRKR | 8.44 uV | 6.0 % |
+| sinks XMK, 15 units | 7.38 uV | 4.6 % |
+| sink reference XMKR | 5.65 uV | 2.7 % |
+| sources XMS, 15 units | 4.94 uV | 2.1 % |
+| PMOS reference feed XRKP and XMKP | 4.37 and 3.00 uV | 1.6 and 0.8 % |
+| PMOS reference XRSR and XMSR | 3.62 and 1.98 uV | 1.1 and 0.3 % |
+
 ## What is left
 
-The estimate of 46.45 uV still misses the 40 uV limit. The next step the ranking points to is
-the DAC's reference chain. Its output noise power falls with the reference current at a fixed
-unit current, so running ibdac and the DAC references at 40 uA instead of 10 uA (four times
-the widths of XMR1, XMKR, XMKP, XMSR and their cascodes, a quarter of XRS1) would remove about
-three quarters of the 27 uV of XMKR, XMSR and XMKP and half of the 14 uV of XMR1 and XRS1. By
-this estimate, not by a run, the total would come to about 40 uV, so the DAC units' sources
-(24 uV together) need lower gm as well, for example by source degeneration. Neither step has
-been made yet, and the row stands in `signoff/pending`.
+The estimate of 34.38 uV meets the 40 uV limit but not the design aim of 32 uV. The bias
+block is now the largest group. In the DAC, the NMOS side (units, their reference and the
+PMOS reference's feed) gives 17.4 uV of the DAC's 20.6 uV. Its degeneration is held at 0.1 V
+because the sinks' drains sit at vcmi, 0.315 V at 1.08 V, so a further step there needs more
+of that headroom, not another size.
