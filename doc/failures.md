@@ -594,3 +594,13 @@ the way are below.
 - Cause: the deck that mod_boxcar writes from mod_sine starts without the supply ramp's
   nodesets, and Newton, gmin and source stepping all fail on the full modulator.
 - Not mended yet. The runs went to their end, so their CPU time stands.
+
+### Modulator run time
+
+- Failed: the timed mod_boxcar run at tt took 21.9 CPU-minutes on this DAC against 13.5 on
+  the previous one.
+- Cause: not the circuit, as far as measured. A 30-cycle run of the same deck needed 23406
+  Newton iterations and 7066 time points on this DAC against 23697 and 7152 on the previous
+  one, and took 3.7 against 6.4 CPU-minutes, so the two long runs' times follow the
+  machine's load more than the design.
+- Not settled: a timed mod_boxcar run on an idle machine is still needed.
