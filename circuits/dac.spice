@@ -1,12 +1,11 @@
 * Feedback and ELD DAC
 
 * ELD unit current
-* The direct path is k0 = I_e R_S / 10 mV with R_S = 4 kOhm, so 2.875 uA gives k0 = 1.15. Set
-* it from the loop filter's measured first sample (l1 + k0 = 1.664) and retune it here alone
-* when the filter is refitted. The ELD references scale with it from their 10 uA inputs.
-* eld_unit is 2.6 % below that, because the mirrors' drain voltages raise the real unit
-* current by as much at 1.2 V (k0 = 1.15 at tt in dac_levels).
-.param eld_unit = 2.80u
+* The direct path is k0 = I_e R_S / 10 mV with R_S = 4 kOhm. It is set from the loop's measured
+* first sample, l1 + k0 = 1.664 at the trimmed code (coeff transient, tt), and retuned here
+* alone when the filter is refitted. The filter gives l1 = 0.59 there, so k0 is about 1.07.
+* The ELD references scale with it from their 10 uA inputs.
+.param eld_unit = 2.58u
 .param eld_ratio = {10u/eld_unit}
 
 .subckt dac sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 ckd rst_n vgp vgn qp qn ibdac ibeld vdda vddd vssa
