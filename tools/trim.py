@@ -41,6 +41,9 @@ NGSPICE_FAILURES = re.compile(r"^Error|aborted|singular|Transient op|Timestep to
 # search, tt, sample 1) 10 mV steps took more than 18 CPU-minutes, 5 mV steps 49 s and 2 mV
 # steps 60 s, both without a fallback.
 RAMP_STEP = 0.0025
+# A sweep can stop at one point where Newton fails from its neighbour (vdda = 0.29 V at
+# ss_cold, node vref, with the degenerated DAC); another step size passes that point.
+RETRY_STEP = 0.005
 # ngspice warns of a singular matrix at some ramp points and recovers by gmin stepping; a sweep
 # that cannot go on prints "aborted".
 RAMP_FAILURES = re.compile(r"^Error|aborted|Timestep too small|Transient op failed", re.MULTILINE | re.IGNORECASE)
@@ -317,7 +320,15 @@ def ramp_nodesets(circuit, work, stem, vdd):
     source = supply_source(circuit)
     deck = work / f"{stem}_ramp.sp"
     deck.write_text(f"{circuit}\n.control\ndc {source} 0 {vdd:g} {RAMP_STEP:g}\nwrnodev {stem}_ramp.txt\n.endc\n.end\n")
-    run_ngspice(deck, work, "supply ramp", RAMP_FAILURES)
+    try:
+        run_ngspice(deck, work, "supply ramp", RAMP_FAILURES)
+    except TrimError as failure:
+        # ramp again once with the other step
+        print(f"trim: {failure}; ramping again in steps of {RETRY_STEP * 1e3:g} mV", flush=True)
+        deck = work / f"{stem}_ramp_retry.sp"
+        deck.write_text(f"{circuit}\n.control\ndc {source} 0 {vdd:g} {RETRY_STEP:g}\n"
+                        f"wrnodev {stem}_ramp.txt\n.endc\n.end\n")
+        run_ngspice(deck, work, "supply ramp", RAMP_FAILURES)
     solved = (work / f"{stem}_ramp.txt").read_text().splitlines()
     nodesets = [line.replace(".ic ", ".nodeset ", 1) for line in solved if line.startswith(".ic ")]
     if not nodesets:

@@ -588,6 +588,21 @@ every corner.
   amplifier scales of 1.2, 1.25 and 1.5 and for a scale of 1.25 in MA0 alone or in the
   mirror alone, although the same circuits run in bias_dc and bias_loop. Not mended; the
   ramp belongs to the bench script.
+- Failed again: with that amplifier the startup transient stopped at ss_cold ("timestep too
+  small", node vref, startup bench, schematic). The committed bias block is therefore the
+  cascoded amplifier at its first size (MA0 864u, CC 35 x 35 um). startup then settles in 1.40
+  to 2.08 us at the four corners and bias_pm is 56.0 to 83.9 deg (schematic). With the
+  1.3-times amplifier and the degenerated DAC the noise bench gave 34.21 uV at ss_hot; the
+  figure of the committed size is the CI run's in the README.
+
+## Supply ramp stopped at ss_cold
+
+- Failed: coeff's supply ramp stopped at vdda = 0.29 V at ss_cold ("timestep too small",
+  node vref), after the DAC units were degenerated, so the bench printed nothing there.
+- Cause: Newton did not converge from the neighbouring point at that one step; the same
+  deck ramped in 5 mV steps passed.
+- Fix: a ramp that stops is run once more in 5 mV steps (tools/trim.py), and its last point
+  is still a Newton solution from its neighbour.
 
 ## Degenerated DAC units
 
