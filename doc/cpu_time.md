@@ -28,6 +28,11 @@ The trim search with two mismatch samples took 2 min 12 s of CPU at tt for its t
 at ss_cold inside mod_boxcar (DAC work, before the last merge). The budgets of the 128-cycle run are
 missed and stand in `signoff/pending` (cpu_budget).
 
+After the DAC units were degenerated and the bias block's amplifier cascoded, one run of
+`time signoff sim signoff/limberbiquad.toml mod_boxcar --corner tt` took 14 min 34 s of CPU,
+its trim search and supply ramp included, on a machine that held three to five other runs.
+This is a measurement of the new design, not an attempt on the budget.
+
 ## First cut
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Budget |
