@@ -39,53 +39,56 @@ drawn cells carry their layout keys, so every command bench that lists them (ota
 trim, coeff, mod_boxcar, mod_sine) simulates the extracted core with the other blocks as
 schematics. After a sign-off run, `build/signoff/NAME/report.json` holds every figure.
 
-Figures come from the CI run on a clean clone named below (`signoff run`), the extracted
-column from the configurations as committed and the schematic column from `signoff sim
-signoff/limberbiquad.toml ota_loop --schematic --samples 0` at each corner. Each range covers
-tt, ss_hot, ss_cold and ff_cold. The noise is an estimate from .noise.
+Figures come from the CI run on a clean clone named below (`signoff run`, the configurations
+as committed, drawn cells extracted). Each range covers tt, ss_hot, ss_cold and ff_cold. The
+schematic column of ota_loop is from `signoff sim signoff/limberbiquad.toml ota_loop
+--schematic --samples 0` on the design of commit 1f3b217, before the DAC units were
+degenerated and the bias block's amplifier cascoded; it was not rerun after them. The noise is
+an estimate from .noise.
 
-CI run: `.ci/run` on a clean clone of commit 1f3b217 (2026-12-23), 26 min 39 s of wall time
-and 128.7 CPU-minutes on 8 cores, last lines SIGNOFF OPEN limberbiquad and SIGNOFF PASS sab.
+CI run: `.ci/run` on a clean clone of commit b81f151 (2026-12-23), 34 min 50 s of wall time
+and 160.6 CPU-minutes on 8 cores, exit 0, last lines SIGNOFF OPEN limberbiquad and SIGNOFF
+PASS sab.
 
-| Row | Limit | Schematic, over corners | Extracted core, over corners (worst corner) | Status |
+| Row | Limit | Schematic, 1f3b217 | Extracted core, b81f151 (worst corner) | Status |
 |---|---|---|---|---|
-| ota_ugb (ota_loop) | >= 60 MHz | 87.7 to 160.2 MHz | 87.7 to 162.7 MHz (ss_hot) | met |
-| ota_pm (ota_loop) | >= 55 deg | 84.8 to 94.1 deg | 81.2 to 91.5 deg (ss_cold) | met |
-| ota_ugb, drawn core (sab_loop) | >= 60 MHz | | 88.9 to 162.8 MHz (ss_hot) | met |
-| ota_pm, drawn core (sab_loop) | >= 55 deg | | 81.2 to 89.0 deg (ss_cold) | met |
-| sab_lf_gm | >= 1 dB | 1.13 to 7.66 dB | 1.04 to 8.45 dB (ff_cold) | met |
-| cmfb_pm | >= 45 deg | 53.0 to 58.9 deg | 49.7 to 54.8 deg (ss_hot) | met |
-| lf_c0, tt | >= 0.3 | 0.31 | 0.37 | met |
-| ugb_tracking | +-10 % | | -24.2 to +40.8 % (ff_cold) | not met |
+| ota_ugb (ota_loop) | >= 60 MHz | 87.7 to 160.2 MHz | 89.5 to 162.5 MHz (ss_hot) | met |
+| ota_pm (ota_loop) | >= 55 deg | 84.8 to 94.1 deg | 81.1 to 86.9 deg (ss_cold) | met |
+| ota_ugb, drawn core (sab_loop) | >= 60 MHz | | 89.2 to 162.5 MHz (ss_hot) | met |
+| ota_pm, drawn core (sab_loop) | >= 55 deg | | 81.1 to 86.9 deg (ss_cold) | met |
+| sab_lf_gm | >= 1 dB | 1.13 to 7.66 dB | 1.15 to 8.23 dB (ff_cold) | met |
+| cmfb_pm | >= 45 deg | 53.0 to 58.9 deg | 50.5 to 54.9 deg (ss_hot) | met |
+| lf_c0, tt | >= 0.3 | 0.31 | 0.36 | met |
+| ugb_tracking | +-10 % | | -22.6 to +40.5 % (ff_cold) | not met |
 | trim_code | 1 to 14 | 0 to 15 | 0 to 15 (ss_hot, ff_cold) | not met |
-| k1 after trim (coeff) | 1.577 to 1.743 | | 1.706 to 1.875 (ss_hot) | not met |
-| k2 after trim (coeff) | 0.7125 to 0.7875 | | 0.650 to 0.768 (ss_hot) | not met |
-| loop_pole_radius (coeff) | <= 0.5 | | 0.826 to 0.883 (ss_hot) | not met |
-| loop_ntf_peak (coeff) | <= 3.5 | | 3.71 to 7.66 (ff_cold) | not met |
-| noise at ss_hot, estimate from .noise | <= 40 uV | | 46.45 uV | not met |
-| bias_pm | >= 45 deg | 44.8 to 56.5 deg (ff_cold) | | not met |
+| k1 after trim (coeff) | 1.577 to 1.743 | | 1.740 to 1.945 (ss_hot) | not met |
+| k2 after trim (coeff) | 0.7125 to 0.7875 | | 0.668 to 0.759 (ss_hot) | not met |
+| loop_pole_radius (coeff) | <= 0.5 | | 0.408 to 0.529 (ff_cold) | not met |
+| loop_ntf_peak (coeff) | <= 3.5 | | 2.61 to 4.40 (ff_cold) | not met |
+| loop_pole_radius_mismatch, tt, two samples (trim) | <= 0.5 | | 0.409 and 0.423 | met |
+| loop_ntf_peak_mismatch, tt, two samples (trim) | <= 3.5 | | 2.69 and 2.81 | met |
+| noise at ss_hot, estimate from .noise | <= 40 uV | | 34.60 uV | met |
+| bias_pm | >= 45 deg | 56.0 to 83.9 deg (ff_cold) | | met |
 | comp_delay | <= 3 ns | 0.28 to 0.82 ns (ss_hot) | | met |
 | flash_offset, tt, two samples | <= 7 mV | 2.18 and 3.92 mV | | met |
-| startup (extracted network, schematic OTA) | <= 10 us | | 1.22 to 1.61 us (ss_cold) | met |
+| startup (extracted network, schematic OTA) | <= 10 us | | 1.40 to 2.08 us (ss_cold) | met |
 | boxcar, 128 cycles (mod_boxcar) | <= 3 % | | 2.02 to 4.75 % (ss_cold) | not met |
-| gain_error (mod_boxcar) | +-1 % | | -2.72 to +0.51 % (ff_cold) | not met |
-| sine_tt (mod_sine) | <= 3 % | | 1.97 % | met |
-| gain_error_sine (mod_sine) | +-1 % | | -0.57 % | met |
-| power at tt (mod_sine) | <= 4 mW | | 1.46 mW | met |
+| gain_error (mod_boxcar) | +-1 % | | -0.34 to +0.57 % (ss_cold) | met |
+| sine_tt (mod_sine) | <= 3 % | | 1.55 % | met |
+| gain_error_sine (mod_sine) | +-1 % | | +0.87 % | met |
+| power at tt (mod_sine) | <= 4 mW | | 1.52 mW | met |
 
-The schematic column of ota_loop comes from `signoff sim signoff/limberbiquad.toml ota_loop
---corner tt,ss_hot,ss_cold,ff_cold --schematic --samples 0` on the same circuits. Rows whose
-bench does not include the drawn cells (bias_pm, comp_delay, flash_offset) have no extracted
-view. The drawn core costs about 1 % of UGB and 3 to 4 deg of phase margin against the
-schematic at equal codes, mostly from the first-stage nodes' wiring to the tail
-(doc/failures.md, Drawn core on the resized OTA).
+The bias_pm, comp_delay and flash_offset figures are from the b81f151 CI run; their benches do
+not include the drawn cells, so they are schematic figures. The drawn core costs about 1 % of
+UGB and 3 to 4 deg of phase margin against the schematic at equal codes, mostly from the
+first-stage nodes' wiring to the tail (doc/failures.md, Drawn core on the resized OTA).
 
 ![Input and boxcar output of the sine run at tt](doc/mod_sine_tt.png)
 
 The plot is drawn by `tools/boxcar.py --png` from the record of that CI run's mod_sine (tt,
 extracted core), and the layout of the three drawn cells is in `doc/sab_layout.png`.
 
-The trim codes chosen by the search are 7 (tt), 0 (ss_hot), 1 (ss_cold) and 15 (ff_cold). The planted circuit fault (the common-mode
+The trim codes chosen by the search are 6 (tt), 0 (ss_hot), 1 (ss_cold) and 15 (ff_cold). The planted circuit fault (the common-mode
 sense capacitors drawn at a sixth of their side) is caught by cmfb_pm, and the planted layout
 fault (a gate strap without its first contact) by lvs.
 

@@ -8,6 +8,13 @@ CPU-minutes for CI on 8 cores.
 
 ## Current design, CI run
 
+The last `.ci/run` on a clean clone of commit b81f151 (2026-12-23, 8 cores, wrapped in
+`/usr/bin/time`) took 34 min 50 s of wall time and 160.6 CPU-minutes (160.0 user, 0.6
+system), over the aim of 30 minutes and the budget of 150 CPU-minutes. The limberbiquad
+sign-off took 1,740 s for its rows and 329 s for the planted fault. The degenerated DAC, the
+cascoded bias amplifier and the retried supply ramp at ss_cold (coeff) came in since the
+run below; the breakdown that follows is that earlier run's.
+
 One `.ci/run` on a clean clone of commit 1f3b217 (2026-12-23, 8 cores, `time HOME= CI=true bash
 .ci/run`) took 26 min 39 s of wall time and 128.7 CPU-minutes (128.2 user, 0.5 system). The
 limberbiquad sign-off took 1,256 s for its rows and 327 s for the planted fault, the drawn core's
