@@ -89,7 +89,9 @@ both.
 
 ## What is left
 
-The estimate of 34.38 uV meets the 40 uV limit but not the design aim of 32 uV. The bias
+The committed design, with the bias block's cascoded amplifier, gives 34.60 uV at ss_hot in
+the CI run of commit b81f151 (noise bench, extracted core, code 0). That meets the 40 uV
+limit but not the design aim of 32 uV. The bias
 block is now the largest group. In the DAC, the NMOS side (units, their reference and the
 PMOS reference's feed) gives 17.4 uV of the DAC's 20.6 uV. Its degeneration is held at 0.1 V
 because the sinks' drains sit at vcmi, 0.315 V at 1.08 V, so a further step there needs more
