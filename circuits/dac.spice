@@ -3,7 +3,7 @@
 * ELD unit current
 * The direct path is k0 = I_e R_S / 10 mV with R_S = 4 kOhm. It is set from the loop's measured
 * first sample, l1 + k0 = 1.664 at the trimmed code (coeff transient, tt), and retuned here
-* alone when the filter is refitted. The filter gives l1 = 0.59 there, so k0 is about 1.07.
+* alone when the filter is refitted. The filter gives l1 = 0.58 there, so k0 is about 1.07.
 * The ELD references scale with it from their 10 uA inputs.
 .param eld_unit = 2.58u
 .param eld_ratio = {10u/eld_unit}

@@ -545,9 +545,10 @@ every corner.
   whatever the loop does.
 - Fix: the filter's two poles are fitted to samples 4 to 9 (p[n] + a1 p[n-1] + a2 p[n-2] = 0,
   least squares) and the NTF is A / (A + B) with B from the first three samples. The fit's
-  residual is printed (loop_fit_rms, 5.7e-4 at tt) and is 1e-9 on the specified loop, which
-  gives 0.311 and 2.827 as before. On the CI samples the radius is 0.45 to 0.52 at tt, ss_hot
-  and ss_cold and 0.77 at ff_cold. The filter's poles are a complex pair near 290 kHz, so the
+  residual is printed (loop_fit_rms, 5.7e-4 at tt in a coeff run before the k0 retune,
+  extracted core) and is 1e-9 on the specified loop, which gives 0.311 and 2.827 as before.
+  On the transient samples of the CI run of 1f3b217 (extracted core) the radius is 0.45 to
+  0.52 at tt, ss_hot and ss_cold and 0.77 at ff_cold. The filter's poles are a complex pair near 290 kHz, so the
   NTF's zeros sit there and not at DC (coeff prints ntf_zero_khz).
 
 ## Reference current over supply
@@ -598,11 +599,13 @@ every corner.
 ## Supply ramp stopped at ss_cold
 
 - Failed: coeff's supply ramp stopped at vdda = 0.29 V at ss_cold ("timestep too small",
-  node vref), after the DAC units were degenerated, so the bench printed nothing there.
+  node vref), after the DAC units were degenerated, so the bench printed nothing there
+  (`signoff sim signoff/limberbiquad.toml coeff --corner ss_cold`, extracted core).
 - Cause: Newton did not converge from the neighbouring point at that one step; the same
   deck ramped in 5 mV steps passed.
 - Fix: a ramp that stops is run once more in 5 mV steps (tools/trim.py), and its last point
-  is still a Newton solution from its neighbour.
+  is still a Newton solution from its neighbour. In the CI run of b81f151 coeff at ss_cold
+  took that retry and printed k1 = 1.783 and a pole radius of 0.408 (extracted core).
 
 ## Degenerated DAC units
 
@@ -664,7 +667,9 @@ the way are below.
   because ngspice fell back on a transient operating point and the bench stops on that.
 - Cause: the deck that mod_boxcar writes from mod_sine starts without the supply ramp's
   nodesets, and Newton, gmin and source stepping all fail on the full modulator.
-- Not mended yet. The runs went to their end, so their CPU time stands.
+- Fix: mod_boxcar now starts from the supply ramp's nodesets (tools/trim.py ramped_deck),
+  like the other command benches. The CI run of commit b81f151 printed its figures at all four
+  corners.
 
 ### Modulator run time
 
@@ -675,6 +680,16 @@ the way are below.
   one, and took 3.7 against 6.4 CPU-minutes, so the two long runs' times follow the
   machine's load more than the design.
 - Not settled: a timed mod_boxcar run on an idle machine is still needed.
+
+## Boxcar error after the direct path was lowered
+
+- Failed: with k0 lowered from 1.17 to 1.07 so that l1 + k0 = 1.67 at tt, mod_boxcar's error
+  rose from 2.47 to 3.30 % at tt and from 2.50 to 3.33 % at ff_cold (CI runs of 1f3b217 and
+  b81f151, extracted core), against 3 %. At ss_cold it stayed at 4.75 %.
+- Cause: not settled. The NTF's peak fell from 4.38 to 2.85 at tt in the same runs, and a
+  milder NTF leaves more quantization noise in the boxcar's band, so the two rows pull k0
+  in opposite directions at these codes.
+- Not mended yet; the row stands in `signoff/pending`.
 
 ## Loaded UGB over the corners
 
