@@ -318,17 +318,16 @@ def ramp_nodesets(circuit, work, stem, vdd):
     solutions from their neighbours, so the last point is a true operating point.
     """
     source = supply_source(circuit)
-    deck = work / f"{stem}_ramp.sp"
-    deck.write_text(f"{circuit}\n.control\ndc {source} 0 {vdd:g} {RAMP_STEP:g}\nwrnodev {stem}_ramp.txt\n.endc\n.end\n")
-    try:
-        run_ngspice(deck, work, "supply ramp", RAMP_FAILURES)
-    except TrimError as failure:
-        # ramp again once with the other step
-        print(f"trim: {failure}; ramping again in steps of {RETRY_STEP * 1e3:g} mV", flush=True)
-        deck = work / f"{stem}_ramp_retry.sp"
-        deck.write_text(f"{circuit}\n.control\ndc {source} 0 {vdd:g} {RETRY_STEP:g}\n"
-                        f"wrnodev {stem}_ramp.txt\n.endc\n.end\n")
-        run_ngspice(deck, work, "supply ramp", RAMP_FAILURES)
+    for step, deck in ((RAMP_STEP, work / f"{stem}_ramp.sp"), (RETRY_STEP, work / f"{stem}_ramp_retry.sp")):
+        deck.write_text(f"{circuit}\n.control\ndc {source} 0 {vdd:g} {step:g}\nwrnodev {stem}_ramp.txt\n.endc\n.end\n")
+        try:
+            run_ngspice(deck, work, "supply ramp", RAMP_FAILURES)
+            break
+        except TrimError as failure:
+            if step == RETRY_STEP:
+                raise
+            # ramp again once with the other step
+            print(f"trim: {failure}; ramping again in steps of {RETRY_STEP * 1e3:g} mV", flush=True)
     solved = (work / f"{stem}_ramp.txt").read_text().splitlines()
     nodesets = [line.replace(".ic ", ".nodeset ", 1) for line in solved if line.startswith(".ic ")]
     if not nodesets:
