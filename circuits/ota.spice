@@ -9,11 +9,12 @@
 XMB1 ibn ibn vssa vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * same as XMB1
 XMB2 pb ibn vssa vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 4u/0.5u: low overdrive so the tail keeps headroom at 1.08 V
-XMB3 pb pb vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 8u/1u: low overdrive so the tail keeps headroom at 1.08 V, and L = 1 um so that the tail
+* and second-stage copies follow it over their drain voltages
+XMB3 pb pb vdda vdda sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * tail, 8 x 10 uA
-XMT tail pb vdda vdda sg13_lv_pmos w=32u l=0.5u ng=8 as=7.066p ad=6.080p ps=43.53u pd=35.04u
+XMT tail pb vdda vdda sg13_lv_pmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 
 * input pair
 * 216 um^2 a device for flicker noise. At 40 uA it runs at the current density of MP1 in
@@ -29,25 +30,28 @@ XM3 x1 cmc vssa vssa sg13_lv_nmos w=8u l=2u ng=2 as=2.826p ad=1.520p ps=17.41u p
 XM4 x2 cmc vssa vssa sg13_lv_nmos w=8u l=2u ng=2 as=2.826p ad=1.520p ps=17.41u pd=8.76u
 
 * second stage
-* gm2 about 2.3 mS keeps the output pole, loaded by C1, C2 and R_S, well above the UGB, so
-* the UGB is gm1 / Cc and tracks the network through the constant-gm bias and the trim
-XM5 outp x1 vssa vssa sg13_lv_nmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* The loaded UGB is gm1/Cc scaled by gm2 against the output's load, which is the network and
+* the quantizer sum, so gm2 must be far above that load and move with gm1. 160u/0.25u runs
+* at 0.5 mA in moderate inversion (gm2 about 9 mS at tt), where gm2 follows the current
+* from the constant-gm cell more closely than in strong inversion.
+XM5 outp x1 vssa vssa sg13_lv_nmos w=160u l=0.25u ng=32 as=31.9p ad=30.4p ps=182.76u pd=172.16u
 * same as XM5
-XM6 outn x2 vssa vssa sg13_lv_nmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-* 24 x 10 uA each: the output also carries the ELD and network currents
-XM7 outp pb vdda vdda sg13_lv_pmos w=96u l=0.5u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u
+XM6 outn x2 vssa vssa sg13_lv_nmos w=160u l=0.25u ng=32 as=31.9p ad=30.4p ps=182.76u pd=172.16u
+* 48 x 10 uA each: the output also carries the ELD and network currents
+XM7 outp pb vdda vdda sg13_lv_pmos w=384u l=1u ng=64 as=74.76p ad=72.96p ps=420.92u pd=408.32u
 * same as XM7
-XM8 outn pb vdda vdda sg13_lv_pmos w=96u l=0.5u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u
+XM8 outn pb vdda vdda sg13_lv_pmos w=384u l=1u ng=64 as=74.76p ad=72.96p ps=420.92u pd=408.32u
 
 * Miller compensation: rppd nulling resistor, Cc trimmed with C1 and C2
-* 1 kOhm, about 1/gm2, moves the right-half-plane zero out
-XRZ1 outp z1 vssa rppd w=1u l=4u b=0
+* a quarter square, near 1/gm2: a larger resistor would leave |A| flat near gm1 Rz above gm1/Cc
+XRZ1 outp z1 vssa rppd w=4u l=1u b=0
 * same as XRZ1
-XRZ2 outn z2 vssa rppd w=1u l=4u b=0
-* 1.2 pF of nominal, trimmed with C1 and C2 so that wu R1 C stays put
-XCC1 z1 x1 t3 t2 t1 t0 vssa captrim cnom=1.2p
+XRZ2 outn z2 vssa rppd w=4u l=1u b=0
+* 1.35 pF of nominal, trimmed with C1 and C2 so that wu R1 C stays put. The stronger second
+* stage raised the loaded UGB, and c0 at tt falls as the UGB rises, so Cc grew from 1.2 pF.
+XCC1 z1 x1 t3 t2 t1 t0 vssa captrim cnom=1.35p
 * same as XCC1
-XCC2 z2 x2 t3 t2 t1 t0 vssa captrim cnom=1.2p
+XCC2 z2 x2 t3 t2 t1 t0 vssa captrim cnom=1.35p
 .ends ota_core
 
 * Common-mode feedback: rppd sense, low-gain error amplifier, diode into the loads

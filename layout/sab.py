@@ -32,6 +32,7 @@ BAR_MARGIN = 0.7
 BAR_PITCH = 0.8
 DEVICE_GAP = 1.2
 TAP_WIDTH = 0.5
+MAX_FINGERS = 16
 
 
 # Schematic reading
@@ -455,6 +456,16 @@ def make_all(layout, devices):
                 for part in parts:
                     made[f"{name}_{part}"] = make_mos(layout, f"{name}_{part}", model, nodes, sizes,
                                                       fingers // len(parts), sizes["w"] / len(parts))
+            elif fingers > MAX_FINGERS:
+                # Split a wide device into parts with well ties between them, to keep every
+                # diffusion within the latch-up rule's 20 um of a tie.
+                parts = -(-fingers // MAX_FINGERS)
+                if fingers % parts:
+                    raise ValueError(f"{name}: {fingers} fingers do not split into {parts} equal parts")
+                for part in range(parts):
+                    made[f"{name}_{chr(ord('a') + part)}"] = make_mos(layout, f"{name}_{chr(ord('a') + part)}", model,
+                                                                    nodes, sizes, fingers // parts,
+                                                                    sizes["w"] / parts)
             else:
                 made[name] = make_mos(layout, name, model, nodes, sizes)
         elif model == "rppd":
@@ -475,7 +486,14 @@ def place_rest(block, made):
 
 
 def pick(made, *names):
-    return [made.pop(name) for name in names if name in made]
+    """Devices by name, a split device as all its parts."""
+    picked = []
+    for name in names:
+        if name in made:
+            picked.append(made.pop(name))
+        else:
+            picked += [made.pop(part) for part in sorted(made) if re.fullmatch(rf"{name}_[a-z]", part)]
+    return picked
 
 
 def switched_units(made, bank):
