@@ -33,8 +33,8 @@ Edrv2 drv2 0 vcmi2 0 1
 Rip2 drv2 vip2 100
 Rin2 drv2 vin2 100
 Xnet2 vip2 vin2 vgp2 vgn2 outp2 outn2 t3 t2 t1 t0 0 sab_network
-Xcore2 vgp2 vgn2 outp2 outn2 cmg ibn2 t3 t2 t1 t0 vdda 0 ota_core
-Xcmfb2 outp2 outn2 vcmo2 cmd ibn2 vdda 0 ota_cmfb
+Xcore2 vgp2 vgn2 outp2 outn2 cmg ibn2 nb2 t3 t2 t1 t0 vdda 0 ota_core
+Xcmfb2 outp2 outn2 vcmo2 cmd nb2 vdda 0 ota_cmfb
 Vinjc cmg cmd dc 0 ac 1
 Iinjc 0 cmd dc 0 ac 0
 Cw2p outp2 0 10f

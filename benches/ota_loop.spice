@@ -70,8 +70,8 @@ meas ac ugb_hz when adb=0 fall=1
 let ugb_mhz = ugb_hz/1e6
 echo "ugb_mhz = $&ugb_mhz"
 
-* UGB against its tt value at the trimmed code, 113.5 MHz (this bench, extracted core)
-let ugb_track_pct = (ugb_mhz/113.5 - 1)*100
+* UGB against its tt value at the trimmed code, 105.9 MHz (this bench, extracted core)
+let ugb_track_pct = (ugb_mhz/105.9 - 1)*100
 echo "ugb_track_pct = $&ugb_track_pct"
 
 * differential return ratio by voltage injection, combined below with current injection

@@ -1,14 +1,44 @@
 * Two-stage Miller OTA with CT CMFB
 
 * Core: bias, PMOS input pair, NMOS second stage, trimmed Miller compensation.
-* cmc sets the first-stage NMOS loads; it comes from ota_cmfb.
-.subckt ota_core inp inn outp outn cmc ibn t3 t2 t1 t0 vdda vssa
+* cmc sets the first-stage NMOS loads; it comes from ota_cmfb. nb biases the CMFB's tail.
+.subckt ota_core inp inn outp outn cmc ibn nb t3 t2 t1 t0 vdda vssa
 
 * bias mirror
+* The pair's gm tracks 1/R_GM only if every copy from MP1 to the tail is exact. MP3 (the bias
+* block's ibn output) and the weakly inverted NMOS mirror both gain current with their drain
+* voltage, which put the pair at 1.18 MP1 currents at tt and 1.35 at ff_cold. XMC holds ibn
+* one MP1 gate voltage below vdda, as MP1's own drain, and XMB1C and XMB2C give XMB1 and XMB2
+* the same drain voltage.
+* MP1's size and current density, so that XMD1 sets ibn at MP1's drain voltage
+XMC ibn vc nb vdda sg13_lv_pmos w=216u l=0.25u ng=12 as=44.516p ad=41.040p ps=256.95u pd=220.56u
+* XMD1 and XMD2 put vc two MP1 gate voltages below vdda. XMD2 and XMC sit at the same
+* source voltage, so their body effect cancels.
+XMD1 vd1 vd1 vdda vdda sg13_lv_pmos w=216u l=0.25u ng=12 as=44.516p ad=41.040p ps=256.95u pd=220.56u
+* same as XMD1
+XMD2 vc vc vd1 vdda sg13_lv_pmos w=216u l=0.25u ng=12 as=44.516p ad=41.040p ps=256.95u pd=220.56u
+* 54 kOhm, about 10 uA: a resistor rather than a mirror copy, so the branch has no
+* zero-current state
+XRD vc vssa vssa rppd w=0.5u l=104u b=0
 * 2u/1u: long L so the 10 uA copies track through the corners
-XMB1 ibn ibn vssa vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB1 m1 nb vssa vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * same as XMB1
-XMB2 pb ibn vssa vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB2 m2 nb vssa vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 8u/1u: weak inversion, so they need little headroom under XMC
+XMB1C nb ncas m1 vssa sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* same as XMB1C
+XMB2C pb ncas m2 vssa sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* cascode gate, one gate voltage above 0.1 to 0.3 V
+* Feed it from XMD1 and not from pb. A copy of pb closed a loop through XMB2C with a
+* zero-current state, and the supply ramp then took minutes at the cold corners.
+* XMD1's size, about 10 uA
+XMB6 ncas vd1 vdda vdda sg13_lv_pmos w=216u l=0.25u ng=12 as=44.516p ad=41.040p ps=256.95u pd=220.56u
+* same as XMB1C
+XMBN ncas ncas sn vssa sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* 30 kOhm
+XRN sn vssa vssa rppd w=0.5u l=57u b=0
+
 * 8u/1u: low overdrive so the tail keeps headroom at 1.08 V, and L = 1 um so that the tail
 * and second-stage copies follow it over their drain voltages
 XMB3 pb pb vdda vdda sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -47,11 +77,10 @@ XM8 outn pb vdda vdda sg13_lv_pmos w=384u l=1u ng=64 as=74.76p ad=72.96p ps=420.
 XRZ1 outp z1 vssa rppd w=4u l=1u b=0
 * same as XRZ1
 XRZ2 outn z2 vssa rppd w=4u l=1u b=0
-* 1.35 pF of nominal, trimmed with C1 and C2 so that wu R1 C stays put. The stronger second
-* stage raised the loaded UGB, and c0 at tt falls as the UGB rises, so Cc grew from 1.2 pF.
-XCC1 z1 x1 t3 t2 t1 t0 vssa captrim cnom=1.35p
+* 1.2 pF of nominal, trimmed with C1 and C2 so that wu R1 C stays put
+XCC1 z1 x1 t3 t2 t1 t0 vssa captrim cnom=1.2p
 * same as XCC1
-XCC2 z2 x2 t3 t2 t1 t0 vssa captrim cnom=1.35p
+XCC2 z2 x2 t3 t2 t1 t0 vssa captrim cnom=1.2p
 .ends ota_core
 
 * Common-mode feedback: rppd sense, low-gain error amplifier, diode into the loads
@@ -88,8 +117,8 @@ XM15 cmc cmc vssa vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.360p ad=1.360p ps=8.68u 
 
 * The OTA as one block
 .subckt ota inp inn outp outn vcmo ibn t3 t2 t1 t0 vdda vssa
-Xcore inp inn outp outn cmc ibn t3 t2 t1 t0 vdda vssa ota_core
-Xcmfb outp outn vcmo cmc ibn vdda vssa ota_cmfb
+Xcore inp inn outp outn cmc ibn nb t3 t2 t1 t0 vdda vssa ota_core
+Xcmfb outp outn vcmo cmc nb vdda vssa ota_cmfb
 
 * wire estimates
 Cw_inp inp vssa 5f
@@ -97,4 +126,5 @@ Cw_inn inn vssa 5f
 Cw_outp outp vssa 10f
 Cw_outn outn vssa 10f
 Cw_vcmo vcmo vssa 5f
+Cw_nb nb vssa 5f
 .ends ota

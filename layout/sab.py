@@ -555,11 +555,15 @@ def draw_core(layout, ports, devices):
 
     # trim switches, then the NMOS with the nulling resistors at the ends
     block.add_row(pick(made, *[f"xcore_xcc{side}_xm{bit}" for side in (1, 2) for bit in range(4)]), "ptap", "vssa")
-    block.add_row(pick(made, "xcore_xrz1", "xcore_xm5", "xcore_xm3", "xcore_xmb1", "xcore_xmb2", "xcore_xm4",
-                       "xcore_xm6", "xcore_xrz2"), "ptap", "vssa")
+    block.add_row(pick(made, "xcore_xrz1", "xcore_xm5", "xcore_xm3", "xcore_xmbn", "xcore_xmb1c", "xcore_xmb1",
+                       "xcore_xmb2", "xcore_xmb2c", "xcore_xm4", "xcore_xm6", "xcore_xrz2"), "ptap", "vssa")
 
     # PMOS: bias, tail and second-stage sources
     block.add_row(pick(made, "xcore_xmb3", "xcore_xm7", "xcore_xmt", "xcore_xm8"), "ntap", "vdda", True)
+
+    # cascode bias of ibn and its resistors
+    block.add_row(pick(made, "xcore_xmd1", "xcore_xmd2", "xcore_xmc", "xcore_xmb6"), "ntap", "vdda", True)
+    block.add_row(pick(made, "xcore_xrd", "xcore_xrn"))
 
     # input pair cross-coupled in a well of its own, tied to the tail
     block.add_row(pick(made, "xcore_xm1_a", "xcore_xm2_a", "xcore_xm2_b", "xcore_xm1_b"), "ntap", "xcore_tail", True)
