@@ -532,3 +532,87 @@ every corner.
 - Fix: benches/trim.spice and benches/sab_loop.spice include the schematics of the blocks
   around the drawn core themselves, after the netlist, so sab.toml lists only the three drawn
   cells. The same sign-off then passed on the extracted core (CI run).
+
+## Loaded UGB over the corners
+
+This section continues the attempts of "UGB set by the output pole" (attempts 1 to 3 there).
+Each figure is from ota_loop at the code that the trim search picks, schematic or extracted as
+marked. The diagnosis comes from scratch copies of the ota_loop deck at the same code.
+
+### Diagnosis on the first-cut second stage (schematic)
+
+| Corner | Code | gm1 R_GM | gm1/(2 pi Cc) | gm2 | Output devices and wire | Load at the UGB | Ideal second stage | Loaded UGB |
+|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 7.49 | 161 MHz | 2.95 mS | 30 fF | 0.35 pF, 1.34 mS | 166 MHz | 110.9 MHz |
+| ss_hot | 0 | 6.40 | 154 MHz | 2.36 mS | 33 fF | 1.19 pF, 1.02 mS | 163 MHz | 87.7 MHz |
+| ss_cold | 2 | 6.31 | 143 MHz | 2.42 mS | 30 fF | 0.60 pF, 1.12 mS | 164 MHz | 94.9 MHz |
+| ff_cold | 15 | 9.32 | 200 MHz | 3.68 mS | 27 fF | -0.03 pF, 1.84 mS | 205 MHz | 160.2 MHz |
+
+The load at the UGB is the current into the network, quantizer sum and DAC over the output
+voltage while the bench drives the OTA inputs. It is not a passive load, because C1 returns to
+the injected inputs. The ideal second stage is an ac-only 1 S transconductor beside XM5 and
+XM6 with the nulling resistors shorted.
+
+Two causes act in the same direction:
+
+- The output stage cut the loaded UGB to 0.67 of the first stage's own at tt, 0.54 at ss_hot,
+  0.58 at ss_cold and 0.78 at ff_cold.
+- gm1 R_GM is 15 % low at both slow corners and 24 % high at ff_cold. The constant-gm cell's own
+  gm R_GM (MP1) moves by -6 %, -4 % and +10 %, mostly with the supply. The rest is the mirror
+  chain from ibn to the tail, which gave the pair 1.18 (tt), 1.08, 1.04 and 1.35 (ff_cold) times
+  four MP1 currents. MP3 sat at 0.77 to 0.92 V of drain voltage against MP1's 0.33 V, and XMB2 at
+  vdda less a gate voltage against XMB1's 0.4 V, both weakly inverted.
+
+### Attempt 4: longer NMOS bias mirror (scratch copies, fixed codes)
+
+- Failed: XMB1 and XMB2 at 1u/4u sent the outputs to the rails, and at 1u/2u the CMFB tail XM11
+  left saturation (0.15 V against 0.21 V at ss_cold).
+- Cause: XM11 mirrored XMB1 through the ibn port.
+- Fix: XM11 now takes its gate from a port of its own (nb), see attempt 8.
+
+### Attempt 5: second stage at twice the current in moderate inversion
+
+- Change: XM5 and XM6 at 160u/0.25u, XM7 and XM8 at 0.48 mA a side, a nulling resistor of a
+  quarter square, XMB3, XMT, XM7 and XM8 at L = 1 um. The output ratio became 0.71 to 0.78.
+- Failed (schematic): 121.3, 105.4, 105.3 and 152.9 MHz at tt, ss_hot, ss_cold and ff_cold,
+  c0 = 0.268 at tt and lf_gm_db = 0.55 dB at ff_cold.
+- Cause: c0 falls as the UGB rises.
+
+### Attempt 6: Cc of 1.35 pF
+
+- Extracted: 113.5 (tt, code 6), 96.4 (ss_hot, code 0), 99.8 (ss_cold, code 1) and 136.2 MHz
+  (ff_cold, code 15), so -15 %, -12 % and +20 %.
+- Cause: gm1 R_GM.
+
+### Attempt 7: cascoded bias chain with its cascode gate fed from pb
+
+- Schematic: 107.0, 97.6, 99.4 and 118.6 MHz, so -8.8 %, -7.1 % and +10.8 %.
+- Failed: ota_loop took 5 min 16 s at ss_cold and 3 min 9 s at ff_cold (schematic), with gmin
+  stepping at nine points of the supply ramp instead of one.
+- Cause: the copy of pb that fed the cascode gate closed a loop through XMB2C with a
+  zero-current state.
+- Scratch copies that did no better: a strongly inverted NMOS mirror with its own CMFB diode
+  (gm1 R_GM -10 %, -10 %, +16 %), a stacked-diode cascode without XMC (MP3's error came back,
+  -8 % at ss_cold), a resistor-fed cascode gate (83 s ramp, -3.6 % at ss_hot), and a wider XM5
+  or 1.5 times the second-stage current (the output ratio at ss_hot moved by less than 1 %).
+
+### Attempt 8: cascode gate fed from XMD1
+
+XMC holds ibn one MP1 gate voltage below vdda, XMB1C and XMB2C hold XMB1 and XMB2 at one drain
+voltage, and Cc is back at 1.2 pF. The pair now runs at 0.97 to 1.03 times four MP1 currents.
+
+| Corner | Code, schematic | ugb_mhz, schematic | Code, extracted | ugb_mhz, extracted | Against 105.9 MHz | pm_deg, extracted | lf_gm_db, extracted | cm_pm_deg, extracted | Run time, extracted |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 7 | 106.8 | 6 | 105.9 | -0.0 % | 77.9 | 4.47 | 53.7 | 4 min 13 s |
+| ss_hot | 1 | 97.4 | 0 | 96.7 | -8.7 % | 87.1 | 6.72 | 52.1 | 2 min 29 s |
+| ss_cold | 2 | 99.9 | 1 | 99.6 | -6.0 % | 77.2 | 5.59 | 51.6 | 9 min 45 s |
+| ff_cold | 15 | 118.8 | 14 | 118.2 | +11.6 % | 77.3 | 2.18 | 52.3 | 12 min 40 s |
+
+c0 is 0.402 at tt (extracted). The tt figure, 105.9 MHz, is now the constant of ugb_tracking
+in the bench. sab_loop (extracted, tt) gives 105.9 MHz and 77.8 deg, and coeff (tt, extracted
+core) gives code 6, k1 = 1.736 and k2 = 0.739.
+
+- Not mended yet: ugb_tracking misses at ff_cold by 1.6 %. What remains is the constant-gm
+  cell's own supply dependence (+10 % at ff_cold) and the output ratio at ss_hot.
+- Not mended yet: on the extracted core the supply ramps fall back on source stepping at many
+  points, and ota_loop takes 4 to 13 min against about 2 min before. The cause is not found.
