@@ -32,6 +32,7 @@ BAR_MARGIN = 0.7
 BAR_PITCH = 0.8
 DEVICE_GAP = 1.2
 TAP_WIDTH = 0.5
+MAX_FINGERS = 16
 
 
 # Schematic reading
@@ -455,6 +456,16 @@ def make_all(layout, devices):
                 for part in parts:
                     made[f"{name}_{part}"] = make_mos(layout, f"{name}_{part}", model, nodes, sizes,
                                                       fingers // len(parts), sizes["w"] / len(parts))
+            elif fingers > MAX_FINGERS:
+                # Split a wide device into parts with well ties between them, to keep every
+                # diffusion within the latch-up rule's 20 um of a tie.
+                parts = -(-fingers // MAX_FINGERS)
+                if fingers % parts:
+                    raise ValueError(f"{name}: {fingers} fingers do not split into {parts} equal parts")
+                for part in range(parts):
+                    made[f"{name}_{chr(ord('a') + part)}"] = make_mos(layout, f"{name}_{chr(ord('a') + part)}", model,
+                                                                    nodes, sizes, fingers // parts,
+                                                                    sizes["w"] / parts)
             else:
                 made[name] = make_mos(layout, name, model, nodes, sizes)
         elif model == "rppd":
@@ -475,7 +486,14 @@ def place_rest(block, made):
 
 
 def pick(made, *names):
-    return [made.pop(name) for name in names if name in made]
+    """Devices by name, a split device as all its parts."""
+    picked = []
+    for name in names:
+        if name in made:
+            picked.append(made.pop(name))
+        else:
+            picked += [made.pop(part) for part in sorted(made) if re.fullmatch(rf"{name}_[a-z]", part)]
+    return picked
 
 
 def switched_units(made, bank):
@@ -537,11 +555,15 @@ def draw_core(layout, ports, devices):
 
     # trim switches, then the NMOS with the nulling resistors at the ends
     block.add_row(pick(made, *[f"xcore_xcc{side}_xm{bit}" for side in (1, 2) for bit in range(4)]), "ptap", "vssa")
-    block.add_row(pick(made, "xcore_xrz1", "xcore_xm5", "xcore_xm3", "xcore_xmb1", "xcore_xmb2", "xcore_xm4",
-                       "xcore_xm6", "xcore_xrz2"), "ptap", "vssa")
+    block.add_row(pick(made, "xcore_xrz1", "xcore_xm5", "xcore_xm3", "xcore_xmbn", "xcore_xmb1c", "xcore_xmb1",
+                       "xcore_xmb2", "xcore_xmb2c", "xcore_xm4", "xcore_xm6", "xcore_xrz2"), "ptap", "vssa")
 
     # PMOS: bias, tail and second-stage sources
     block.add_row(pick(made, "xcore_xmb3", "xcore_xm7", "xcore_xmt", "xcore_xm8"), "ntap", "vdda", True)
+
+    # cascode bias of ibn and its resistors
+    block.add_row(pick(made, "xcore_xmd1", "xcore_xmd2", "xcore_xmc", "xcore_xmb6"), "ntap", "vdda", True)
+    block.add_row(pick(made, "xcore_xrd", "xcore_xrn"))
 
     # input pair cross-coupled in a well of its own, tied to the tail
     block.add_row(pick(made, "xcore_xm1_a", "xcore_xm2_a", "xcore_xm2_b", "xcore_xm1_b"), "ntap", "xcore_tail", True)

@@ -46,6 +46,14 @@ RAMP_STEP = 0.0025
 RETRY_STEP = 0.005
 # ngspice warns of a singular matrix at some ramp points and recovers by gmin stepping; a sweep
 # that cannot go on prints "aborted".
+# A shunt of 100 MOhm from every node to ground during the ramp only. Between 0.2 and 0.3 V of
+# vdda every device is in deep weak inversion, and with the cascoded OTA bias chain on the
+# extracted core (each finger its own device) Newton failed from its neighbour at a few points;
+# each failure cost gmin stepping, source stepping and a transient fallback. On the trim deck at
+# ff_cold the whole ramp took 219 s with the deck's 1e11 shunt, 131 s with 1e9 and 24 s with
+# 1e8, without a fallback (doc/failures.md, Supply ramp in weak inversion). The ramp's node
+# voltages are only nodesets: the operating point after it is solved with the deck's own shunt.
+RAMP_SHUNT = 1e8
 RAMP_FAILURES = re.compile(r"^Error|aborted|Timestep too small|Transient op failed", re.MULTILINE | re.IGNORECASE)
 SUPPLY = re.compile(r"^(V\w*)\s+vdda\s+0\s+(?:dc\s+)?\{vdd\}\s*$", re.MULTILINE | re.IGNORECASE)
 
@@ -319,7 +327,8 @@ def ramp_nodesets(circuit, work, stem, vdd):
     """
     source = supply_source(circuit)
     for step, deck in ((RAMP_STEP, work / f"{stem}_ramp.sp"), (RETRY_STEP, work / f"{stem}_ramp_retry.sp")):
-        deck.write_text(f"{circuit}\n.control\ndc {source} 0 {vdd:g} {step:g}\nwrnodev {stem}_ramp.txt\n.endc\n.end\n")
+        deck.write_text(f"{circuit}\n.options rshunt={RAMP_SHUNT:g}\n.control\ndc {source} 0 {vdd:g} {step:g}\n"
+                        f"wrnodev {stem}_ramp.txt\n.endc\n.end\n")
         try:
             run_ngspice(deck, work, "supply ramp", RAMP_FAILURES)
             break

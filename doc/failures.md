@@ -607,6 +607,27 @@ every corner.
   is still a Newton solution from its neighbour. In the CI run of b81f151 coeff at ss_cold
   took that retry and printed k1 = 1.783 and a pole radius of 0.408 (extracted core).
 
+## Supply ramp in weak inversion
+
+- Failed: with attempt 8 of the loaded UGB (below) on the extracted core, every supply ramp
+  took two to six times longer; ota_loop at ff_cold took 12 min of wall time (`signoff sim
+  signoff/limberbiquad.toml ota_loop --corner ff_cold` on the branch of that attempt).
+- Cause: the trim search's ramp deck of that run, run alone with ngspice, took 219 s on the
+  extracted core against 13 s on the schematic, with 18 failed gmin and source steppings and
+  6 transient fallbacks. Sweeping parts of the ramp on their own put every failure between
+  vdda = 0.2 and 0.3 V, where every device is in deep weak inversion. Newton failed from its
+  neighbour at single points (0.21 and 0.22 V among them) and the fallback landed on another
+  solution there (pb at 0.08 V against 0.03 V at the points on either side), after which the
+  next point failed again. Raising itl2 to 200 or 500, or gmin to 1e-10 or 1e-9, did not help
+  (15 to 27 failures). The capacitances and the pre_layout flag of the extracted netlist were
+  not the cause: the deck without them failed as often. The SR latches of the flash sit at
+  their metastable point (q = qb = 0.64 V) along the whole ramp in both netlists, and jumped to
+  a rail only at the failing points.
+- Fix: the ramp alone runs with a shunt of 100 MOhm from every node (tools/trim.py,
+  RAMP_SHUNT). The same deck then took 24 s with no fallback (131 s with 1e9, 197 s with 1e10).
+  The ramp's voltages are only nodesets; the operating point after it is solved with the
+  deck's own 1e11 shunt, and a transient fallback there still fails the bench.
+
 ## Degenerated DAC units
 
 The DAC's sources and sinks now carry rppd degeneration instead of cascodes, which took the
@@ -691,6 +712,34 @@ the way are below.
   in opposite directions at these codes.
 - Not mended yet; the row stands in `signoff/pending`.
 
+## Boxcar error from the reset
+
+- Failed: mod_boxcar's worst window was always the first or second one after the reset
+  (cycles 33 and 34): 3.30, 4.75 and 3.33 % at tt, ss_cold and ff_cold in the CI run of
+  b81f151, while every window ending at cycle 53 or later stayed within 1.01, 1.75 and
+  0.82 % there (tools/boxcar.py on that run's records). With the cascoded OTA bias chain the
+  row read 4.39 to 5.58 % (signoff run of that design, extracted core).
+- Cause: the flash decided code 0 in both reset cycles, and at the first falling edge after
+  rst_n rose the DAC took that code and fed full scale back for one cycle; the codes after
+  release were 10, 13, 9 at tt against an input near 7.8. The reset shorts outp to outn and
+  vgp to vgn. With its inputs shorted the OTA runs at full open-loop gain, and against the
+  2 um switch its outputs stood 0.34 V apart at tt and 0.58 V at ss_cold (a 110 ns scratch
+  copy of that run's mod_boxcar deck).
+- Attempt: each output tied to the virtual ground it feeds through C1, by 8 um switches, so
+  that the OTA sits in unity feedback in reset and C1 and C2 are emptied. In the scratch
+  copies the outputs then stood -5 mV (tt) and -22 mV (ss_cold) apart. mod_boxcar read
+  1.13 % at tt, 1.18 % at ss_hot and 0.96 % at ff_cold (`signoff sim
+  signoff/limberbiquad.toml mod_boxcar --corner tt,ss_hot,ss_cold,ff_cold`, extracted core),
+  but at ss_cold the supply ramp had not finished after 26 CPU-minutes, with 46 failed
+  steppings and 14 transient fallbacks, against 36 s with the committed reset. In reset the
+  switches put the input pair at the outputs' common mode (about 0.6 V at tt), where the
+  PMOS pair and its tail have little headroom at 1.08 V. Not kept: the committed reset is the
+  one above, and the row stands in `signoff/pending`.
+- Found with it: once the start-up windows were clean, the gain fitted through the boxcars
+  read +1.02 % at tt, +0.86 % at ss_hot and +0.71 % at ff_cold, against -0.42 to -0.17 % with
+  the committed reset, whose start-up windows pull the fitted line. mod_sine, which starts at
+  the sine's trough, reads +0.97 % at tt. The gain is listed as a finding in `signoff/pending`.
+
 ## Loaded UGB over the corners
 
 This section continues the attempts of "UGB set by the output pole" (attempts 1 to 3 there).
@@ -772,9 +821,18 @@ core) gives code 6, k1 = 1.736 and k2 = 0.739.
 
 - Not mended yet: ugb_tracking misses at ff_cold by 1.6 %. What remains is the constant-gm
   cell's own supply dependence (+10 % at ff_cold) and the output ratio at ss_hot.
-- Not mended yet: on the extracted core the supply ramps fall back on source stepping at many
-  points, and ota_loop takes 4 to 13 min against about 2 min before. The cause is not found.
-- Not merged: attempt 8 is not in circuits/ota.spice and layout/sab.py. Its slower ramps would
-  have taken the CI run past its CPU budget before the cause is found, so the committed OTA is
-  still the one of attempt 3, and the figures of ugb_tracking in `signoff/pending` are that
-  design's.
+- Slower ramps: on the extracted core the supply ramps fell back on source stepping at many
+  points, and ota_loop took 4 to 13 min against about 2 min before. Cause and fix are in
+  "Supply ramp in weak inversion" above; with the ramp's shunt, ota_loop at all four corners
+  with two mismatch samples each took 6 min 18 s of wall time and 28.9 CPU-minutes
+  (`time signoff sim signoff/limberbiquad.toml ota_loop --corner tt,ss_hot,ss_cold,ff_cold`,
+  extracted core).
+- Merged: attempt 8 is now the OTA of circuits/ota.spice and layout/sab.py. The same run gave
+  105.9 (tt, code 6), 97.4 (ss_hot, code 0), 99.5 (ss_cold, code 1) and 118.1 MHz (ff_cold,
+  code 14), so -8.0, -6.0 and +11.5 %, with c0 = 0.410 at tt. ugb_tracking still misses at
+  ff_cold and stays in `signoff/pending` with that figure.
+- The constant-gm cell's supply share: a scratch DC deck of the bias block alone (not
+  committed) put the voltage across R_GM, which is n Vt ln K, at 44.13 mV at 1.2 V and
+  45.31 mV at 1.32 V with the ff_cold models (+2.7 %), and +2.3 % over the same step at tt.
+  The supply therefore explains only part of the +11.5 % at ff_cold; the rest is not
+  assigned yet.
