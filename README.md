@@ -39,56 +39,54 @@ drawn cells carry their layout keys, so every command bench that lists them (ota
 trim, coeff, mod_boxcar, mod_sine) simulates the extracted core with the other blocks as
 schematics. After a sign-off run, `build/signoff/NAME/report.json` holds every figure.
 
-Figures come from the CI run on a clean clone named below (`signoff run`, the configurations
-as committed, drawn cells extracted). Each range covers tt, ss_hot, ss_cold and ff_cold. The
-schematic column of ota_loop is from `signoff sim signoff/limberbiquad.toml ota_loop
---schematic --samples 0` on the design of commit 1f3b217, before the DAC units were
-degenerated and the bias block's amplifier cascoded; it was not rerun after them. The noise is
-an estimate from .noise.
+Figures come from `signoff run -j 8 signoff/limberbiquad.toml` on the design of commit bb07b3a
+(2026-12-23, in the work tree before the commit, whose design files it equals), and from
+`signoff run signoff/sab.toml` for the drawn core's rows; the drawn cells are extracted. Each
+range covers tt, ss_hot, ss_cold and ff_cold. The schematic column of ota_loop is from `signoff
+sim signoff/limberbiquad.toml ota_loop --schematic --samples 0` on the same design. The noise is
+an estimate from .noise. The CI run that confirms them is named under "Running it".
 
-CI run: `.ci/run` on a clean clone of commit b81f151 (2026-12-23), 34 min 50 s of wall time
-and 160.6 CPU-minutes on 8 cores, exit 0, last lines SIGNOFF OPEN limberbiquad and SIGNOFF
-PASS sab.
-
-| Row | Limit | Schematic, 1f3b217 | Extracted core, b81f151 (worst corner) | Status |
+| Row | Limit | Schematic, bb07b3a | Extracted core, bb07b3a (worst corner) | Status |
 |---|---|---|---|---|
-| ota_ugb (ota_loop) | >= 60 MHz | 87.7 to 160.2 MHz | 89.5 to 162.5 MHz (ss_hot) | met |
-| ota_pm (ota_loop) | >= 55 deg | 84.8 to 94.1 deg | 81.1 to 86.9 deg (ss_cold) | met |
-| ota_ugb, drawn core (sab_loop) | >= 60 MHz | | 89.2 to 162.5 MHz (ss_hot) | met |
-| ota_pm, drawn core (sab_loop) | >= 55 deg | | 81.1 to 86.9 deg (ss_cold) | met |
-| sab_lf_gm | >= 1 dB | 1.13 to 7.66 dB | 1.15 to 8.23 dB (ff_cold) | met |
-| cmfb_pm | >= 45 deg | 53.0 to 58.9 deg | 50.5 to 54.9 deg (ss_hot) | met |
-| lf_c0, tt | >= 0.3 | 0.31 | 0.36 | met |
-| ugb_tracking | +-10 % | | -22.6 to +40.5 % (ff_cold) | not met |
-| trim_code | 1 to 14 | 0 to 15 | 0 to 15 (ss_hot, ff_cold) | not met |
-| k1 after trim (coeff) | 1.577 to 1.743 | | 1.740 to 1.945 (ss_hot) | not met |
-| k2 after trim (coeff) | 0.7125 to 0.7875 | | 0.668 to 0.759 (ss_hot) | not met |
-| loop_pole_radius (coeff) | <= 0.5 | | 0.408 to 0.529 (ff_cold) | not met |
-| loop_ntf_peak (coeff) | <= 3.5 | | 2.61 to 4.40 (ff_cold) | not met |
-| loop_pole_radius_mismatch, tt, two samples (trim) | <= 0.5 | | 0.409 and 0.423 | met |
-| loop_ntf_peak_mismatch, tt, two samples (trim) | <= 3.5 | | 2.69 and 2.81 | met |
-| noise at ss_hot, estimate from .noise | <= 40 uV | | 34.60 uV | met |
+| ota_ugb (ota_loop) | >= 60 MHz | 97.9 to 118.7 MHz | 97.4 to 118.1 MHz (ss_hot) | met |
+| ota_pm (ota_loop) | >= 55 deg | 77.3 to 78.9 deg | 77.1 to 77.9 deg (ss_cold) | met |
+| ota_ugb, drawn core (sab_loop) | >= 60 MHz | | 97.4 to 118.1 MHz (ss_hot) | met |
+| ota_pm, drawn core (sab_loop) | >= 55 deg | | 77.1 to 77.9 deg (ss_cold) | met |
+| sab_lf_gm | >= 1 dB | 2.50 to 5.65 dB | 2.29 to 6.52 dB (ff_cold) | met |
+| cmfb_pm | >= 45 deg | 55.8 to 57.3 deg | 51.6 to 53.8 deg (ss_cold) | met |
+| lf_c0, tt | >= 0.3 | 0.37 | 0.41 | met |
+| ugb_tracking, against 105.9 MHz | +-10 % | -7.5 to +12.1 % | -8.0 to +11.5 % (ff_cold) | not met |
+| trim_code | 1 to 14 | 1 to 15 | 0 to 14 (ss_hot) | not met |
+| k1 after trim (coeff) | 1.577 to 1.743 | | 1.722 to 1.869 (ss_hot) | not met |
+| k2 after trim (coeff) | 0.7125 to 0.7875 | | 0.732 to 0.762 (tt) | met |
+| loop_pole_radius (coeff) | <= 0.5 | | 0.414 to 0.551 (ss_hot) | not met |
+| loop_ntf_peak (coeff) | <= 3.5 | | 2.62 to 3.74 (ff_cold) | not met |
+| loop_pole_radius_mismatch, tt, two samples (trim) | <= 0.5 | | 0.428 and 0.430 | met |
+| loop_ntf_peak_mismatch, tt, two samples (trim) | <= 3.5 | | 2.63 and 2.77 | met |
+| noise at ss_hot, estimate from .noise | <= 40 uV | | 35.31 uV | met |
 | bias_pm | >= 45 deg | 56.0 to 83.9 deg (ff_cold) | | met |
 | comp_delay | <= 3 ns | 0.28 to 0.82 ns (ss_hot) | | met |
 | flash_offset, tt, two samples | <= 7 mV | 2.18 and 3.92 mV | | met |
-| startup (extracted network, schematic OTA) | <= 10 us | | 1.40 to 2.08 us (ss_cold) | met |
-| boxcar, 128 cycles (mod_boxcar) | <= 3 % | | 2.02 to 4.75 % (ss_cold) | not met |
-| gain_error (mod_boxcar) | +-1 % | | -0.34 to +0.57 % (ss_cold) | met |
-| sine_tt (mod_sine) | <= 3 % | | 1.55 % | met |
-| gain_error_sine (mod_sine) | +-1 % | | +0.87 % | met |
-| power at tt (mod_sine) | <= 4 mW | | 1.52 mW | met |
+| startup (extracted network, schematic OTA) | <= 10 us | | 1.40 to 2.09 us (ss_cold) | met |
+| boxcar, 128 cycles (mod_boxcar) | <= 3 % | | 4.39 to 5.58 % (ss_cold) | not met |
+| gain_error (mod_boxcar) | +-1 % | | -0.42 to -0.17 % (ff_cold) | met |
+| sine_tt (mod_sine) | <= 3 % | | 1.59 % | met |
+| gain_error_sine (mod_sine) | +-1 % | | +0.97 % | met |
+| power at tt (mod_sine) | <= 4 mW | | 1.98 mW | met |
 
-The bias_pm, comp_delay and flash_offset figures are from the b81f151 CI run; their benches do
-not include the drawn cells, so they are schematic figures. The drawn core costs about 1 % of
-UGB and 3 to 4 deg of phase margin against the schematic at equal codes, mostly from the
-first-stage nodes' wiring to the tail (doc/failures.md, Drawn core on the resized OTA).
+The bias_pm, comp_delay and flash_offset benches do not include the drawn cells, so those are
+schematic figures. The boxcar's worst window is the first after the reset, and the gain that
+mod_boxcar fits is pulled by the same windows: with a reset that left them clean it read +0.71
+to +1.02 % (doc/failures.md, Boxcar error from the reset; `signoff/pending`, gain_after_reset).
 
 ![Input and boxcar output of the sine run at tt](doc/mod_sine_tt.png)
 
-The plot is drawn by `tools/boxcar.py --png` from the record of that CI run's mod_sine (tt,
-extracted core), and the layout of the three drawn cells is in `doc/sab_layout.png`.
+The plot is drawn by `tools/boxcar.py --png` from the record of mod_sine (tt, extracted core)
+in the CI run of b81f151, the design before the cascoded OTA bias chain; it was not redrawn.
+The layout of the three drawn cells is in `doc/sab_layout.png`.
 
-The trim codes chosen by the search are 6 (tt), 0 (ss_hot), 1 (ss_cold) and 15 (ff_cold). The planted circuit fault (the common-mode
+The trim codes chosen by the search are 6 (tt), 0 (ss_hot), 1 (ss_cold) and 14 (ff_cold) on the
+extracted core. The planted circuit fault (the common-mode
 sense capacitors drawn at a sixth of their side) is caught by cmfb_pm, and the planted layout
 fault (a gate strap without its first contact) by lvs.
 

@@ -6,6 +6,21 @@ said. The plan budgets 5 CPU-minutes for one 128-cycle transistor run at tt and 
 corner, one CPU-minute a corner for the trim search, and 30 minutes of wall time and 150
 CPU-minutes for CI on 8 cores.
 
+## Cascoded OTA bias chain, sign-off run
+
+`time signoff run -j 8 signoff/limberbiquad.toml` in the work tree of the design committed as
+bb07b3a (2026-12-23, 8 cores, the drawn core's sign-off not included) took 34 min 59 s of wall
+time and 167.2 CPU-minutes of user time. The extracted OTA now holds about 400 transistors,
+one a gate finger, against about 190 before. Before the supply ramp got its shunt, one ramp of
+the trim search at ff_cold took 219 s alone (doc/failures.md, Supply ramp in weak inversion).
+Single benches of the same design, each with `time`:
+
+| Command | Wall time | CPU time (user) |
+|---|---|---|
+| `signoff sim signoff/limberbiquad.toml ota_loop --corner tt,ss_hot,ss_cold,ff_cold` (two mismatch samples a corner) | 6 min 18 s | 28.9 min |
+| `signoff sim signoff/limberbiquad.toml coeff --corner tt,ss_hot,ss_cold,ff_cold` | 6 min 11 s | 19.5 min |
+| `signoff sim signoff/limberbiquad.toml ota_loop --schematic --samples 0 --corner tt,ss_hot,ss_cold,ff_cold` | 1 min 14 s | 4.1 min |
+
 ## Current design, CI run
 
 The last `.ci/run` on a clean clone of commit b81f151 (2026-12-23, 8 cores, wrapped in
