@@ -6,6 +6,14 @@ said. The plan budgets 5 CPU-minutes for one 128-cycle transistor run at tt and 
 corner, one CPU-minute a corner for the trim search, and 30 minutes of wall time and 150
 CPU-minutes for CI on 8 cores.
 
+## Cascoded OTA bias chain, CI run
+
+`/usr/bin/time -v env HOME=EMPTY CI=true bash .ci/run` on a clean clone of commit b0e2f68
+(2026-12-23, 8 cores, EMPTY an empty folder) took 37 min 46 s of wall time and 175.2
+CPU-minutes (174.4 user, 0.7 system), over the aim of 30 minutes and the budget of 150
+CPU-minutes. The limberbiquad sign-off took 2,040 s for its rows and 205 s for the planted
+fault; the drawn core's ran beside it.
+
 ## Cascoded OTA bias chain, sign-off run
 
 `time signoff run -j 8 signoff/limberbiquad.toml` in the work tree of the design committed as
