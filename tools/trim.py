@@ -44,8 +44,6 @@ RAMP_STEP = 0.0025
 # A sweep can stop at one point where Newton fails from its neighbour (vdda = 0.29 V at
 # ss_cold, node vref, with the degenerated DAC); another step size passes that point.
 RETRY_STEP = 0.005
-# ngspice warns of a singular matrix at some ramp points and recovers by gmin stepping; a sweep
-# that cannot go on prints "aborted".
 # A shunt of 100 MOhm from every node to ground during the ramp only. Between 0.2 and 0.3 V of
 # vdda every device is in deep weak inversion, and with the cascoded OTA bias chain on the
 # extracted core (each finger its own device) Newton failed from its neighbour at a few points;
@@ -54,6 +52,8 @@ RETRY_STEP = 0.005
 # 1e8, without a fallback (doc/failures.md, Supply ramp in weak inversion). The ramp's node
 # voltages are only nodesets: the operating point after it is solved with the deck's own shunt.
 RAMP_SHUNT = 1e8
+# ngspice warns of a singular matrix at some ramp points and recovers by gmin stepping; a sweep
+# that cannot go on prints "aborted".
 RAMP_FAILURES = re.compile(r"^Error|aborted|Timestep too small|Transient op failed", re.MULTILINE | re.IGNORECASE)
 SUPPLY = re.compile(r"^(V\w*)\s+vdda\s+0\s+(?:dc\s+)?\{vdd\}\s*$", re.MULTILINE | re.IGNORECASE)
 

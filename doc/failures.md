@@ -724,7 +724,7 @@ the way are below.
   release were 10, 13, 9 at tt against an input near 7.8. The reset shorts outp to outn and
   vgp to vgn. With its inputs shorted the OTA runs at full open-loop gain, and against the
   2 um switch its outputs stood 0.34 V apart at tt and 0.58 V at ss_cold (a 110 ns scratch
-  copy of that run's mod_boxcar deck).
+  copy of that run's mod_boxcar deck, extracted core).
 - Attempt: each output tied to the virtual ground it feeds through C1, by 8 um switches, so
   that the OTA sits in unity feedback in reset and C1 and C2 are emptied. In the scratch
   copies the outputs then stood -5 mV (tt) and -22 mV (ss_cold) apart. mod_boxcar read
@@ -737,8 +737,9 @@ the way are below.
   one above, and the row stands in `signoff/pending`.
 - Found with it: once the start-up windows were clean, the gain fitted through the boxcars
   read +1.02 % at tt, +0.86 % at ss_hot and +0.71 % at ff_cold, against -0.42 to -0.17 % with
-  the committed reset, whose start-up windows pull the fitted line. mod_sine, which starts at
-  the sine's trough, reads +0.97 % at tt. The gain is listed as a finding in `signoff/pending`.
+  the committed reset, whose start-up windows pull the fitted line (same benches, signoff run
+  of bb07b3a, extracted core). mod_sine, which starts at the sine's trough, reads +0.97 % at tt
+  in that run. The gain is listed as a finding in `signoff/pending`.
 
 ## Loaded UGB over the corners
 
@@ -831,8 +832,8 @@ core) gives code 6, k1 = 1.736 and k2 = 0.739.
   105.9 (tt, code 6), 97.4 (ss_hot, code 0), 99.5 (ss_cold, code 1) and 118.1 MHz (ff_cold,
   code 14), so -8.0, -6.0 and +11.5 %, with c0 = 0.410 at tt. ugb_tracking still misses at
   ff_cold and stays in `signoff/pending` with that figure.
-- The constant-gm cell's supply share: a scratch DC deck of the bias block alone (not
-  committed) put the voltage across R_GM, which is n Vt ln K, at 44.13 mV at 1.2 V and
+- The constant-gm cell's supply share: a scratch DC deck of the bias block's schematic alone
+  (not committed) put the voltage across R_GM, which is n Vt ln K, at 44.13 mV at 1.2 V and
   45.31 mV at 1.32 V with the ff_cold models (+2.7 %), and +2.3 % over the same step at tt.
   The supply therefore explains only part of the +11.5 % at ff_cold; the rest is not
   assigned yet.
