@@ -29,8 +29,8 @@ def run_transient(code, header, netlist, folder):
     work.mkdir(exist_ok=True)
 
     # start from the operating point of the supply ramp
-    deck = trim.ramped_deck(f"{title}\n.include {header}\n.include {netlist}\n{rest}", work, "coeff",
-                            float(os.environ["SIGNOFF_VDD"]))
+    deck = trim.started_deck(f"{title}\n.include {header}\n.include {netlist}\n{rest}", work, "coeff",
+                             float(os.environ["SIGNOFF_VDD"]))
 
     log = work / "run.log"
     with open(log, "w") as handle:

@@ -33,8 +33,8 @@ def main():
 
     # start from the operating point of the supply ramp
     print("mod_boxcar: ramping the supply", flush=True)
-    deck = trim.ramped_deck(f"{title}\n.include {header}\n.include {netlist}\n{rest}", folder, "mod_boxcar",
-                            float(os.environ["SIGNOFF_VDD"]))
+    deck = trim.started_deck(f"{title}\n.include {header}\n.include {netlist}\n{rest}", folder, "mod_boxcar",
+                             float(os.environ["SIGNOFF_VDD"]))
 
     # simulate
     print(f"mod_boxcar: {CYCLES} cycles to {stop}", flush=True)

@@ -41,9 +41,9 @@ Xmod vip vin clk rst_n vref t3 t2 t1 t0 dout0 dout1 dout2 dout3 dout4 dout5 dout
 * The loop's signals are tenths of a volt, so a relative tolerance of 1e-3 is enough here.
 * It gave the same boxcar error as 1e-4 over 40 cycles in 0.6 of the CPU time. With the
 * default abstol and chgtol it stopped on "timestep too small" at vref.
-* chgtol must stay at 1e-15. At its default of 1e-14 the run took 40 % fewer iterations,
-* but the step collapsed on "timestep too small" at vref at ss_cold and ff_cold, with or
-* without rshunt and with the step limited to 1 ns.
+* chgtol stays at 1e-15 and the step limit at 0.5 ns. With the preamplified comparator the
+* default chgtol and a 1 ns limit run through at every corner in 57 % of the CPU time, but
+* they move boxcar at ss_cold and gain_error_sine by more than a tenth of their margins.
 .options reltol=1e-3 abstol=1e-10 chgtol=1e-15
 
 .control

@@ -26,38 +26,38 @@ Vckq ckq_s 0 0
 Rckq ckq_s ckq 50
 
 * bias block of the common-mode loop
-Xbias2 vref ibn2 ibdac2 ibeld2 ibflash2 vcmo2 vcmi2 vdda 0 bias
-Edrv2 drv2 0 vcmi2 0 1
+Xbias vref ibn ibdac ibeld ibflash vcmo vcmi vdda 0 bias
+Edrv drv 0 vcmi 0 1
 
 * common-mode loop, broken between the CMFB diode and the load gates
-Rip2 drv2 vip2 100
-Rin2 drv2 vin2 100
-Xnet2 vip2 vin2 vgp2 vgn2 outp2 outn2 t3 t2 t1 t0 0 sab_network
-Xcore2 vgp2 vgn2 outp2 outn2 cmg ibn2 nb2 t3 t2 t1 t0 vdda 0 ota_core
-Xcmfb2 outp2 outn2 vcmo2 cmd nb2 vdda 0 ota_cmfb
+Rip drv vip 100
+Rin drv vin 100
+Xnet vip vin vgp vgn outp outn t3 t2 t1 t0 0 sab_network
+Xcore vgp vgn outp outn cmg ibn nb t3 t2 t1 t0 vdda 0 ota_core
+Xcmfb outp outn vcmo cmd nb vdda 0 ota_cmfb
 Vinjc cmg cmd dc 0 ac 1
 Iinjc 0 cmd dc 0 ac 0
-Cw2p outp2 0 10f
-Cw2n outn2 0 10f
-Xdac2 sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n vgp2 vgn2 qp2 qn2 ibdac2 ibeld2 vdda vddd 0 dac
-XRSP2 outp2 qp2 0 rppd w=1u l=15.4u b=0
-XRSN2 outn2 qn2 0 rppd w=1u l=15.4u b=0
-Xflash2 qp2 qn2 ckq ibflash2 vcmo2 e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 vdda vddd 0 flash
+Cwp outp 0 10f
+Cwn outn 0 10f
+Xdac sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel ckd rst_n vgp vgn qp qn ibdac ibeld vdda vddd 0 dac
+XRSP outp qp 0 rppd w=1u l=15.4u b=0
+XRSN outn qn 0 rppd w=1u l=15.4u b=0
+Xflash qp qn ckq ibflash vcmo d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 vdda vddd 0 flash
 
 * DC servo, bench only: it holds the outputs balanced in the operating point against the
 * DAC's odd unit, and its 1e9 s time constant takes it out of every ac frequency
-Esense2 esense2 0 outp2 outn2 1
-Rservo2 esense2 servo2 1e9
-Cservo2 servo2 0 1
-Gservop2 vgp2 0 servo2 0 1m
-Gservon2 0 vgn2 servo2 0 1m
+Esense esense 0 outp outn 1
+Rservo esense servo 1e9
+Cservo servo 0 1
+Gservop vgp 0 servo 0 1m
+Gservon 0 vgn servo 0 1m
 
 .control
-save outp2 outn2 cmg cmd i(vinjc) i(vdda)
+save outp outn cmg cmd i(vinjc) i(vdda)
 
 * operating point
 op
-let vocm_cm = (v(outp2)+v(outn2))/2
+let vocm_cm = (v(outp)+v(outn))/2
 echo "vocm_cm_loop_v = $&vocm_cm"
 
 ac dec 40 1e3 10e9

@@ -33,6 +33,25 @@ Vrst rst_n 0 0
 Vckq ckq_s 0 0
 Rckq ckq_s ckq 50
 
+* Start the DAC's master latches in the state that sel = 0 leaves. Without it each master sits
+* at its metastable point along the supply ramp, and at ss_cold all fifteen fall at once near
+* vdda = 0.78 V, which costs gmin stepping, source stepping and a transient operating point.
+.nodeset v(xdac.xu0.xcell.m)=0 v(xdac.xu0.xcell.mf)={vddd}
+.nodeset v(xdac.xu1.xcell.m)=0 v(xdac.xu1.xcell.mf)={vddd}
+.nodeset v(xdac.xu2.xcell.m)=0 v(xdac.xu2.xcell.mf)={vddd}
+.nodeset v(xdac.xu3.xcell.m)=0 v(xdac.xu3.xcell.mf)={vddd}
+.nodeset v(xdac.xu4.xcell.m)=0 v(xdac.xu4.xcell.mf)={vddd}
+.nodeset v(xdac.xu5.xcell.m)=0 v(xdac.xu5.xcell.mf)={vddd}
+.nodeset v(xdac.xu6.xcell.m)=0 v(xdac.xu6.xcell.mf)={vddd}
+.nodeset v(xdac.xu7.xcell.m)=0 v(xdac.xu7.xcell.mf)={vddd}
+.nodeset v(xdac.xu8.xcell.m)=0 v(xdac.xu8.xcell.mf)={vddd}
+.nodeset v(xdac.xu9.xcell.m)=0 v(xdac.xu9.xcell.mf)={vddd}
+.nodeset v(xdac.xu10.xcell.m)=0 v(xdac.xu10.xcell.mf)={vddd}
+.nodeset v(xdac.xu11.xcell.m)=0 v(xdac.xu11.xcell.mf)={vddd}
+.nodeset v(xdac.xu12.xcell.m)=0 v(xdac.xu12.xcell.mf)={vddd}
+.nodeset v(xdac.xu13.xcell.m)=0 v(xdac.xu13.xcell.mf)={vddd}
+.nodeset v(xdac.xu14.xcell.m)=0 v(xdac.xu14.xcell.mf)={vddd}
+
 * input through the source impedance, centred on vcmi
 Ecm cm 0 vcmi 0 1
 Rip cm vip 100

@@ -20,17 +20,18 @@ CODE = re.compile(r"^(\.param\b[^\n]*?)\bcode=7\b", re.MULTILINE)
 FAILURES = re.compile(r"^Error|aborted|Timestep too small|failed|Transient op", re.MULTILINE | re.IGNORECASE)
 
 
-def write_deck(source, code, header, netlist, folder):
+def write_deck(source, code, header, netlist, folder, seeded):
     body = source.read_text().replace("$ROOT", str(ROOT))
     body, count = CODE.subn(rf"\g<1>code={code}", body)
     if count != 1:
         raise RuntimeError(f"{source} has {count} '.param ... code=7' lines, not one")
     title, rest = body.split("\n", 1)
 
-    # start from the operating point of the supply ramp
-    print(f"trimmed: ramping the supply of {source.name}", flush=True)
-    return trim.ramped_deck(f"{title}\n.include {header}\n.include {netlist}\n{rest}", folder, source.stem,
-                            float(os.environ["SIGNOFF_VDD"]))
+    # start from the trim search's operating point where the deck holds the same state, else ramp
+    seeds = folder / "trim" / "operating_point.txt" if seeded else None
+    print(f"trimmed: solving the operating point of {source.name}", flush=True)
+    return trim.started_deck(f"{title}\n.include {header}\n.include {netlist}\n{rest}", folder, source.stem,
+                             float(os.environ["SIGNOFF_VDD"]), seeds=seeds)
 
 
 def figures(text):
@@ -47,6 +48,8 @@ def main(argv=None):
     parser.add_argument("deck", type=Path, nargs="+", help="decks run one after the other at the code")
     parser.add_argument("--boxcar", action="store_true",
                         help="measure the boxcar error and gain of the run's mod_run.txt")
+    parser.add_argument("--seeded", action="store_true",
+                        help="solve each deck's operating point by Newton from the trim search's")
     parser.add_argument("--rank", action="store_true",
                         help="rank the in-band noise of the run's noise_devices.raw by device")
     args = parser.parse_args(argv)
@@ -61,7 +64,7 @@ def main(argv=None):
     # run each deck at that code
     printed = {}
     for source in args.deck:
-        deck = write_deck(ROOT / source, best.code, header, netlist, folder)
+        deck = write_deck(ROOT / source, best.code, header, netlist, folder, args.seeded)
         log = folder / f"{deck.stem}.log"
         print(f"trimmed: running {deck.name}", flush=True)
         with open(log, "w") as handle:

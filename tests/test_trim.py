@@ -148,10 +148,6 @@ class Choice(unittest.TestCase):
                                                       "alter vt0 = 0"])
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class SupplyRamp(unittest.TestCase):
     def test_finds_the_analog_supply(self):
         circuit = "title\nVddd vddd 0 {vddd}\nVdda vdda 0 {vdd}\nVref vref_s 0 0.4\n"
@@ -164,3 +160,99 @@ class SupplyRamp(unittest.TestCase):
     def test_two_supplies_fail(self):
         with self.assertRaises(trim.TrimError):
             trim.supply_source("title\nVdda vdda 0 {vdd}\nV2 vdda 0 {vdd}\n")
+
+
+# k1 and k2 printed for every code by the exhaustive search at tt (CI run of b0e2f68, mod_boxcar)
+RECORDED_TT = {
+    0: (2.1814, 1.1465), 1: (2.0757, 1.0541), 2: (1.9643, 0.9805), 3: (1.8914, 0.9166),
+    4: (1.8004, 0.8466), 5: (1.7288, 0.7881), 6: (1.6620, 0.7461), 7: (1.6098, 0.7037),
+    8: (1.5410, 0.6639), 9: (1.4891, 0.6236), 10: (1.4345, 0.5880), 11: (1.3962, 0.5588),
+    12: (1.3543, 0.5283), 13: (1.3144, 0.4998), 14: (1.2772, 0.4774), 15: (1.2468, 0.4559),
+}
+
+
+class Search(unittest.TestCase):
+    def fits_from(self, table):
+        return {code: trim.CodeFit(code, k1, k2, 0.5, 1.1, {}, {}) for code, (k1, k2) in table.items()}
+
+    def scaled(self, scale, bend=0.0):
+        """Coefficients of a filter whose time constant is scale times nominal at code 7"""
+        table = {}
+        for code in trim.CODES:
+            tau = scale * (1 + 0.037 * (code - 7) + bend * (code - 7) ** 2)
+            table[code] = (trim.loop.K1 / tau, trim.loop.K2 / tau**2)
+        return table
+
+    def run_search(self, table):
+        asked = []
+
+        def fit_batch(batch):
+            asked.append(list(batch))
+            return [fit for code, fit in self.fits_from(table).items() if code in batch]
+
+        fits = trim.search(fit_batch)
+        return trim.best_code(fits).code, fits, asked
+
+    def test_recorded_corner_gives_the_exhaustive_code(self):
+        code, fits, asked = self.run_search(RECORDED_TT)
+        print(f"\n  batches {asked}")
+        self.assertEqual(code, 6)
+        self.assertEqual(code, trim.best_code(self.fits_from(RECORDED_TT)).code)
+        self.assertLessEqual(len(fits), 5)
+
+    def test_every_optimum_over_the_range(self):
+        worst = 0
+        for scale in np.linspace(0.72, 1.32, 61):
+            for bend in (0.0, 0.002, -0.001):
+                table = self.scaled(scale, bend)
+                code, fits, _ = self.run_search(table)
+                self.assertEqual(code, trim.best_code(self.fits_from(table)).code, f"scale {scale:.3f}")
+                worst = max(worst, len(fits))
+        print(f"\n  at most {worst} codes fitted")
+        self.assertLessEqual(worst, 7)
+
+    def test_ends_of_the_range(self):
+        for scale, want in ((0.6, 15), (1.5, 0)):
+            code, _, _ = self.run_search(self.scaled(scale))
+            self.assertEqual(code, want)
+
+    def test_missing_fit_fails(self):
+        with self.assertRaises(trim.TrimError):
+            trim.search(lambda batch: [])
+
+    def test_negative_coefficient_fails(self):
+        table = dict(RECORDED_TT)
+        table[3] = (-1.89, 0.92)
+        with self.assertRaises(trim.TrimError):
+            self.run_search(table)
+
+
+class Seeds(unittest.TestCase):
+    def test_names_in_the_other_decks(self):
+        names = trim.seed_names("xsab.xota.xcore.x1")
+        for name in ("xsab.xota.xcore.x1", "xmod.xsab.xota.xcore.x1", "xota.xcore.x1", "xcore.x1"):
+            self.assertIn(name, names)
+        self.assertEqual(trim.seed_names("vgp"), ["vgp", "xmod.vgp"])
+
+    def test_missing_and_empty_seeds_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            work = Path(folder)
+            with self.assertRaises(trim.TrimError):
+                trim.seeded_nodesets("title\n", work, "deck", work / "missing.txt")
+            garbled = work / "garbled.txt"
+            garbled.write_text("* no node voltages\n.ic v(vgp = 0.35\n")
+            with self.assertRaises(trim.TrimError):
+                trim.seeded_nodesets("title\n", work, "deck", garbled)
+
+    def test_own_nodesets_are_kept(self):
+        with tempfile.TemporaryDirectory() as folder:
+            work = Path(folder)
+            seeds = work / "seeds.txt"
+            seeds.write_text(".ic v(xdac.xu0.xcell.m) = 0.6\n")
+            circuit = "title\n.nodeset v(xdac.xu0.xcell.m)=0\n"
+            with self.assertRaises(trim.TrimError):
+                trim.seeded_nodesets(circuit, work, "deck", seeds)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -24,6 +24,8 @@ QUANTIZER_FULL_SCALE = 0.3
 UNIT_STEP = 2 / 15
 SAMPLES = range(1, 10)
 CODES = range(16)
+# Two codes a quarter in from each end of the range give the first line of the coefficients.
+FIRST_CODES = (3, 12)
 FIT_POLES = 16
 FIT_ITERATIONS = 15
 
@@ -55,6 +57,11 @@ RAMP_SHUNT = 1e8
 # ngspice warns of a singular matrix at some ramp points and recovers by gmin stepping; a sweep
 # that cannot go on prints "aborted".
 RAMP_FAILURES = re.compile(r"^Error|aborted|Timestep too small|Transient op failed", re.MULTILINE | re.IGNORECASE)
+# A seeded operating point must converge by Newton alone.
+SEEDED_FAILURES = re.compile(r"^Error|aborted|singular|gmin stepping|source stepping|Transient op|Timestep too small",
+                             re.MULTILINE | re.IGNORECASE)
+SEED = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+OWN_NODESET = re.compile(r"v\(([^)]+)\)\s*=", re.IGNORECASE)
 SUPPLY = re.compile(r"^(V\w*)\s+vdda\s+0\s+(?:dc\s+)?\{vdd\}\s*$", re.MULTILINE | re.IGNORECASE)
 
 
@@ -346,38 +353,79 @@ def ramp_nodesets(circuit, work, stem, vdd):
     return path
 
 
-def ramped_deck(text, work, stem, vdd):
-    """Write a deck whose control section starts from the supply ramp's nodesets"""
+def seed_names(name):
+    """Names that a node of the trim deck takes in the other benches' decks.
+
+    The benches instantiate the same blocks under the same names, either at the top, inside
+    the modulator (xmod), or with the biquad's network and OTA, or the OTA's two cells, at the
+    top. A name that a deck does not have is ignored by ngspice.
+    """
+    names = [name, f"xmod.{name}"]
+    for prefix in ("xsab.xota.", "xsab."):
+        if name.startswith(prefix):
+            names.append(name[len(prefix):])
+    return names
+
+
+def seeded_nodesets(circuit, work, stem, seeds):
+    """Node voltages of the deck's own operating point, solved by Newton from the trim deck's.
+
+    Returns None where Newton does not converge from the seeds alone, so the caller ramps the
+    supply instead. A point that needed gmin or source stepping or the transient fallback is
+    refused, because it can land on another solution (a latch or the zero-current state of
+    the constant-gm cell) than the ramp.
+    """
+    try:
+        solved = Path(seeds).read_text().splitlines()
+    except OSError as error:
+        raise TrimError(f"cannot read the seeds: {error}") from None
+    own = {match.lower() for match in OWN_NODESET.findall(circuit)}
+    lines = []
+    for line in solved:
+        match = SEED.match(line)
+        if not match:
+            continue
+        for name in seed_names(match.group(1).lower()):
+            if name not in own:
+                lines.append(f".nodeset v({name}) = {match.group(2)}")
+    if not lines:
+        raise TrimError(f"{seeds} holds no node voltages for this deck")
+    path = work / f"{stem}_seeds.sp"
+    path.write_text("\n".join(lines) + "\n")
+    deck = work / f"{stem}_op.sp"
+    deck.write_text(f"{circuit}\n.include {path}\n.control\nop\nwrnodev {stem}_op.txt\n.endc\n.end\n")
+    try:
+        run_ngspice(deck, work, "seeded operating point", SEEDED_FAILURES)
+    except TrimError as failure:
+        print(f"trim: {failure}; ramping the supply", flush=True)
+        return None
+    solved = (work / f"{stem}_op.txt").read_text().splitlines()
+    nodesets = [line.replace(".ic ", ".nodeset ", 1) for line in solved if line.startswith(".ic ")]
+    if not nodesets:
+        raise TrimError(f"the operating point of {stem} wrote no node voltages")
+    path = work / f"{stem}_nodesets.sp"
+    path.write_text("\n".join(nodesets) + "\n")
+    return path
+
+
+def started_deck(text, work, stem, vdd, seeds=None):
+    """Write a deck whose control section starts from a solved operating point.
+
+    With seeds (the trim deck's operating point) the point is solved by Newton alone, which
+    takes seconds. Without them, or where Newton fails, it comes from the supply ramp.
+    """
     circuit, control = text.split("\n.control", 1)
-    nodesets = ramp_nodesets(circuit, work, stem, vdd)
+    nodesets = seeded_nodesets(circuit, work, stem, seeds) if seeds else None
+    if nodesets is None:
+        nodesets = ramp_nodesets(circuit, work, stem, vdd)
     deck = work / f"{stem}.sp"
     deck.write_text(f"{circuit}\n.include {nodesets}\n.control{control}")
     return deck
 
 
-def run_codes(header, netlist, folder, vdd, codes=CODES):
-    """Fit every code from one operating point and one small-signal run."""
-    work = Path(folder) / "trim"
-    work.mkdir(parents=True, exist_ok=True)
-
-    # Solve the operating point once at the nominal code, from the supply ramp. Its node
-    # voltages seed every later operating point as nodesets, which takes each from about 10 s
-    # of gmin stepping to 0.5 s.
-    ramp = ramp_nodesets(trim_circuit(header, netlist), work, "trim", vdd)
-    deck = work / "operating_point.sp"
-    write_deck(deck, header, netlist, OPERATING_POINT, ramp)
-    text = run_ngspice(deck, work, "operating point")
-    steps = read_figures(text, ["dac_step_ua", "eld_step_ua", "out_dm_mv"])
-    if abs(steps["out_dm_mv"]) > 100:
-        raise TrimError(f"the filter's outputs are {steps['out_dm_mv']:.1f} mV apart in the operating point")
-    solved = (work / "operating_point.txt").read_text().splitlines()
-    nodesets = [line.replace(".ic ", ".nodeset ", 1) for line in solved if line.startswith(".ic ")]
-    if not nodesets:
-        raise TrimError("the operating point wrote no node voltages")
-    (work / "nodesets.sp").write_text("\n".join(nodesets) + "\n")
-
-    # sweep the transimpedances at every code
-    lines = [".control", "save qp qn"]
+def sweep_lines(codes, vdd):
+    """Control lines of the two transimpedance sweeps at each code"""
+    lines = []
     for code in codes:
         lines += code_sources(code, vdd)
         lines += ["alter @iinjdac[acmag] = 1", "alter @iinjeld[acmag] = 0", "ac dec 10 100 5e9",
@@ -387,20 +435,110 @@ def run_codes(header, netlist, folder, vdd, codes=CODES):
                   "let z_re = real(v(qp) - v(qn))", "let z_im = imag(v(qp) - v(qn))",
                   f"wrdata eld_{code}.txt z_re z_im",
                   "destroy all"]
-    lines += [".endc", ""]
-    deck = work / "sweep.sp"
-    write_deck(deck, header, netlist, "\n".join(lines), nodesets=work / "nodesets.sp")
-    run_ngspice(deck, work, "small-signal sweep")
+    return lines
 
+
+def predicted_code(fits, codes=CODES):
+    """Code whose coefficients a line through the fitted codes puts nearest the targets.
+
+    Both coefficients scale with the time constants, which the code moves in equal steps of
+    capacitance, so 1/k1 and 1/sqrt(k2) are close to straight lines in the code.
+    """
+    known = sorted(fits)
+    if len(known) < 2:
+        raise TrimError("a prediction needs two fitted codes")
+    x = np.array(known, dtype=float)
+    k1 = np.array([fits[code].k1 for code in known])
+    k2 = np.array([fits[code].k2 for code in known])
+    if not (np.all(np.isfinite(k1)) and np.all(np.isfinite(k2)) and np.all(k1 > 0) and np.all(k2 > 0)):
+        raise TrimError("fitted coefficients must be positive")
+    inverse_k1 = 1 / k1
+    inverse_root_k2 = 1 / np.sqrt(k2)
+    slope_k1, offset_k1 = np.polyfit(x, inverse_k1, 1)
+    slope_k2, offset_k2 = np.polyfit(x, inverse_root_k2, 1)
+    grid = np.array(list(codes), dtype=float)
+    k1 = 1 / (offset_k1 + slope_k1 * grid)
+    k2 = 1 / (offset_k2 + slope_k2 * grid) ** 2
+    error = np.maximum(np.abs(k1 / loop.K1 - 1), np.abs(k2 / loop.K2 - 1))
+    error[~np.isfinite(error)] = np.inf
+    return int(grid[int(np.argmin(error))])
+
+
+def next_codes(fits, codes=CODES):
+    """Codes still to fit before the best one is known, or an empty list.
+
+    The worst relative error of k1 and k2 has one minimum over the codes, because both
+    coefficients fall monotonically as the code adds capacitance. The best fitted code is
+    therefore the best of all once both its neighbours are fitted and no better.
+    """
+    codes = list(codes)
+    if len(fits) < 2:
+        return [code for code in FIRST_CODES if code not in fits]
+    if len(fits) == len(FIRST_CODES):
+        guess = predicted_code(fits, codes)
+        missing = [code for code in (guess - 1, guess, guess + 1) if code in codes and code not in fits]
+        if missing:
+            return missing
+    best = best_code(fits).code
+    return [code for code in (best - 1, best + 1) if code in codes and code not in fits]
+
+
+def search(fit_batch, codes=CODES):
+    """Fit codes in batches until the best one has both neighbours fitted; return every fit."""
     fits = {}
-    for code in codes:
-        frequency, dac = read_response(work / f"dac_{code}.txt")
-        eld_frequency, eld = read_response(work / f"eld_{code}.txt")
-        if not np.array_equal(frequency, eld_frequency):
-            raise TrimError(f"the two sweeps at code {code} have different frequencies")
-        fits[code] = fit_code(code, frequency, dac, eld, steps["dac_step_ua"] * 1e-6,
-                              steps["eld_step_ua"] * 1e-6)
+    batch = next_codes(fits, codes)
+    while batch:
+        for fit in fit_batch(batch):
+            fits[fit.code] = fit
+        missing = [code for code in batch if code not in fits]
+        if missing:
+            raise TrimError(f"no fit came back for code {missing[0]}")
+        if len(fits) > len(list(codes)):
+            raise TrimError("the search fitted more codes than there are")
+        batch = next_codes(fits, codes)
     return fits
+
+
+def run_codes(header, netlist, folder, vdd, codes=CODES):
+    """Fit the codes that the search needs, from one operating point and a few small-signal runs."""
+    work = Path(folder) / "trim"
+    work.mkdir(parents=True, exist_ok=True)
+
+    # Solve the operating point at the nominal code from the supply ramp, together with the
+    # first batch of sweeps. Its node voltages seed the operating points of the later batches
+    # as nodesets, which takes each from about 10 s of gmin stepping to 0.5 s.
+    ramp = ramp_nodesets(trim_circuit(header, netlist), work, "trim", vdd)
+    steps = {}
+    nodesets = {"path": ramp}
+
+    def fit_batch(batch):
+        number = len(list(work.glob("sweep_*.sp"))) + 1
+        deck = work / f"sweep_{number}.sp"
+        control = [] if steps else OPERATING_POINT.splitlines()[1:-1]
+        control += ["save qp qn"] + sweep_lines(batch, vdd)
+        write_deck(deck, header, netlist, "\n".join([".control"] + control + [".endc", ""]), nodesets["path"])
+        text = run_ngspice(deck, work, f"small-signal sweep {number}")
+        if not steps:
+            steps.update(read_figures(text, ["dac_step_ua", "eld_step_ua", "out_dm_mv"]))
+            if abs(steps["out_dm_mv"]) > 100:
+                raise TrimError(f"the filter's outputs are {steps['out_dm_mv']:.1f} mV apart in the operating point")
+            solved = (work / "operating_point.txt").read_text().splitlines()
+            lines = [line.replace(".ic ", ".nodeset ", 1) for line in solved if line.startswith(".ic ")]
+            if not lines:
+                raise TrimError("the operating point wrote no node voltages")
+            nodesets["path"] = work / "nodesets.sp"
+            nodesets["path"].write_text("\n".join(lines) + "\n")
+        fitted = []
+        for code in batch:
+            frequency, dac = read_response(work / f"dac_{code}.txt")
+            eld_frequency, eld = read_response(work / f"eld_{code}.txt")
+            if not np.array_equal(frequency, eld_frequency):
+                raise TrimError(f"the two sweeps at code {code} have different frequencies")
+            fitted.append(fit_code(code, frequency, dac, eld, steps["dac_step_ua"] * 1e-6,
+                                   steps["eld_step_ua"] * 1e-6))
+        return fitted
+
+    return search(fit_batch, codes)
 
 
 def best_code(fits):
@@ -413,11 +551,12 @@ def best_code(fits):
 def pick_code(header, netlist, folder, vdd, report=print):
     """Trim code for this corner: the one function every bench uses."""
     fits = run_codes(header, netlist, folder, vdd)
-    for fit in fits.values():
+    for code in sorted(fits):
+        fit = fits[code]
         report(f"trim: code {fit.code:2d}: k1 {fit.k1:.4f}, k2 {fit.k2:.4f}, l1 {fit.l1:.4f}, "
                f"k0 {fit.k0:.4f}")
     best = best_code(fits)
-    report(f"trim: code {best.code} chosen")
+    report(f"trim: code {best.code} chosen of {len(fits)} fitted")
     return best
 
 

@@ -106,7 +106,8 @@ corner named, run with `signoff sim signoff/limberbiquad.toml BENCH --corner COR
 
 - Failed: mod_sine and mod_boxcar stopped with "Timestep too small ... trouble with node
   vref" at 2.6 us and 1.45 us at tt, with reltol 1e-3.
-- Cause: not found. It came after the reference amplifier's input pair grew to 32u/4u; the
+- Cause: not found then (see Time step collapse traced to the comparator latch). It came
+  after the reference amplifier's input pair grew to 32u/4u; the
   bench drives vref through 1 kOhm with 10 pF. A shunt of 1 nS on every node
   (`rshunt=1e9`) moved the failure but did not end it, and the trapezoidal method failed at
   the same node.
@@ -479,8 +480,9 @@ every corner.
   limit at ff_cold after 24 cycles and at ss_cold after 126 cycles (schematic). The step fell
   to about 1e-21 s each time. With rshunt = 1e12 added, ff_cold and ss_cold finished once,
   but ss_cold stopped again after 74 cycles once the DAC's cascode bias had changed.
-- Cause: not found. vref hangs on 1 kOhm and 10 pF from the bench's source, so it is not
-  itself floating, and the first cut met the same stop with the default abstol.
+- Cause: not found then. vref hangs on 1 kOhm and 10 pF from the bench's source, so it is not
+  itself floating, and the first cut met the same stop with the default abstol. It was found
+  later in the first comparator's latch (Time step collapse traced to the comparator latch).
 - Not mended: benches/mod_sine.spice keeps the first cut's chgtol of 1e-15 and the 0.5 ns
   step limit, which costs the 40 % of the iterations that the default chgtol saved. KLU,
   tried for speed, also made mod_sine's supply ramp stop on a singular matrix at the flash's
@@ -837,3 +839,99 @@ core) gives code 6, k1 = 1.736 and k2 = 0.739.
   45.31 mV at 1.32 V with the ff_cold models (+2.7 %), and +2.3 % over the same step at tt.
   The supply therefore explains only part of the +11.5 % at ff_cold; the rest is not
   assigned yet.
+
+## Sign-off past its time-out on a slower machine
+
+- Failed: a clean clone of a92f683 took 49 min 47 s and 216 CPU-minutes as `.ci/run` on
+  another 8-core machine and exited 1. mod_sine at tt had not finished when its 45-minute
+  time-out ran out, so sine_tt, power and gain_error_sine gave no value. The same 128-cycle
+  transient took 26 to 28 minutes a corner there against 11.3 here.
+- Cause: the time-out sat close to the run, so the machine's speed decided the verdict. On
+  this machine one `signoff run -j 8 signoff/limberbiquad.toml` of a92f683 took 36 min 41 s
+  and 150.9 CPU-minutes, with mod_sine's run 33.7 minutes from its deck to its log.
+- Fix: the CPU cuts below and a time-out of at least three times each bench's longest run
+  (doc/cpu_time.md, Time-outs).
+
+## Trim search over every code
+
+- Failed: every bench that needs a code ran the trim search over all 16 codes, 32 small-signal
+  sweeps in about 31 s a search, ahead of its own deck. About 30 searches run in one CI.
+- Fix: the search fits codes 3 and 12, predicts the best code from lines through 1/k1 and
+  1/sqrt(k2), fits it and its two neighbours, and steps on until the best fitted code has
+  both neighbours fitted. Both coefficients fall monotonically with the code, so its worst
+  error has one minimum and this code is the one that the full search picks. It fitted four
+  or five codes in two runs at each corner of a92f683 and chose the codes of the full search
+  there (6, 0, 1 and 14, `signoff sim signoff/limberbiquad.toml trim --corner CORNER`); the tests hold it to the full search over 183 synthetic filters.
+
+## Supply ramp through the DAC's master latches
+
+- Failed: the trim search's supply ramp took 88 s at ss_cold against 15 to 30 s at the other
+  corners, with gmin stepping, source stepping and one transient operating point.
+- Cause: with ckd high each DAC master latch holds its state by its keeper alone, and the
+  ramp carried all fifteen at their metastable point (m at 0.553 V, mf at 0.451 V at ss_cold).
+  Near vdda = 0.775 V the OTA comes up from the rail (outn from 0.02 to 0.32 V within 5 mV of
+  supply), Newton needed stepping there, and the masters fell to a rail together, which
+  Newton could not follow.
+- Fix: benches/trim.spice sets the masters to the state that sel = 0 leaves (m low). The
+  ramp at ss_cold then took 61 to 64 s with source stepping at the same point but no
+  transient operating point. The OTA's own turn-on still needs the stepping there.
+- Found with it: the same ramp leaves the flash's SR latches at their metastable point, and
+  the operating point of ota_loop, sab_loop and the trim search keeps them there. A coeff
+  deck solved from those voltages put vcmo at 0.6395 V at tt against 0.6250 V from its own
+  ramp, whose latches end at a rail (scratch runs on the CI run of a92f683). The trim
+  search, ota_loop and sab_loop therefore see vcmo and the output common mode about 15 mV
+  higher than the transient benches (`signoff/pending`, flash_latch_state).
+
+## Operating points by supply ramp in every deck
+
+- Failed: each deck of a bench (ota_loop runs two) ramped the supply again after the trim
+  search had ramped its own, 18 to 30 s a deck, 60 % of ota_loop's run at ss_cold.
+- Fix: ota_loop and sab_loop solve each deck's operating point by Newton from the trim
+  search's node voltages, mapped onto the deck's names (benches/trimmed.py --seeded), and
+  ramp only where Newton does not converge alone. Their figures equal those of the ramped
+  decks to the last printed digit in ota_loop at tt and ss_cold, and differ by at most
+  1 in the sixth digit in sab_loop.
+- Not used in coeff, noise, mod_sine and mod_boxcar. In coeff the seeds leave the flash's SR
+  latches metastable and the operating point 15 to 25 mV off the ramp's. In noise (its own
+  DAC pattern) and in the modulator decks (reset shorts the OTA's outputs, so the OTA runs
+  open loop) Newton does not converge from the seeds. Those decks keep the ramp.
+
+## Time step collapse traced to the comparator latch
+
+- Failed: the deck of 52f1e85 (the comparator before its preamplifier) with the default
+  chgtol and a 1 ns step limit stops at ss_cold at 2.4006 us (cycle 96) on "timestep too
+  small", trouble with node vref, the step at 1.25e-21 s, the same way in three runs.
+- Cause: Newton ran away at the comparators' decisions, 0.6 to 2.1 ns after each rising clock
+  edge. In that deck 120 time points in 42 cycles left the rails, up to 1.2 kV, 115 of them
+  at the old comparator's latch and buffer nodes (sy, outy, by1, resetb), and 12 used all 100
+  iterations. ngspice retries a shorter step from the failed iterate and the PSP models have
+  no voltage limiting, so at 2.400691 us, with ibdac at 4.5e24 V in the iterate, the models
+  returned NaN and every retry failed. vref is only named as the first node, in node order,
+  that no source sets: with Vref, Rref and Cref moved below Xmod the same deck stopped at
+  2.4756 us on node clk, and ngspice's debug output called clk NaN. Over the last four
+  cycles before the stop vref moved 0.1 uV, the amplifier's tail 0.6 uV and amid 8.6 uV, so
+  the reference loop was quiet. With chgtol at 1e-15 and a 0.5 ns limit the same points
+  stay near the rails at 1.79 times the iterations.
+- Mended by the preamplified comparator, which is in the design since. With it swapped into
+  the same old deck the excursions fell to 14 points of at most 11.3 V with no iteration
+  failure, and the design of a92f683 runs through at every corner with the default chgtol
+  and a 1 ns step (40 cycles: 2, 3 and 13 excursions of at most 5.1, 4.0 and 12.8 V at tt,
+  ff_cold and ss_cold, one 100-iteration point at ss_cold between comparator 10's nq and nqb
+  and DAC unit 10's flip-flop, recovered).
+- Attempts on the options, each a full run on the extracted core of a92f683:
+  1. Default chgtol and a 1 ns step. Every run finishes in 57 % of the CPU time, but two
+     figures move by more than a tenth of their margin: boxcar at ss_cold from 5.58 to
+     5.99 % and gain_error_sine from 0.968 to 0.974 % (doc/cpu_time.md, The time step at
+     vref).
+  2. 2 fF wire estimates on the comparator's bx1, by1, setb, resetb, nq and nqb and the DAC
+     cell's m, mf, x and s, on a 40-cycle ss_cold deck with the default chgtol: 4 excursions
+     instead of 13, the largest 18.5 V instead of 12.8 V. No clear gain, not kept.
+  3. One option at a time, mod_boxcar at ss_cold (`signoff sim signoff/limberbiquad.toml
+     mod_boxcar --corner ss_cold` in scratch copies, four runs on the machine at once). The
+     default chgtol with the 0.5 ns limit read 5.9965 % in 13.1 CPU-minutes, the same move as
+     attempt 1. chgtol at 1e-15 with a 1 ns limit read 5.5693 % in 18.2 CPU-minutes, the time
+     of today's options in the same conditions, so the step limit alone saves nothing.
+- Not adopted: benches/mod_sine.spice keeps chgtol = 1e-15 and the 0.5 ns step limit, because
+  the rule for a change of options is that every figure at every corner moves by less than a
+  tenth of its margin. The boxcar row's first windows after the reset (Boxcar error from the
+  reset) decide boxcar at ss_cold, and they move with the integration error.
