@@ -46,10 +46,15 @@ range covers tt, ss_hot, ss_cold and ff_cold. The schematic column of ota_loop i
 sim signoff/limberbiquad.toml ota_loop --schematic --samples 0` on the same design. The noise is
 an estimate from .noise.
 
-CI run: `.ci/run` on a clean clone of commit b0e2f68 (2026-12-23), 37 min 46 s of wall time
-and 175.2 CPU-minutes on 8 cores, exit 0, last lines SIGNOFF OPEN limberbiquad (18 of 31
-specification items met, every miss in `signoff/pending`) and SIGNOFF PASS sab. Its figures
-equal those in the table.
+CI run: `.ci/run` on a clean clone of commit 3e9cba8 (2026-12-24, empty HOME), 31 min 49 s of
+wall time and 135.0 CPU-minutes on 8 cores, exit 0, last lines SIGNOFF OPEN limberbiquad (18 of
+31 specification items met, every miss in `signoff/pending`) and SIGNOFF PASS sab. Its figures
+equal those in the table but for the sixth digit of ota_pm and sab_loop's figures at tt and
+ss_cold (doc/cpu_time.md). The longest run is mod_sine at 29.6 minutes, and its time-out is
+90 minutes, as is mod_boxcar's (18.5 minutes at the most); every other bench keeps the default
+of 30 minutes. On a 2-core machine the run needs about 97 minutes (135.0 CPU-minutes over two
+cores plus the longest run) of CI's 120. The aim of 120 CPU-minutes is missed and stands in
+`signoff/pending` (cpu_budget).
 
 | Row | Limit | Schematic, bb07b3a | Extracted core, bb07b3a (worst corner) | Status |
 |---|---|---|---|---|
@@ -129,7 +134,8 @@ Run the block benches at the crossings of the corners (outside CI, about 25 CPU-
 
 `make test` and `make sine` create a Python environment in `build/venv` with the packages in
 `requirements.txt`. `.ci/run` installs what is missing, runs `make test`, draws the core, runs
-both sign-offs whole and prints the pending list.
+both sign-offs whole (the modulator's on every core, the drawn core's beside it), prints its
+own CPU time and prints the pending list.
 
 ## Layout of the repository
 

@@ -6,6 +6,143 @@ said. The plan budgets 5 CPU-minutes for one 128-cycle transistor run at tt and 
 corner, one CPU-minute a corner for the trim search, and 30 minutes of wall time and 150
 CPU-minutes for CI on 8 cores.
 
+## Sign-off within CI's limits
+
+The modulator's sign-off is bound by its two transistor transients, mod_sine and the four
+runs of mod_boxcar. Every other run is a trim search followed by one or two short decks, and
+those searches and their supply ramps were the part that could be cut without moving a
+figure.
+
+### Where the time went
+
+`/usr/bin/time -v signoff run -j 8 signoff/limberbiquad.toml` in a clean clone of a92f683
+(2026-12-23, 8 cores, the core drawn first, two to four other simulations on the machine for
+most of the run) took 36 min 41 s and 150.9 CPU-minutes (9,050.6 s user, 32.3 s system).
+`signoff run -j 2 signoff/sab.toml` after it took 4 min 2 s and 7.0 CPU-minutes. The spans
+below run from each run's deck (run.sp, or command.log.cmd for a command bench) to its log,
+as listed by
+
+    cd build/signoff/limberbiquad
+    for dir in spec/*/* faults/*/run/spec/*/*; do
+      if [ -f $dir/command.log.cmd ]; then start=$dir/command.log.cmd end=$dir/command.log
+      else start=$dir/run.sp end=$dir/run.log; fi
+      echo $(( $(stat -c %Y $end) - $(stat -c %Y $start) )) $dir
+    done | sort -rn
+
+| Bench | Runs | Longest run | All runs |
+|---|---|---|---|
+| mod_sine | 1 | 33.7 min | 33.7 min |
+| mod_boxcar | 4 | 23.2 min (ss_cold) | 86.9 min |
+| coeff | 4 | 7.0 min (ss_cold) | 22.2 min |
+| ota_loop | 6 | 3.4 min (ss_cold) | 12.8 min |
+| ota_loop under the planted fault cmfb_lead | 4 | 2.8 min | 8.2 min |
+| flash_offsets | 2 | 2.2 min | 4.2 min |
+| startup | 4 | 1.1 min | 3.9 min |
+| trim | 2 | 1.0 min | 1.9 min |
+| noise | 1 | 1.4 min | 1.4 min |
+| comp | 4 | 0.3 min | 1.2 min |
+
+Inside a command bench at tt, the trim search took 20 s for its supply ramp, 6 s for its
+operating point and 31 s for 32 small-signal sweeps, and each of ota_loop's two decks ramped
+the supply again for about 20 s before an AC run of 5 s. At ss_cold the search's ramp took
+88 s (ota_loop, 204 s in all).
+
+### Cuts
+
+| Cut | Files | Effect |
+|---|---|---|
+| The trim search fits four or five codes in two ngspice runs, the operating point in the first, instead of all 16 codes in two | tools/trim.py | 16 s against 37 s a search at tt; the same code at every corner (doc/failures.md, Trim search over every code) |
+| The DAC's master latches start in the state that sel = 0 leaves | benches/trim.spice | ss_cold ramp 61 s against 88 s, no transient operating point |
+| ota_loop and sab_loop solve their decks' operating points by Newton from the search's own | benches/trimmed.py --seeded | ota_loop 56 s against 108 s at tt and 123 s against 204 s at ss_cold |
+| The modulator's sign-off takes every core while the drawn core's runs beside it | .ci/run | no core idle after the drawn core's sign-off ends |
+
+The mismatch samples already run at tt alone (two of ota_loop, trim and flash_offsets), so
+there was nothing to cut there.
+
+Figures that moved (`signoff sim` on the new benches against the sign-off run of a92f683,
+extracted core): sab_loop's ugb_mhz from 105.896 to 105.895 MHz and pm_deg from 77.6052 to
+77.6053 deg at tt, pm_deg from 77.0603 to 77.0604 deg at ss_cold, and trim's pole_radius of
+mismatch sample 1 from 0.4282 to 0.4283. Every other figure of ota_loop (ss_hot,
+ss_cold, ff_cold), trim (four corners and both samples), coeff (tt), noise (ss_hot) and
+mod_boxcar (tt) printed the same digits. The CI run below
+printed every figure of the sign-off run of a92f683 again, but for ota_pm at tt (77.605 to
+77.6051 deg), ugb_tracking at tt (-0.0040 to -0.0041 %), that sample's pole radius and, in
+signoff/sab.toml, the three sab_loop figures above.
+
+### The time step at vref
+
+The stop named vref came from Newton running away in the comparator's latch before the
+preamplifier was added (doc/failures.md, Time step collapse traced to the comparator
+latch). On the design of a92f683 the modulator transients run through with the default chgtol
+and a 1 ns step limit. Each run below is one `time signoff sim signoff/limberbiquad.toml
+BENCH --corner CORNER` on the extracted core, up to three at once. A tenth of the margin is
+a tenth of the distance from the sign-off figure to its limit.
+
+| Run | Figure | chgtol 1e-15, 0.5 ns (sign-off of a92f683) | default chgtol, 1 ns | Move | A tenth of the margin |
+|---|---|---|---|---|---|
+| mod_boxcar tt | err_pct | 5.1869 | 5.1766 | -0.010 | 0.219 |
+| mod_boxcar tt | gain_err_pct | -0.1716 | -0.1678 | +0.004 | 0.083 |
+| mod_boxcar ss_hot | err_pct | 5.1568 | 5.1466 | -0.010 | 0.216 |
+| mod_boxcar ss_hot | gain_err_pct | -0.2111 | -0.1629 | +0.048 | 0.079 |
+| mod_boxcar ss_cold | err_pct | 5.5796 | 5.9861 | +0.407 | 0.258 |
+| mod_boxcar ss_cold | gain_err_pct | -0.4020 | -0.3940 | +0.008 | 0.060 |
+| mod_boxcar ff_cold | err_pct | 4.3865 | 4.3762 | -0.010 | 0.139 |
+| mod_boxcar ff_cold | gain_err_pct | -0.4245 | -0.3988 | +0.026 | 0.058 |
+| mod_sine tt | err_pct | 1.5856 | 1.5816 | -0.004 | 0.141 |
+| mod_sine tt | gain_err_pct | 0.9677 | 0.9743 | +0.007 | 0.003 |
+| mod_sine tt | p_analog_mw | 1.9769 | 1.9778 | +0.001 | 0.202 |
+
+The trim codes were the same (6, 0, 1, 14). The default options took 9.6, 10.1, 10.2 and
+9.4 CPU-minutes for mod_boxcar and 17.0 for mod_sine, against 16.6 (tt) and 18.2 (ss_cold)
+for mod_boxcar with today's options in the same conditions. Each option alone, mod_boxcar at
+ss_cold and mod_sine at tt, four runs at once:
+
+| Options | mod_boxcar ss_cold err_pct | CPU | mod_sine gain_err_pct | CPU |
+|---|---|---|---|---|
+| default chgtol, 0.5 ns | 5.9965 | 13.1 min | 0.9713 | 20.7 min |
+| chgtol 1e-15, 1 ns | 5.5693 | 18.2 min | 0.9753 | 29.8 min |
+
+Two figures move by more than a tenth of their margin with the default chgtol, and the step
+limit alone saves nothing, so both transients keep chgtol = 1e-15 and the 0.5 ns limit.
+
+### Time-outs
+
+Each bench's time-out is at least three times its longest run in the CI run below, in which
+eight to ten simulations shared the 8 cores, and ends inside CI's 120 minutes. Both
+modulator transients start first, so their 90 minutes end by then. The slower machine took
+2.3 to 2.5 times this machine's time for mod_boxcar's transient (26 to 28 against 11.3
+minutes), and at that ratio mod_sine would take about 71 minutes there, inside its 90.
+
+| Bench | Longest run in the CI run | Time-out |
+|---|---|---|
+| mod_sine | 29.6 min (tt) | 90 min |
+| mod_boxcar | 18.5 min (ss_cold) | 90 min |
+| coeff | 3.9 min (ss_cold) | 30 min (default) |
+| ota_loop, ota_loop under cmfb_lead | 1.8 min | 30 min (default) |
+| flash_offsets | 1.8 min | 30 min (default) |
+| sab_loop (signoff/sab.toml) | 1.5 min (ss_cold) | 30 min (default) |
+| trim, startup, noise, comp, bias_loop | 1.5 min or less | 30 min (default) |
+
+mod_sine is the longest run, just under 30 minutes here. It is the first run to cut when the
+averaging logic's co-simulation lengthens it.
+
+### CI run
+
+`/usr/bin/time -v env -i PATH=... HOME=EMPTY CI=true bash .ci/run` on a clean clone of
+commit 3e9cba8 (2026-12-24, 8 cores, EMPTY an empty folder, a read-only copy of shared/
+beside it, nothing else running) exited 0 in 31 min 49 s of wall time and 135.0 CPU-minutes
+(134.3 user, 0.7 system), against 36 min 41 s and 150.9 CPU-minutes for the modulator's
+sign-off of a92f683 alone above and 37 min 46 s and 175.2 CPU-minutes for the CI run of
+b0e2f68. The modulator's sign-off took 1,778 s for its rows and 114 s for the planted fault,
+and the drawn core's passed beside it. .ci/run now prints its own CPU time (`times`).
+
+On a 2-core machine the run needs about 135.0 / 2 + 29.6 = 97 minutes (CPU-minutes over two
+cores plus the longest run), inside CI's 120 minutes but with little room for the averaging
+logic's co-simulation. The whole run stays above the aim of 120 CPU-minutes for today's
+benches, which leaves 30 of the 150 for the averaging logic, the model and the flow, and it
+stands in `signoff/pending` (cpu_budget). The transients' own step, the one cut
+left, is held by the rule above.
+
 ## Cascoded OTA bias chain, CI run
 
 `/usr/bin/time -v env HOME=EMPTY CI=true bash .ci/run` on a clean clone of commit b0e2f68

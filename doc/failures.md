@@ -849,8 +849,9 @@ core) gives code 6, k1 = 1.736 and k2 = 0.739.
 - Cause: the time-out sat close to the run, so the machine's speed decided the verdict. On
   this machine one `signoff run -j 8 signoff/limberbiquad.toml` of a92f683 took 36 min 41 s
   and 150.9 CPU-minutes, with mod_sine's run 33.7 minutes from its deck to its log.
-- Fix: the CPU cuts below and a time-out of at least three times each bench's longest run
-  (doc/cpu_time.md, Time-outs).
+- Fix: the CPU cuts below, which took the CI run to 31 min 49 s and 135.0 CPU-minutes
+  (clean clone of 3e9cba8), and a time-out of at least three times each bench's longest run
+  under CI load, 90 minutes for mod_sine and mod_boxcar (doc/cpu_time.md, Time-outs).
 
 ## Trim search over every code
 
@@ -859,9 +860,10 @@ core) gives code 6, k1 = 1.736 and k2 = 0.739.
 - Fix: the search fits codes 3 and 12, predicts the best code from lines through 1/k1 and
   1/sqrt(k2), fits it and its two neighbours, and steps on until the best fitted code has
   both neighbours fitted. Both coefficients fall monotonically with the code, so its worst
-  error has one minimum and this code is the one that the full search picks. It fitted four
-  or five codes in two runs at each corner of a92f683 and chose the codes of the full search
-  there (6, 0, 1 and 14, `signoff sim signoff/limberbiquad.toml trim --corner CORNER`); the tests hold it to the full search over 183 synthetic filters.
+  error has one minimum and this code is the one that the full search picks. On the design
+  of a92f683 it fitted four or five codes in two runs at each corner and chose the codes of
+  the full search (6, 0, 1 and 14, `signoff sim signoff/limberbiquad.toml trim --corner
+  CORNER`, extracted core). The tests hold it to the full search over 183 synthetic filters.
 
 ## Supply ramp through the DAC's master latches
 
@@ -889,8 +891,8 @@ core) gives code 6, k1 = 1.736 and k2 = 0.739.
 - Fix: ota_loop and sab_loop solve each deck's operating point by Newton from the trim
   search's node voltages, mapped onto the deck's names (benches/trimmed.py --seeded), and
   ramp only where Newton does not converge alone. Their figures equal those of the ramped
-  decks to the last printed digit in ota_loop at tt and ss_cold, and differ by at most
-  1 in the sixth digit in sab_loop.
+  decks to the last printed digit in ota_loop at ss_hot, ss_cold and ff_cold, and differ by
+  at most 1 in the sixth digit in ota_loop at tt and in sab_loop (doc/cpu_time.md).
 - Not used in coeff, noise, mod_sine and mod_boxcar. In coeff the seeds leave the flash's SR
   latches metastable and the operating point 15 to 25 mV off the ramp's. In noise (its own
   DAC pattern) and in the modulator decks (reset shorts the OTA's outputs, so the OTA runs
