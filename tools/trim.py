@@ -2,6 +2,7 @@
 """Trim code of the loop filter"""
 
 import argparse
+import itertools
 import os
 import re
 import subprocess
@@ -322,6 +323,16 @@ def supply_source(circuit):
     return names[0]
 
 
+def nodesets_from(solved, path, what):
+    """Write the node voltages that wrnodev left in solved as .nodeset lines to path"""
+    lines = [line.replace(".ic ", ".nodeset ", 1) for line in solved.read_text().splitlines()
+             if line.startswith(".ic ")]
+    if not lines:
+        raise TrimError(f"the {what} wrote no node voltages")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def ramp_nodesets(circuit, work, stem, vdd):
     """Node voltages reached by ramping vdda up from zero, written as .nodeset lines.
 
@@ -344,13 +355,7 @@ def ramp_nodesets(circuit, work, stem, vdd):
                 raise
             # ramp again once with the other step
             print(f"trim: {failure}; ramping again in steps of {RETRY_STEP * 1e3:g} mV", flush=True)
-    solved = (work / f"{stem}_ramp.txt").read_text().splitlines()
-    nodesets = [line.replace(".ic ", ".nodeset ", 1) for line in solved if line.startswith(".ic ")]
-    if not nodesets:
-        raise TrimError("the supply ramp wrote no node voltages")
-    path = work / f"{stem}_nodesets.sp"
-    path.write_text("\n".join(nodesets) + "\n")
-    return path
+    return nodesets_from(work / f"{stem}_ramp.txt", work / f"{stem}_nodesets.sp", "supply ramp")
 
 
 def seed_names(name):
@@ -399,13 +404,7 @@ def seeded_nodesets(circuit, work, stem, seeds):
     except TrimError as failure:
         print(f"trim: {failure}; ramping the supply", flush=True)
         return None
-    solved = (work / f"{stem}_op.txt").read_text().splitlines()
-    nodesets = [line.replace(".ic ", ".nodeset ", 1) for line in solved if line.startswith(".ic ")]
-    if not nodesets:
-        raise TrimError(f"the operating point of {stem} wrote no node voltages")
-    path = work / f"{stem}_nodesets.sp"
-    path.write_text("\n".join(nodesets) + "\n")
-    return path
+    return nodesets_from(work / f"{stem}_op.txt", work / f"{stem}_nodesets.sp", f"operating point of {stem}")
 
 
 def started_deck(text, work, stem, vdd, seeds=None):
@@ -508,26 +507,23 @@ def run_codes(header, netlist, folder, vdd, codes=CODES):
     # first batch of sweeps. Its node voltages seed the operating points of the later batches
     # as nodesets, which takes each from about 10 s of gmin stepping to 0.5 s.
     ramp = ramp_nodesets(trim_circuit(header, netlist), work, "trim", vdd)
+    solved = work / "nodesets.sp"
     steps = {}
-    nodesets = {"path": ramp}
+    numbers = itertools.count(1)
 
     def fit_batch(batch):
-        number = len(list(work.glob("sweep_*.sp"))) + 1
+        number = next(numbers)
         deck = work / f"sweep_{number}.sp"
         control = [] if steps else OPERATING_POINT.splitlines()[1:-1]
         control += ["save qp qn"] + sweep_lines(batch, vdd)
-        write_deck(deck, header, netlist, "\n".join([".control"] + control + [".endc", ""]), nodesets["path"])
+        write_deck(deck, header, netlist, "\n".join([".control"] + control + [".endc", ""]),
+                   solved if steps else ramp)
         text = run_ngspice(deck, work, f"small-signal sweep {number}")
         if not steps:
             steps.update(read_figures(text, ["dac_step_ua", "eld_step_ua", "out_dm_mv"]))
             if abs(steps["out_dm_mv"]) > 100:
                 raise TrimError(f"the filter's outputs are {steps['out_dm_mv']:.1f} mV apart in the operating point")
-            solved = (work / "operating_point.txt").read_text().splitlines()
-            lines = [line.replace(".ic ", ".nodeset ", 1) for line in solved if line.startswith(".ic ")]
-            if not lines:
-                raise TrimError("the operating point wrote no node voltages")
-            nodesets["path"] = work / "nodesets.sp"
-            nodesets["path"].write_text("\n".join(lines) + "\n")
+            nodesets_from(work / "operating_point.txt", solved, "operating point")
         fitted = []
         for code in batch:
             frequency, dac = read_response(work / f"dac_{code}.txt")

@@ -868,7 +868,7 @@ core) gives code 6, k1 = 1.736 and k2 = 0.739.
 ## Supply ramp through the DAC's master latches
 
 - Failed: the trim search's supply ramp took 88 s at ss_cold against 15 to 30 s at the other
-  corners, with gmin stepping, source stepping and one transient operating point.
+  corners (sign-off run of a92f683, extracted core), with gmin stepping, source stepping and one transient operating point.
 - Cause: with ckd high each DAC master latch holds its state by its keeper alone, and the
   ramp carried all fifteen at their metastable point (m at 0.553 V, mf at 0.451 V at ss_cold).
   Near vdda = 0.775 V the OTA comes up from the rail (outn from 0.02 to 0.32 V within 5 mV of
@@ -880,7 +880,7 @@ core) gives code 6, k1 = 1.736 and k2 = 0.739.
 - Found with it: the same ramp leaves the flash's SR latches at their metastable point, and
   the operating point of ota_loop, sab_loop and the trim search keeps them there. A coeff
   deck solved from those voltages put vcmo at 0.6395 V at tt against 0.6250 V from its own
-  ramp, whose latches end at a rail (scratch runs on the CI run of a92f683). The trim
+  ramp, whose latches end at a rail (ngspice runs of scratch copies of that sign-off run's coeff deck at tt, extracted core). The trim
   search, ota_loop and sab_loop therefore see vcmo and the output common mode about 15 mV
   higher than the transient benches (`signoff/pending`, flash_latch_state).
 
@@ -900,7 +900,7 @@ core) gives code 6, k1 = 1.736 and k2 = 0.739.
 
 ## Time step collapse traced to the comparator latch
 
-- Failed: the deck of 52f1e85 (the comparator before its preamplifier) with the default
+- Failed: the mod_boxcar deck of 52f1e85 (the comparator before its preamplifier, schematic) with the default
   chgtol and a 1 ns step limit stops at ss_cold at 2.4006 us (cycle 96) on "timestep too
   small", trouble with node vref, the step at 1.25e-21 s, the same way in three runs.
 - Cause: Newton ran away at the comparators' decisions, 0.6 to 2.1 ns after each rising clock
@@ -917,7 +917,7 @@ core) gives code 6, k1 = 1.736 and k2 = 0.739.
 - Mended by the preamplified comparator, which is in the design since. With it swapped into
   the same old deck the excursions fell to 14 points of at most 11.3 V with no iteration
   failure, and the design of a92f683 runs through at every corner with the default chgtol
-  and a 1 ns step (40 cycles: 2, 3 and 13 excursions of at most 5.1, 4.0 and 12.8 V at tt,
+  and a 1 ns step (decks of the extracted core cut to 40 cycles: 2, 3 and 13 excursions of at most 5.1, 4.0 and 12.8 V at tt,
   ff_cold and ss_cold, one 100-iteration point at ss_cold between comparator 10's nq and nqb
   and DAC unit 10's flip-flop, recovered).
 - Attempts on the options, each a full run on the extracted core of a92f683:
