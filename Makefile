@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SINE_RUN := build/sine/spec/mod_sine/tt
 
-.PHONY: all sine test signoff pending corners crossings layout clean
+.PHONY: all sine test dwa signoff pending corners crossings layout clean
 
 all: test
 
@@ -24,6 +24,11 @@ sine: $(VENV)/ready
 # tests of the measurement tools
 test: $(VENV)/ready
 	$(PYTHON) -m unittest discover -s tests -v
+
+# averaging logic testbench in Icarus
+dwa:
+	mkdir -p build/dwa
+	SIGNOFF_DIR=build/dwa python3 benches/dwa_tb.py
 
 # drawn biquad core, GDS files in build/layout
 layout:
