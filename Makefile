@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SINE_RUN := build/sine/spec/mod_sine/tt
 
-.PHONY: all sine test signoff pending corners crossings layout clean
+.PHONY: all sine test flow signoff pending corners crossings layout clean
 
 all: test
 
@@ -28,6 +28,10 @@ test: $(VENV)/ready
 # drawn biquad core, GDS files in build/layout
 layout:
 	$${PYTHON_EXE:-python3} layout/sab.py
+
+# averaging logic through the OpenROAD flow, into build/dwa_flow
+flow:
+	SIGNOFF_DIR=build/dwa_flow python3 benches/dwa_flow.py
 
 # whole sign-off
 signoff:
