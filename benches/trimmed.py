@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import boxcar  # noqa: E402
+import cosim  # noqa: E402
 import noise_rank  # noqa: E402
 import trim  # noqa: E402
 
@@ -50,6 +51,8 @@ def main(argv=None):
                         help="measure the boxcar error and gain of the run's mod_run.txt")
     parser.add_argument("--seeded", action="store_true",
                         help="solve each deck's operating point by Newton from the trim search's")
+    parser.add_argument("--timing", action="store_true",
+                        help="measure the half cycle from ckq's edge to the DAC's capture in mod_timing.txt")
     parser.add_argument("--rank", action="store_true",
                         help="rank the in-band noise of the run's noise_devices.raw by device")
     args = parser.parse_args(argv)
@@ -61,9 +64,12 @@ def main(argv=None):
     best = trim.pick_code_from_environment(folder)
     print(f"code = {best.code}", flush=True)
 
-    # run each deck at that code
+    # run each deck at that code, with the averaging logic compiled where a deck co-simulates it
     printed = {}
     for source in args.deck:
+        if "d_cosim" in (ROOT / source).read_text():
+            print(f"trimmed: compiling the averaging logic into {folder}", flush=True)
+            cosim.compile_logic(folder)
         deck = write_deck(ROOT / source, best.code, header, netlist, folder, args.seeded)
         log = folder / f"{deck.stem}.log"
         print(f"trimmed: running {deck.name}", flush=True)
@@ -93,6 +99,17 @@ def main(argv=None):
         for path, power in ranking[:25]:
             print(f"  {path:32s} {math.sqrt(power) * 1e6:8.2f} uV {100 * power / total:6.1f} %")
 
+    # time the comparators, the averaging logic and the DAC inside the half cycle
+    if args.timing:
+        vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+        timing = cosim.half_cycle(boxcar.read_wrdata(folder / "mod_timing.txt"), vddd)
+        print(f"half cycle: {timing.cycles} cycles, sel moved in {timing.moved}")
+        if timing.count_errors:
+            raise RuntimeError(f"the DAC took another number of units than the code in {timing.count_errors} cycles")
+        print(f"decision_ns = {timing.decision_ns:.3f}")
+        print(f"sel_settle_ns = {timing.settle_ns:.3f}")
+        print(f"sel_margin_ns = {timing.margin_ns:.3f}")
+
     # measure the modulator's record
     if args.boxcar:
         vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
@@ -108,6 +125,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, trim.TrimError, boxcar.BoxcarError, noise_rank.RankError, KeyError, OSError, ValueError) as failure:
+    except (RuntimeError, trim.TrimError, boxcar.BoxcarError, cosim.CosimError, noise_rank.RankError, KeyError, OSError, ValueError) as failure:
         print(f"trimmed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,7 @@
 // Data-weighted averaging
 
 `timescale 1ns / 1ps
+`default_nettype none
 
 module dwa (
     input  logic        clk,
@@ -45,3 +46,5 @@ module dwa (
   end
 
 endmodule
+
+`default_nettype wire
