@@ -38,6 +38,16 @@ layout:
 flow:
 	SIGNOFF_DIR=build/dwa_flow python3 benches/dwa_flow.py
 
+# datasheet curves and results table from the last sign-off run in build/signoff
+SIGNOFF_RUN := build/signoff
+MODEL_RUN ?= ss_hot_sample_1
+RUN_NOTE ?= Figures of the last sign-off run in build/signoff.
+datasheet: $(VENV)/ready
+	$(PYTHON) tools/datasheet.py $(SIGNOFF_RUN)/limberbiquad/spec --corner $(MODEL_RUN) --out doc
+	$(PYTHON) tools/results_table.py --note "$(RUN_NOTE)" \
+	  --run signoff/limberbiquad.toml $(SIGNOFF_RUN)/limberbiquad "Modulator (signoff/limberbiquad.toml)" \
+	  --run signoff/sab.toml $(SIGNOFF_RUN)/sab "Drawn core (signoff/sab.toml)" --out doc/results.md
+
 # whole sign-off
 signoff:
 	$(SIGNOFF) run $(CONFIG)

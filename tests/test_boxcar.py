@@ -290,5 +290,37 @@ class Plot(Records):
         self.assertIn("matplotlib", result.stderr)
         self.assertFalse(png.exists())
 
+class Agreement(unittest.TestCase):
+    def test_same_codes_agree(self):
+        print("boxcar: a run agrees with itself")
+        codes = [2 * (k % 15) / 15 - 1 for k in range(128)]
+        self.assertEqual(boxcar.agreement(codes, codes), 0.0)
+
+    def test_known_difference(self):
+        print("boxcar: one level higher everywhere is 2/15 of full scale")
+        codes = [2 * (k % 14) / 15 - 1 for k in range(128)]
+        higher = [code + 2 / 15 for code in codes]
+        self.assertAlmostEqual(boxcar.agreement(codes, higher), 100 * 2 / 15, places=9)
+        self.assertAlmostEqual(boxcar.agreement(higher, codes), 100 * 2 / 15, places=9)
+
+    def test_one_window_off(self):
+        print("boxcar: one code off by a level moves 32 windows")
+        codes = [0.0] * 96
+        moved = list(codes)
+        moved[50] = 2 / 15
+        windows = 96 - 32 + 1
+        expected = 100 * (2 / 15 / 32) * (32 / windows) ** 0.5
+        self.assertAlmostEqual(boxcar.agreement(codes, moved), expected, places=9)
+
+    def test_short_or_garbled_fails(self):
+        print("boxcar: too few common codes, a code out of range or not finite fails")
+        with self.assertRaises(boxcar.BoxcarError):
+            boxcar.agreement([0.0] * 20, [0.0] * 128)
+        with self.assertRaises(boxcar.BoxcarError):
+            boxcar.agreement([0.0] * 64, [float("nan")] * 64)
+        with self.assertRaises(boxcar.BoxcarError):
+            boxcar.agreement([0.0] * 64, [7.0] * 64)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -188,6 +188,24 @@ def measure(columns, fs, vdd, full_scale, delay, skip_cycles=0, report=None):
     )
 
 
+def agreement(first_codes, second_codes):
+    """rms difference of two runs' boxcars, cycle for cycle, in % of full scale.
+
+    Both hold normalised codes (-1 to 1) from the same clock edge on; the longer is cut.
+    """
+    length = min(len(first_codes), len(second_codes))
+    if length < BOXCAR + 1:
+        raise BoxcarError(f"only {length} codes are common to the two runs, at least {BOXCAR + 1} are needed")
+    window = np.ones(BOXCAR) / BOXCAR
+    first = np.convolve(np.asarray(first_codes[:length], dtype=float), window, "valid")
+    second = np.convolve(np.asarray(second_codes[:length], dtype=float), window, "valid")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise BoxcarError("a code is not finite")
+    if np.max(np.abs(np.concatenate([first, second]))) > 1:
+        raise BoxcarError("codes must be normalised to -1..1")
+    return 100 * float(np.sqrt(np.mean((first - second) ** 2)))
+
+
 def boxcar_error(path, fs=40e6, vdd=1.2, full_scale=0.5, delay=None, skip_cycles=0, report=None):
     """Measure the boxcar error of an ngspice wrdata file and return a BoxcarResult."""
     if not (fs > 0 and vdd > 0 and full_scale > 0 and skip_cycles >= 0):

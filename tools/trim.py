@@ -45,8 +45,10 @@ NGSPICE_FAILURES = re.compile(r"^Error|aborted|singular|Transient op|Timestep to
 # steps 60 s, both without a fallback.
 RAMP_STEP = 0.0025
 # A sweep can stop at one point where Newton fails from its neighbour (vdda = 0.29 V at
-# ss_cold, node vref, with the degenerated DAC); another step size passes that point.
-RETRY_STEP = 0.005
+# ss_cold, node vref, with the degenerated DAC); another step size passes that point. The
+# noise deck at ss_cold, mismatch sample 1, stopped at 0.595 V with both and passed in 1 mV
+# steps.
+RETRY_STEPS = (0.005, 0.001)
 # A shunt of 100 MOhm from every node to ground during the ramp only. Between 0.2 and 0.3 V of
 # vdda every device is in deep weak inversion, and with the cascoded OTA bias chain on the
 # extracted core (each finger its own device) Newton failed from its neighbour at a few points;
@@ -344,17 +346,20 @@ def ramp_nodesets(circuit, work, stem, vdd):
     solutions from their neighbours, so the last point is a true operating point.
     """
     source = supply_source(circuit)
-    for step, deck in ((RAMP_STEP, work / f"{stem}_ramp.sp"), (RETRY_STEP, work / f"{stem}_ramp_retry.sp")):
+    steps = (RAMP_STEP,) + RETRY_STEPS
+    decks = [work / f"{stem}_ramp.sp"] + [work / f"{stem}_ramp_retry{'' if k == 0 else k + 1}.sp"
+                                          for k in range(len(RETRY_STEPS))]
+    for number, (step, deck) in enumerate(zip(steps, decks)):
         deck.write_text(f"{circuit}\n.options rshunt={RAMP_SHUNT:g}\n.control\ndc {source} 0 {vdd:g} {step:g}\n"
                         f"wrnodev {stem}_ramp.txt\n.endc\n.end\n")
         try:
             run_ngspice(deck, work, "supply ramp", RAMP_FAILURES)
             break
         except TrimError as failure:
-            if step == RETRY_STEP:
+            if number == len(steps) - 1:
                 raise
-            # ramp again once with the other step
-            print(f"trim: {failure}; ramping again in steps of {RETRY_STEP * 1e3:g} mV", flush=True)
+            # ramp again with the next step
+            print(f"trim: {failure}; ramping again in steps of {steps[number + 1] * 1e3:g} mV", flush=True)
     return nodesets_from(work / f"{stem}_ramp.txt", work / f"{stem}_nodesets.sp", "supply ramp")
 
 

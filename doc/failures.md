@@ -937,3 +937,69 @@ core) gives code 6, k1 = 1.736 and k2 = 0.739.
   the rule for a change of options is that every figure at every corner moves by less than a
   tenth of its margin. The boxcar row's first windows after the reset (Boxcar error from the
   reset) decide boxcar at ss_cold, and they move with the integration error.
+
+## Co-simulated logic doubled the modulator's time points
+
+- Failed: with the averaging logic co-simulated between the flash and the DAC, 20 cycles of
+  the modulator at tt took 6,850 time points and 318 s against 3,317 points and 162 s for
+  the same deck without it (scratch decks cut to 0.5 us from `python3 benches/trimmed.py` on
+  the extracted core, seeded from the same operating point, one ngspice process each).
+  mod_sine would then have run for about an hour under CI load.
+- Cause: every event of the bridges and of d_cosim is a breakpoint of the transient, after
+  which ngspice restarts with a short step. Neither the logic's output inverters (6,848
+  points without them) nor the bridges' edges (7,063 points with 1 ps edges, 6,768 with
+  400 ps) set the count. With the DAC fed from the flash directly and the logic still
+  co-simulated beside it the deck took 3,565 points against 1,772 without the logic, both
+  with the options below, so the events alone cost the time.
+- Attempt: the logic's delay written into the co-simulation wrapper as a Verilog delay, so that
+  the selection's glitches inside the delay merge into one event. ngspice stopped with "time
+  reversal in Icarus Shim VPI", because a rejected time step would take the Icarus time back.
+- Fix: the modulator transients take the default chgtol and a 1 ns step limit (3,637 points
+  and 166 s, the time of the deck before the logic). The options had been kept out because
+  they moved boxcar at ss_cold (Time step collapse traced to the comparator latch); with the
+  averaging on every modulator figure is new anyway, and doc/cpu_time.md gives the effect of
+  the options with the logic in.
+
+## Supply ramp of the noise deck at ss_cold under mismatch
+
+- Failed: in the model bench at ss_cold, mismatch sample 1, the noise deck's supply ramp
+  stopped at vdda = 0.595 V with both step sizes ("Timestep too small", nodes vref and ibn),
+  so the run gave no figure (`signoff sim signoff/limberbiquad.toml model --corner ss_cold`).
+  The noise bench itself runs at ss_hot only, where the ramp passes.
+- Attempt: the operating point solved by Newton from the trim search's own, as ota_loop does.
+  It needed gmin stepping and was refused.
+- Fix: a third ramp in 1 mV steps when the first two stop (tools/trim.py). The deck that had
+  stopped passed in 1 mV steps; decks that pass in 2.5 or 5 mV steps are unchanged.
+
+## Filter poles from the many-pole fit
+
+- Failed: the model's biquad took its poles as the two of the 16-pole rational fit (the trim
+  search's) that carry most of the response at 100 kHz. On a test response with real poles at
+  -0.01 and -0.04 (units of the clock rate) the fit spread each pole over a cluster of
+  cancelling ones, and b1 read 0.020 against 0.05.
+- Fix: a biquad (a1 s + a0) / (s^2 + b1 s + b0) is fitted by least squares to the response below
+  1 MHz, each point weighted by the previous denominator, with the matrix's columns scaled (the
+  unscaled matrix had rank 2). The test response now reads within 1 %, and the loaded filter at
+  tt reads b1 = 0.01243 and b0 = 4.961e-4 against 0.01242 and 4.956e-4 from the complex pair of
+  the many-pole fit.
+
+## Model integration with a short lag
+
+- Failed: the specified loop with a lag of 0.001 of a period gave a constant code (model test).
+- Cause: fourth-order Runge-Kutta in 16 steps a cycle is unstable for a lag under about 0.02 of a
+  period.
+- Fix: the model refuses a lag under 1/32 of a period. The loaded filter's lag is about 0.2.
+
+## Parameters of the model by name in Icarus
+
+- Failed: the model read its parameters as name and value pairs with $fscanf and a case on the
+  name; vvp stopped on every line ("Net arg not a signal", operand width mismatch).
+- Fix: the model bench writes the parameters as SystemVerilog assignments into
+  model_params.svh, which the model includes when it is compiled in the run folder.
+
+## Bench modules of the same name
+
+- Failed: the first model bench stopped with "module 'coeff' has no attribute 'fit_pulse'".
+- Cause: benches/ and tools/ both hold a coeff module, and benches/ stood first on the path, so
+  the trim search imported the bench.
+- Fix: tools/ ahead of benches/ in benches/model.py and benches/mod_boxcar.py.
