@@ -2,6 +2,8 @@
 """Synthetic modulator records"""
 
 import argparse
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -18,6 +20,20 @@ POINTS_PER_CYCLE = 8
 EDGE_PHASE = 1 / 16
 DECISION_PHASE = 0.12
 THRESHOLDS = (2 * np.arange(15) - 14) / 15
+
+
+def run_tool(name, *arguments):
+    """Run tools/NAME.py as a command and return its completed process."""
+    command = [sys.executable, str(Path(__file__).resolve().parent.parent / "tools" / f"{name}.py"),
+               *map(str, arguments)]
+    return subprocess.run(command, capture_output=True, text=True, timeout=120)
+
+
+def printed_figure(output, name):
+    match = re.search(rf"^{name} = (\S+)$", output, re.MULTILINE)
+    if not match:
+        raise AssertionError(f"{name} not printed")
+    return float(match.group(1))
 
 
 def quantize(value):

@@ -24,15 +24,10 @@ BIG_BUMP = 3 * 4 * (2 / 15) / 32
 
 
 def run_command(*arguments):
-    command = [sys.executable, str(ROOT / "tools" / "boxcar.py"), *map(str, arguments)]
-    return subprocess.run(command, capture_output=True, text=True, timeout=120)
+    return synthetic.run_tool("boxcar", *arguments)
 
 
-def figure(output, name):
-    match = re.search(rf"^{name} = (\S+)$", output, re.MULTILINE)
-    if not match:
-        raise AssertionError(f"{name} not printed")
-    return float(match.group(1))
+figure = synthetic.printed_figure
 
 
 CASES = {

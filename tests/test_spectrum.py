@@ -15,6 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import spectrum  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tests"))
+import synthetic  # noqa: E402
+
 FS = 40e6
 BAND = 625e3
 SHORT = 16384
@@ -23,15 +26,10 @@ TONE_DBFS = -3.0
 
 
 def run_command(*arguments):
-    command = [sys.executable, str(ROOT / "tools" / "spectrum.py"), *map(str, arguments)]
-    return subprocess.run(command, capture_output=True, text=True, timeout=120)
+    return synthetic.run_tool("spectrum", *arguments)
 
 
-def figure(output, name):
-    match = re.search(rf"^{name} = (\S+)$", output, re.MULTILINE)
-    if not match:
-        raise AssertionError(f"{name} not printed")
-    return float(match.group(1))
+figure = synthetic.printed_figure
 
 
 def amplitude(dbfs):

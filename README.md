@@ -11,7 +11,9 @@ finite bandwidth pushes towards the right half plane. A 4-bit flash of 15 compar
 preamplifier for each threshold ahead of a StrongARM latch) quantizes the biquad's output
 through a resistive sum. One 15-element current DAC feeds back: each element has one retiming
 flip-flop, latched on the falling clock edge, that drives both its NRZ feedback cell into the
-virtual grounds and its excess-loop-delay cell into the sum.
+virtual grounds and its excess-loop-delay cell into the sum. Data-weighted averaging, in
+SystemVerilog, picks the elements from the flash's code so that each is used equally often.
+The datasheet, `doc/datasheet.md`, tells you how to use the IP.
 
 ```
                R1                                   C1 (from the opposite output)
@@ -22,8 +24,9 @@ virtual grounds and its excess-loop-delay cell into the sum.
   vin --100R--/\/\--+-- vgn      >-- outn --R_S--+-- qn --+   on a 16-segment rppd ladder
                     |                            |
            DAC fb --+                            DAC eld
-  DAC: 15 elements, sel = dout, one flip-flop each on the falling edge of clk, driving a
-  cascoded feedback cell (fb) and an ELD cell (eld)
+  averaging logic (rtl/dwa.sv): sel = dout rotated by a pointer that advances by the code
+  DAC: 15 elements, one flip-flop each on the falling edge of clk, driving a cascoded
+  feedback cell (fb) and an ELD cell (eld)
 
   bias: weak-inversion constant-gm cell (OTA), VREF across rppd (DAC, ELD, ladder), vcmo, vcmi
   clkgen: ckq for the comparators (rising edge), ckd for the DAC (falling edge)
@@ -107,9 +110,10 @@ ranking in `doc/noise.md`, the crossings in `doc/crossings.md`, the mismatch sam
 
 ## Running it
 
-You need ngspice 45 with OSDI, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11, KLayout's
-Python module in `$PYTHON_EXE` and `signoff`, the project's sign-off tool, which this project
-needs and does not contain. `signoff run signoff/limberbiquad.toml` runs every bench at every
+You need ngspice 45 with OSDI and XSPICE (d_cosim with Icarus), Icarus Verilog 13, the IHP
+SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD,
+Python 3.11, KLayout's Python module in `$PYTHON_EXE` and `signoff`, the project's sign-off
+tool, which this project needs and does not contain. `signoff run signoff/limberbiquad.toml` runs every bench at every
 corner and judges each figure against the specification's limits, and `signoff run
 signoff/sab.toml` does the same for the drawn core with its DRC, LVS and extraction. Only a
 last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed
@@ -128,6 +132,21 @@ Run the modulator on the sine at typical, print its boxcar error and write
 
     make sine
 
+Run the averaging logic's testbench in Icarus, and the logic through the OpenROAD flow
+(about 80 s on one core):
+
+    make dwa
+    make flow
+
+Draw the datasheet's curves into `doc/` and write `doc/results.md` from the last sign-off run
+in `build/signoff` (the model's run folder is chosen with MODEL_RUN):
+
+    make datasheet
+
+Measure the spectrum of a code record (one normalised code a line):
+
+    build/venv/bin/python tools/spectrum.py RECORD --png spectrum.png
+
 Run the block benches at the crossings of the corners (outside CI, about 25 CPU-minutes):
 
     make crossings
@@ -142,9 +161,13 @@ own CPU time and prints the pending list.
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file (ota, captrim, sab, comparator, flash, dac_unit, dac, bias, clkgen, modulator) |
-| benches/ | ngspice decks and the command benches (trimmed, coeff, mod_boxcar) |
+| rtl/ | the averaging logic (dwa.sv) and its wrapper for co-simulation (dwa_cosim.sv) |
+| tb/ | the averaging logic's self-checking testbench |
+| model/ | the real-number model (modulator.sv) and its testbench |
+| flow/ | the OpenROAD configuration and constraints of the averaging logic |
+| benches/ | ngspice decks and the command benches (trimmed, coeff, mod_boxcar, model, dwa_tb, dwa_flow) |
 | layout/ | sab.py, the KLayout script that draws ota_core, ota_cmfb and sab_network |
-| tools/ | loop equations, the trim search, coefficient fit, boxcar and noise ranking |
+| tools/ | loop equations, the trim search, coefficient fit, boxcar, noise ranking, spectrum, model parameters, co-simulation timing, datasheet curves |
 | tests/ | tests of the tools, and the planted faults in tests/faults |
 | signoff/ | both configurations, the copies of the locked limits, the pending list |
-| doc/ | design review table, design failures, noise, crossings, mismatch, CPU times, layout picture |
+| doc/ | datasheet, results table, design review table, design failures, noise, crossings, mismatch, CPU times, curves |

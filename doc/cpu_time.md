@@ -6,6 +6,43 @@ said. The plan budgets 5 CPU-minutes for one 128-cycle transistor run at tt and 
 corner, one CPU-minute a corner for the trim search, and 30 minutes of wall time and 150
 CPU-minutes for CI on 8 cores.
 
+## Averaging logic and model
+
+The averaging logic runs in d_cosim inside both modulator transients, and the model bench adds
+eight runs (four corners, two mismatch samples) of its block benches and the model.
+
+### Co-simulation
+
+Every event of the bridges and of d_cosim is a breakpoint of the transient. On a deck cut to
+0.5 us (20 cycles at tt, extracted core, the same operating point, one ngspice process each,
+run with `/usr/bin/time ngspice -b`), the time points were:
+
+| Deck | Options | Time points | CPU |
+|---|---|---|---|
+| modulator before the logic | chgtol 1e-15, 0.5 ns step | 3,317 | 162 s |
+| modulator before the logic | default chgtol, 1 ns step | 1,772 | 78 s |
+| logic co-simulated | chgtol 1e-15, 0.5 ns step | 6,850 | 318 s |
+| logic co-simulated, no output inverters | chgtol 1e-15, 0.5 ns step | 6,848 | 279 s |
+| logic co-simulated, 1 ps bridge edges | chgtol 1e-15, 0.5 ns step | 7,063 | 287 s |
+| logic co-simulated | default chgtol, 1 ns step | 3,637 | 166 s |
+| logic co-simulated, DAC fed from the flash | default chgtol, 1 ns step | 3,565 | 159 s |
+| logic co-simulated, no output bridge, DAC fed from the flash | default chgtol, 1 ns step | 3,056 | 150 s |
+| logic co-simulated, KLU | default chgtol, 1 ns step | 3,621 | 205 s |
+| logic co-simulated, trtol 14 | default chgtol, 1 ns step | 3,637 | 225 s |
+| logic co-simulated, 2 ns step | default chgtol | 3,474 | 221 s |
+| logic co-simulated, reltol 2e-3 | default chgtol, 1 ns step | 2,886 | 173 s |
+
+The CPU times of the last four rows were taken with five to seven other simulations on the
+machine and compare only by their time points. The logic's input events (the clock's two
+edges and the flash's code changes) cost most of the extra points, its output events the rest.
+The modulator transients therefore take the default chgtol and a 1 ns step. With the logic
+in, mod_boxcar at ss_cold read 5.9963 % and a gain error of -0.6874 % in 46.6 CPU-minutes with
+the old options, and 5.9859 % and -0.6743 % in 26.1 CPU-minutes with the new ones
+(`time signoff sim signoff/limberbiquad.toml mod_boxcar --corner ss_cold` in scratch copies,
+five to seven simulations at once), less than a tenth of either margin.
+
+RUNS
+
 ## Sign-off within CI's limits
 
 The modulator's sign-off is bound by its two transistor transients, mod_sine and the four
