@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SINE_RUN := build/sine/spec/mod_sine/tt
 
-.PHONY: all sine test dwa flow datasheet signoff pending corners crossings layout clean
+.PHONY: all sine test dwa flow datasheet power signoff pending corners crossings layout clean
 
 all: test
 
@@ -47,6 +47,10 @@ datasheet: $(VENV)/ready
 	$(PYTHON) tools/results_table.py --note "$(RUN_NOTE)" \
 	  --run signoff/limberbiquad.toml $(SIGNOFF_RUN)/limberbiquad "Modulator (signoff/limberbiquad.toml)" \
 	  --run signoff/sab.toml $(SIGNOFF_RUN)/sab "Drawn core (signoff/sab.toml)" --out doc/results.md
+
+# supply current of each block at typical, outside CI (about 5 CPU-minutes)
+power:
+	$(SIGNOFF) sim benches/power.toml power --corner tt --samples 0 --out build/power
 
 # whole sign-off
 signoff:

@@ -30,6 +30,10 @@ MAIN_DBFS = -3.0
 SWEEP_DBFS = (-60.0, -40.0, -20.0)
 # Comparators: 2 mV steps over +-32 mV, about ten times the offsets' sigma.
 OFFSET_SPAN_MV = 32
+# The noise deck's supply ramp, in steps of vdda tried one after the other. At ss_cold, mismatch
+# sample 1, the 2.5 and 5 mV ramps each ran 3.5 minutes before they stopped at 0.595 V, and the
+# 1 mV ramp passed in 21 s (CI run of 0c70be4); where both pass, 1 mV takes about 6 s more.
+NOISE_RAMP_STEPS = (0.001, 0.0025, 0.005)
 # The flash's SR latches present the code about a nanosecond after the rising edge. The model
 # needs it only to order the code before the DAC's capture; the loop does not depend on it.
 COMPARATOR_DELAY_NS = 1.0
@@ -93,7 +97,8 @@ def comparator_offsets(folder, header, netlist):
 def input_noise(folder, header, netlist, code):
     """In-band input noise without and with the reference's share, from .noise at the code."""
     print("model: noise density (noise)", flush=True)
-    deck = trimmed.write_deck(ROOT / "benches" / "noise.spice", code, header, netlist, folder, False)
+    deck = trimmed.write_deck(ROOT / "benches" / "noise.spice", code, header, netlist, folder, False,
+                              NOISE_RAMP_STEPS)
     text = run_ngspice(deck, folder, "noise")
     total_uv = model_params.figure(text, "vn_in_uv")
     if total_uv >= 1000:

@@ -21,7 +21,7 @@ CODE = re.compile(r"^(\.param\b[^\n]*?)\bcode=7\b", re.MULTILINE)
 FAILURES = re.compile(r"^Error|aborted|Timestep too small|failed|Transient op", re.MULTILINE | re.IGNORECASE)
 
 
-def write_deck(source, code, header, netlist, folder, seeded):
+def write_deck(source, code, header, netlist, folder, seeded, steps=None):
     body = source.read_text().replace("$ROOT", str(ROOT))
     body, count = CODE.subn(rf"\g<1>code={code}", body)
     if count != 1:
@@ -32,7 +32,7 @@ def write_deck(source, code, header, netlist, folder, seeded):
     seeds = folder / "trim" / "operating_point.txt" if seeded else None
     print(f"trimmed: solving the operating point of {source.name}", flush=True)
     return trim.started_deck(f"{title}\n.include {header}\n.include {netlist}\n{rest}", folder, source.stem,
-                             float(os.environ["SIGNOFF_VDD"]), seeds=seeds)
+                             float(os.environ["SIGNOFF_VDD"]), seeds=seeds, steps=steps)
 
 
 def figures(text):

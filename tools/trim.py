@@ -335,7 +335,7 @@ def nodesets_from(solved, path, what):
     return path
 
 
-def ramp_nodesets(circuit, work, stem, vdd):
+def ramp_nodesets(circuit, work, stem, vdd, steps=None):
     """Node voltages reached by ramping vdda up from zero, written as .nodeset lines.
 
     With fixed-seed mismatch and at some corners, ngspice's own gmin and source stepping fail
@@ -346,7 +346,7 @@ def ramp_nodesets(circuit, work, stem, vdd):
     solutions from their neighbours, so the last point is a true operating point.
     """
     source = supply_source(circuit)
-    steps = (RAMP_STEP,) + RETRY_STEPS
+    steps = steps or (RAMP_STEP,) + RETRY_STEPS
     decks = [work / f"{stem}_ramp.sp"] + [work / f"{stem}_ramp_retry{'' if k == 0 else k + 1}.sp"
                                           for k in range(len(RETRY_STEPS))]
     for number, (step, deck) in enumerate(zip(steps, decks)):
@@ -412,16 +412,17 @@ def seeded_nodesets(circuit, work, stem, seeds):
     return nodesets_from(work / f"{stem}_op.txt", work / f"{stem}_nodesets.sp", f"operating point of {stem}")
 
 
-def started_deck(text, work, stem, vdd, seeds=None):
+def started_deck(text, work, stem, vdd, seeds=None, steps=None):
     """Write a deck whose control section starts from a solved operating point.
 
     With seeds (the trim deck's operating point) the point is solved by Newton alone, which
-    takes seconds. Without them, or where Newton fails, it comes from the supply ramp.
+    takes seconds. Without them, or where Newton fails, it comes from the supply ramp, in the
+    given steps of vdda one after the other until one passes.
     """
     circuit, control = text.split("\n.control", 1)
     nodesets = seeded_nodesets(circuit, work, stem, seeds) if seeds else None
     if nodesets is None:
-        nodesets = ramp_nodesets(circuit, work, stem, vdd)
+        nodesets = ramp_nodesets(circuit, work, stem, vdd, steps)
     deck = work / f"{stem}.sp"
     deck.write_text(f"{circuit}\n.include {nodesets}\n.control{control}")
     return deck

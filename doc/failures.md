@@ -970,6 +970,14 @@ core) gives code 6, k1 = 1.736 and k2 = 0.739.
   It needed gmin stepping and was refused.
 - Fix: a third ramp in 1 mV steps when the first two stop (tools/trim.py). The deck that had
   stopped passed in 1 mV steps; decks that pass in 2.5 or 5 mV steps are unchanged.
+- Cost: in the CI run of 0c70be4 the 2.5 and 5 mV ramps of that deck ran 3.5 minutes each
+  before they stopped, and the model run at ss_cold, sample 1, took 12.5 minutes against its
+  budget of 4 CPU-minutes.
+- Fix: the model bench ramps its noise deck in 1 mV steps first (benches/model.py). `time
+  signoff sim signoff/limberbiquad.toml model --corner ss_cold` then took 6.0 CPU-minutes for
+  both samples, with the same figures, and the same command at tt 6.1 (2026-12-24, the two
+  commands at once on an idle machine). The 1 mV ramp takes about 6 s more than the 2.5 mV one
+  where both pass.
 
 ## Filter poles from the many-pole fit
 
