@@ -58,6 +58,21 @@ class Table(unittest.TestCase):
         self.assertIn("| pending |", window)
         self.assertIn("schematic", window)
 
+    def test_stretch_row_judged_from_its_figures(self):
+        print("results_table: a stretch row is met only when every figure is inside its bound")
+        stretch = CONFIG + '[[spec]]\nname = "sfdr"\nfigure = "model.sfdr_db"\nmin = 82\nunit = "dB"\nstretch = true\n'
+        for first, second, state in ((85.7, 81.9, "not met"), (81.9, 85.7, "not met"), (85.7, 90.6, "met")):
+            with tempfile.TemporaryDirectory() as folder:
+                config, run = project(folder, values=VALUES + f"sfdr,tt sample 1,{first},dB,x\nsfdr,tt sample 2,{second},dB,x\n")
+                config.write_text(stretch)
+                row = next(line for line in results_table.table(config, run, "Modulator") if line.startswith("| sfdr "))
+            self.assertTrue(row.endswith(f"| {state} (stretch) |"), row)
+        with tempfile.TemporaryDirectory() as folder:
+            config, run = project(folder)
+            config.write_text(stretch)
+            row = next(line for line in results_table.table(config, run, "Modulator") if line.startswith("| sfdr "))
+        self.assertTrue(row.endswith("| no figure (stretch) |"), row)
+
     def test_missing_figure_is_shown(self):
         print("results_table: a row without a figure says so")
         with tempfile.TemporaryDirectory() as folder:

@@ -55,8 +55,18 @@ def limits(config):
         if "max" in spec:
             bounds.append(f"<= {spec['max']:g}")
         text = bounds[0] if len(bounds) == 1 else f"{spec['min']:g} to {spec['max']:g}"
-        rows[spec["name"]] = (bench, f"{text} {unit}".strip(), bool(spec.get("stretch")))
+        bounds = (spec.get("min", -float("inf")), spec.get("max", float("inf")))
+        rows[spec["name"]] = (bench, f"{text} {unit}".strip(), bounds if spec.get("stretch") else None)
     return rows
+
+
+def stretch_state(found, bounds):
+    """A stretch row is only noted by the sign-off, so its state comes from its figures here."""
+    if not found:
+        return "no figure (stretch)"
+    low, high = bounds
+    inside = all(low <= value <= high for value in found.values())
+    return f"{'met' if inside else 'not met'} (stretch)"
 
 
 def values(path):
@@ -112,9 +122,7 @@ def table(config, run, title):
         corners = [cell(found, corner) for corner in CORNERS]
         if not found:
             corners = ["no figure"] + [""] * 3
-        state = status.get(name, "not run")
-        if stretch:
-            state = f"{state} (stretch)"
+        state = stretch_state(found, stretch) if stretch else status.get(name, "not run")
         lines.append(f"| {name} | {limit} | {' | '.join(corners)} | {samples} | {SOURCES.get(bench, bench)} | {state} |")
     return lines
 

@@ -42,24 +42,23 @@ drawn cells carry their layout keys, so every command bench that lists them (ota
 trim, coeff, mod_boxcar, mod_sine) simulates the extracted core with the other blocks as
 schematics. After a sign-off run, `build/signoff/NAME/report.json` holds every figure.
 
-Figures come from `signoff run -j 8 signoff/limberbiquad.toml` on the design of commit bb07b3a
-(2026-12-23, in the work tree before the commit, whose design files it equals), and from
-`signoff run signoff/sab.toml` for the drawn core's rows; the drawn cells are extracted. Each
-range covers tt, ss_hot, ss_cold and ff_cold. The schematic column of ota_loop is from `signoff
-sim signoff/limberbiquad.toml ota_loop --schematic --samples 0` on the same design. The noise is
-an estimate from .noise.
+Figures come from the CI run of commit 8d709e1 (`.ci/run` on a clean clone, 2026-12-24,
+empty HOME, 8 cores): 41 min 14 s of wall time and 188.2 (187.0 + 1.2) CPU-minutes, exit 0, last lines
+SIGNOFF OPEN limberbiquad (26 of 32 specification items met, every miss in `signoff/pending`,
+3 of 3 planted faults caught) and SIGNOFF PASS sab. Each range covers tt, ss_hot, ss_cold and
+ff_cold; the drawn cells are extracted in every bench that lists them. The schematic column of
+ota_loop is from `signoff sim signoff/limberbiquad.toml ota_loop --schematic --samples 0` on the
+design of bb07b3a, whose OTA, network and bias are today's. The noise is an estimate from .noise.
+The averaging logic is co-simulated in mod_sine and mod_boxcar, and the model's figures come
+from its bench at every corner and two mismatch samples.
 
-CI run: `.ci/run` on a clean clone of commit 3e9cba8 (2026-12-24, empty HOME), 31 min 49 s of
-wall time and 135.0 CPU-minutes on 8 cores, exit 0, last lines SIGNOFF OPEN limberbiquad (18 of
-31 specification items met, every miss in `signoff/pending`) and SIGNOFF PASS sab. Its figures
-equal those in the table but for the sixth digit of ota_pm and sab_loop's figures at tt and
-ss_cold (doc/cpu_time.md). The longest run is mod_sine at 29.6 minutes, and its time-out is
-90 minutes, as is mod_boxcar's (18.5 minutes at the most); every other bench keeps the default
-of 30 minutes. On a 2-core machine the run needs about 97 minutes (135.0 CPU-minutes over two
-cores plus the longest run) of CI's 120. The aim of 120 CPU-minutes is missed and stands in
-`signoff/pending` (cpu_budget).
+Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending`. The longest run is mod_sine at 34.1 minutes (time-out
+115), and the whole run is over the aim of 150 CPU-minutes; on a 2-core machine it would take
+94 to about 128 minutes, so it may not end inside CI's 120. Both stand in `signoff/pending` (cpu_budget, sine_timeout), with
+the attempts in doc/cpu_time.md.
 
-| Row | Limit | Schematic, bb07b3a | Extracted core, bb07b3a (worst corner) | Status |
+| Row | Limit | Schematic, bb07b3a | CI run of 8d709e1 (worst corner) | Status |
 |---|---|---|---|---|
 | ota_ugb (ota_loop) | >= 60 MHz | 97.9 to 118.7 MHz | 97.4 to 118.1 MHz (ss_hot) | met |
 | ota_pm (ota_loop) | >= 55 deg | 77.3 to 78.9 deg | 77.1 to 77.9 deg (ss_cold) | met |
@@ -81,11 +80,18 @@ cores plus the longest run) of CI's 120. The aim of 120 CPU-minutes is missed an
 | comp_delay | <= 3 ns | 0.28 to 0.82 ns (ss_hot) | | met |
 | flash_offset, tt, two samples | <= 7 mV | 2.18 and 3.92 mV | | met |
 | startup (extracted network, schematic OTA) | <= 10 us | | 1.40 to 2.09 us (ss_cold) | met |
-| boxcar, 128 cycles (mod_boxcar) | <= 3 % | | 4.39 to 5.58 % (ss_cold) | not met |
-| gain_error (mod_boxcar) | +-1 % | | -0.42 to -0.17 % (ff_cold) | met |
+| boxcar, 128 cycles (mod_boxcar) | <= 3 % | | 4.38 to 5.99 % (ss_cold) | not met |
+| gain_error (mod_boxcar) | +-1 % | | -0.67 to -0.06 % (ss_cold) | met |
 | sine_tt (mod_sine) | <= 3 % | | 1.59 % | met |
 | gain_error_sine (mod_sine) | +-1 % | | +0.97 % | met |
-| power at tt (mod_sine) | <= 4 mW | | 1.98 mW | met |
+| power at tt (mod_sine) | <= 4 mW | | 1.99 mW | met |
+| model_agree, rms of the model's boxcars against the transistors' (mod_boxcar) | <= 1 % | | 0.60 to 0.82 % (ss_cold) | met |
+| full_scale, DAC against 250 mV (dac_levels) | +-1 % | -0.78 to +0.69 % (ss_cold) | | met |
+| sndr, -3 dBFS at 100 kHz (model, two samples a corner) | >= 72 dB | | 75.21 to 77.54 dB (ss_hot, sample 2) | met |
+| sfdr (model, stretch) | >= 82 dB | | 85.69 to 90.57 dB (ss_hot, sample 2) | met |
+| dr (model, stretch) | >= 78 dB | | 80.14 to 82.45 dB (ss_hot, sample 2) | met |
+| dwa_bench, dwa_reset (dwa_tb in Icarus) | 0 failures, 0 unknown | 0, 0 | | met |
+| dwa_setup, dwa_hold, dwa_route (routed logic, slow and fast corners, 5 % derate) | >= 0 ns, >= 0 ns, 0 | 4.30 ns, 0.51 ns, 0 | | met |
 
 The bias_pm, comp_delay and flash_offset benches do not include the drawn cells, so those are
 schematic figures. The boxcar's worst window is the first after the reset, and the gain that
@@ -95,13 +101,16 @@ to +1.02 % (doc/failures.md, Boxcar error from the reset; `signoff/pending`, gai
 ![Input and boxcar output of the sine run at tt](doc/mod_sine_tt.png)
 
 The plot is drawn by `tools/boxcar.py --png` from the record of mod_sine (tt, extracted core)
-in the CI run of b81f151, the design before the cascoded OTA bias chain; it was not redrawn.
+in the CI run of b81f151, the design before the cascoded OTA bias chain and the averaging
+logic; it was not redrawn. The datasheet's curves are from the CI run above.
 The layout of the three drawn cells is in `doc/sab_layout.png`.
 
 The trim codes chosen by the search are 6 (tt), 0 (ss_hot), 1 (ss_cold) and 14 (ff_cold) on the
-extracted core. The planted circuit fault (the common-mode
-sense capacitors drawn at a sixth of their side) is caught by cmfb_pm, and the planted layout
-fault (a gate strap without its first contact) by lvs.
+extracted core. Four planted faults are caught in the CI run: the common-mode sense
+capacitors drawn at a sixth of their side by cmfb_pm, the averaging pointer wrapping at 16 by
+dwa_bench, the DAC's sink reference drawn 7 % narrow, which would raise the model's element
+values and loop gain, by full_scale, and, in the drawn core's sign-off, a gate strap without
+its first contact by lvs.
 
 Rows that are not met yet, the findings and every part not built yet are listed in
 `signoff/pending`. The design failures met on the way are in `doc/failures.md`, the noise
@@ -142,6 +151,11 @@ Draw the datasheet's curves into `doc/` and write `doc/results.md` from the last
 in `build/signoff` (the model's run folder is chosen with MODEL_RUN):
 
     make datasheet
+
+Split the supply current of the sine run at typical by block (outside CI, about 5
+CPU-minutes; the drawn core must be in `build/layout/`):
+
+    make power
 
 Measure the spectrum of a code record (one normalised code a line):
 

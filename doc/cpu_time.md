@@ -41,7 +41,94 @@ the old options, and 5.9859 % and -0.6743 % in 26.1 CPU-minutes with the new one
 (`time signoff sim signoff/limberbiquad.toml mod_boxcar --corner ss_cold` in scratch copies,
 five to seven simulations at once), less than a tenth of either margin.
 
-RUNS
+### CI runs
+
+Both runs are `env -i PATH=... HOME=EMPTY bash -c 'time .ci/run'` on a clean clone (8 cores,
+EMPTY an empty folder, a read-only copy of shared/ beside the clone). The CPU time is the
+`times` line that .ci/run prints.
+
+| Commit | Wall time | CPU-minutes (user + system) | Modulator's rows, faults | Other work on the machine |
+|---|---|---|---|---|
+| 0c70be4 (2026-12-24) | 47 min 52 s | 225.5 (224.1 + 1.3) | 2,682 s, 154 s | none for the first 31 minutes, then up to three single-threaded runs (the power bench, a model run, short decks) beside mod_sine |
+| 8d709e1 (2026-12-24) | 41 min 14 s | 188.2 (187.0 + 1.2) | 2,271 s, 170 s | none but four model runs of 3.5 minutes beside its last 20 minutes |
+
+Both exited 0, with SIGNOFF OPEN limberbiquad (26 of 32 specification items met, every miss
+in `signoff/pending`, 3 of 3 planted faults caught) and SIGNOFF PASS sab. Between the two, the
+model bench's noise deck ramps its supply in 1 mV steps first, which removed 7.3 minutes of
+failed ramps from the model run at ss_cold, sample 1 (doc/failures.md, Supply ramp of the noise
+deck at ss_cold under mismatch). The spans of each run in the second CI run, listed with the
+loop under "Where the time went" below:
+
+| Bench | Runs | Longest run | All runs |
+|---|---|---|---|
+| mod_boxcar (trim search, transient, model) | 4 | 22.5 min (ss_cold); 20.7, 19.9 and 20.4 at tt, ss_hot, ff_cold | 83.5 min |
+| mod_sine | 1 | 34.1 min | 34.1 min |
+| model | 8 | 4.2 min (tt, sample 2) | 30.0 min |
+| coeff | 4 | 4.2 min (ss_cold) | 13.6 min |
+| ota_loop | 6 | 1.7 min | 6.8 min |
+| ota_loop under the planted fault cmfb_lead | 4 | 1.9 min | 4.5 min |
+| flash_offsets | 2 | 2.0 min | 3.7 min |
+| startup | 4 | 0.7 min | 2.8 min |
+| trim | 2 | 1.5 min | 2.0 min |
+| dac_levels under the planted fault dac_mirror | 4 | 0.6 min | 1.9 min |
+| dac_levels | 4 | 0.5 min | 1.7 min |
+| dwa_flow | 1 | 1.2 min | 1.2 min |
+| comp | 4 | 0.3 min | 1.1 min |
+| noise | 1 | 0.8 min | 0.8 min |
+| dwa_tb, and under the planted fault dwa_wrap; bias_loop | 6 | under 0.1 min | under 0.1 min |
+
+The spans add up to 187.5 minutes, close to the 188.2 CPU-minutes that .ci/run printed, as
+each run is one single-threaded process. Every model run ended within 4.2 minutes under CI load; `time signoff sim
+signoff/limberbiquad.toml model --corner CORNER` on the same design took 6.0 CPU-minutes for the
+two samples at ss_cold, 6.1 at tt (both commands at once on an idle machine) and 12.2 for the
+four runs at ss_hot and ff_cold (beside the last 20 minutes of that CI run), about 3.0 a run
+against the budget of 4.
+
+The five modulator runs (mod_sine and mod_boxcar at four corners, each with its trim search)
+take 117.5 minutes of the whole with the logic co-simulated, against 56.3 CPU-minutes for
+the same five runs without the logic and with the same options on the design of a92f683 (The
+time step at vref, below). The whole run is over the aim of 150 CPU-minutes. On a 2-core
+machine it would need 94 minutes if both cores stayed busy to the end, and about 128 by the
+estimate used below (CPU-minutes over two cores plus the longest run), past CI's 120.
+mod_sine is the longest run, over the 30 minutes that one run may take here. Both stand in `signoff/pending` (cpu_budget, sine_timeout).
+
+Time-outs against the longest run of the second CI run:
+
+| Bench | Longest run | Time-out | Ratio |
+|---|---|---|---|
+| mod_sine | 34.1 min | 115 min | 3.4 |
+| mod_boxcar | 22.5 min | 90 min | 4.0 |
+| model | 4.2 min | 30 min (default) | 7.1 |
+| coeff | 4.2 min | 30 min (default) | 7.1 |
+| every other bench | 2.0 min or less | 30 min (default) | 15 or more |
+
+In the first CI run, with the power bench, a model run and short decks beside it, mod_sine took
+40.3 minutes, and its time-out was 2.9 times that.
+
+### Where the logic's time points come from
+
+Each deck below is mod_boxcar's deck of the CI run of 0c70be4 at tt (extracted core, trim code
+6, the same operating point) cut to 0.5 us (20 cycles), run alone with `/usr/bin/time ngspice
+-b` and one thread, two to three decks at once on an otherwise idle machine. The counts are
+ngspice's own (`rusage all`).
+
+| Deck | Accepted time points | Rejected | CPU |
+|---|---|---|---|
+| as in the benches: logic co-simulated, 2.51 ns delay, 1 ps input bridges, 100 ps output edges | 3,728 | 1,151 | 160 s |
+| no logic: each select from its comparator through two of the DAC's inverters | 1,815 | 339 | 94 s |
+| logic delay 0.6 ns, so that the selection moves inside the comparators' decision | 3,664 | 1,158 | 160 s |
+| input bridges 100 ps and logic delay 2.41 ns | 3,767 | 1,189 | 160 s |
+| output edges 500 ps | 3,678 | 1,138 | 160 s |
+| averaging off (dwa_en = 0): the selection follows the code, as in the deck without logic | 3,389 | 1,027 | 134 s |
+
+Against the deck without logic, the logic's decks take about twice the time points inside
+the first 1.5 ns after both clock edges, and the same between the edges; with averaging off as
+well. In the co-simulated deck the comparators' outputs change about twice a cycle, all within
+1 ns of the rising edge, and the selects about 12.5 times a cycle, all 2 to 4 ns after it;
+nothing of the logic changes at the falling edge, where the points double all the same. So
+neither the bridges' timing nor the selection's switching sets the count, and what does was
+not found. The four changed decks are the attempts on the logic's share of cpu_budget; none
+is kept.
 
 ## Sign-off within CI's limits
 

@@ -49,8 +49,9 @@ corners, row startup), then for at least two clock cycles with the clock running
 is low the biquad's outputs and virtual grounds are shorted, the DAC holds a pattern of 8 of
 its 15 elements, and the averaging pointer is 0. Conversion starts at the first rising edge
 after release. Note that the reset as built leaves the OTA's outputs apart, so the first
-32-cycle window after release carries an error of up to about 5 % of full scale. The later
-windows are within about 1.8 %.
+32-cycle window after release carries an error of up to 6 % of full scale (5.99 % at
+ss_cold). The windows that start after it read 1.00 to 1.85 %, worst at ss_cold (mod_boxcar's
+records in the CI run of 8d709e1, measured again by `tools/boxcar.py` from cycle 34 on).
 
 ### Trim
 
@@ -78,8 +79,30 @@ appears in band as distortion.
 | pointer, 4 bits | rising | 0 | rotation of the selection, or 0 with dwa_en at 0 |
 
 The averaging logic is `rtl/dwa.sv`. It is synthesised and routed by the stock OpenROAD flow
-(`flow/`, 288 cells on 118 x 118 um), and its slowest path to the DAC's selection takes
-2.51 ns from the clock's rising edge at the slow corner with a 5 % derate.
+(`flow/`, 288 cells on 118 x 118 um). At the slow corner with a 5 % derate its slowest path
+to the selection takes 2.51 ns from the clock's rising edge and 1.70 ns from the code (bench
+dwa_flow). In the modulator's transients the logic's RTL runs in d_cosim with that 2.51 ns as
+its output delay, and each selection drives its DAC element through one inverter.
+
+### Timing inside the half cycle
+
+The comparators, the averaging logic and the DAC's set-up share the half cycle between the
+rising edge, at which the comparators decide, and the falling edge, at which the DAC takes
+the selection. mod_sine measures each cycle from ckq's rising edge, the comparators' clock,
+and prints the worst cycle of the run.
+
+| Time | tt | ss_cold |
+|---|---|---|
+| ckq's edge to the last comparator output settled | 0.63 ns | 0.97 ns |
+| ckq's edge to the selection settled | 3.36 ns | 3.77 ns |
+| selection settled to the DAC's capture edge (margin) | 9.12 ns | 8.71 ns |
+
+Both runs are `signoff sim signoff/limberbiquad.toml mod_sine --corner CORNER` on a scratch
+copy whose circuits and decks equal those of commit 69af532 but for two lines that print the
+supply split (2026-12-24, extracted core, averaging on). Against the half cycle's budget of
+3 ns for the decision, 0.5 ns for the latch and wire, 6 ns for the averaging and 0.5 ns for
+the DAC latch's set-up, more than 8 ns are left at both corners. The CI run of 8d709e1
+printed the same three figures at tt.
 
 ## Performance
 
@@ -88,7 +111,60 @@ and the biquad network) as extracted from its layout, with the other blocks as s
 The full table of every row at every corner and mismatch sample, with its limit and status, is
 in [results.md](results.md), generated from the CI run named there.
 
-FIGURES
+The main figures below come from the CI run of commit 8d709e1 (`.ci/run` on a clean
+clone, 2026-12-24). Ranges cover tt, ss_hot (ss, 1.08 V, 125 C), ss_cold (ss, 1.08 V, -40 C) and
+ff_cold (ff, 1.32 V, -40 C), with rppd and cap_cmim at their corners.
+
+| Quantity | Limit | Figure (worst where named) | Source |
+|---|---|---|---|
+| SNDR, -3 dBFS at 100 kHz, 625 kHz band | >= 72 dB | 75.2 to 77.5 dB (ss_hot, sample 2) | model, two mismatch samples a corner |
+| SFDR, same tone | >= 82 dB (stretch) | 85.7 to 90.6 dB | model |
+| dynamic range | >= 78 dB (stretch) | 80.1 to 82.4 dB | model |
+| model against transistors, rms of the boxcars | <= 1 % | 0.60 to 0.82 % (ss_cold) | extracted, 128 cycles |
+| boxcar error, 128 cycles | <= 3 % | 4.38 to 5.99 % (ss_cold), not met | extracted |
+| sine error at tt, 232 cycles | <= 3 % | 1.58 % | extracted |
+| gain error | +-1 % | -0.67 to -0.06 % (ss_cold) over the boxcar runs; +0.97 % at tt over the sine | extracted |
+| in-band input noise at ss_hot | <= 40 uV | 35.3 uV, an estimate from .noise | extracted |
+| analog power at tt | <= 4 mW | 1.99 mW while converting the sine | extracted |
+| OTA unity-gain bandwidth, loaded | >= 60 MHz | 97.4 to 118.1 MHz (ss_hot) | extracted |
+| OTA phase margin, loaded | >= 55 deg | 77.1 to 77.9 deg (ss_cold) | extracted |
+| k1 after trim | 1.577 to 1.743 | 1.722 to 1.869 (ss_hot), not met | extracted |
+| k2 after trim | 0.7125 to 0.7875 | 0.732 to 0.762 | extracted |
+| start-up from a 1 us supply ramp | <= 10 us | 1.40 to 2.09 us (ss_cold) | extracted network, schematic OTA |
+| comparator decision at 1 mV | <= 3 ns | 0.28 to 0.82 ns (ss_hot) | schematic |
+| DAC full scale against 250 mV | +-1 % | -0.78 to +0.69 % (ss_cold) | schematic |
+| averaging logic: setup and hold slack, violations | >= 0, >= 0, 0 | 4.30 ns, 0.51 ns, 0 | routed logic |
+
+The model's parameters at each corner and sample come from that run's own block benches on
+the extracted core: the trim search's small-signal response, the DAC's element currents, the
+comparators' offsets and the noise density. The noise of the modulator is an estimate from
+ngspice's .noise with the DAC held static, because ngspice has no periodic noise analysis.
+
+### Power
+
+`make power` splits the supply current of the sine run at tt by block: each block takes its
+supplies through a 0 V source of its own (benches/power.spice, 60 cycles of the -3 dBFS sine
+from its negative peak, the last 40 averaged; trim code 6; extracted core). Run of 2026-12-24,
+`time signoff sim benches/power.toml power --corner tt --samples 0`, 5.0 CPU-minutes, in the
+work tree of 8d709e1 before it was committed (its circuits equal those of 0c70be4).
+
+| Block | vdda | vddd | Power at 1.2 V |
+|---|---|---|---|
+| loop filter: OTA with its common-mode loop | 1,101.4 uA | | 1.322 mW |
+| bias: constant-gm cell, references, vcmo and vcmi | 177.4 uA | | 0.213 mW |
+| flash: 15 comparators and the ladder | 51.6 uA | 167.7 uA | 0.263 mW |
+| DAC and ELD DAC: 15 elements, their flip-flops and references | 122.7 uA | 4.1 uA | 0.152 mW |
+| clock buffers | | 22.7 uA | 0.027 mW |
+| reset inverter | | under 0.1 nA | 0 |
+| total | 1,453.0 uA | 194.6 uA | 1.977 mW |
+
+In that run each DAC element takes its select straight from its comparator, as with dwa_en at
+0, because the averaging logic runs as events and draws no current in ngspice. With averaging
+on, mod_sine reads 1.989 mW in the same CI run (1.743 mW from vdda, 0.246 mW from vddd): the
+DAC's flip-flops switch more often when the selection rotates. The averaging logic's own power
+comes from OpenROAD's report_power on the routed logic at 40 MHz, with the tool's default
+switching activity (no activity from a simulation): 0.098 mW at the slow corner and 0.150 mW
+at the fast one (dwa_flow, CI run of 8d709e1). With it the IP takes about 2.1 mW at tt.
 
 ## Curves
 
@@ -102,7 +178,16 @@ FIGURES
 
 ![Layout of the drawn core](sab_layout.png)
 
-CURVES
+The spectrum and the amplitude sweep are the model's at the corner and sample with the lowest
+SNDR, from its run folder in the CI run of 8d709e1 (model bench, parameters from that
+corner's block benches on the extracted core). The loop gain is ota_loop's AC run at tt in the
+same CI run (extracted core). The boxcars are mod_boxcar's transistor run at tt (extracted core,
+averaging co-simulated) and the model's run on the same input with the same parameters, same CI
+run. `make datasheet` draws the four from a sign-off run folder; for the amplitude curve it runs the
+model again in that folder at eleven amplitudes, which puts the dynamic range at 80.3 dB
+against the 80.14 dB that the model bench reads from its four. The layout picture was drawn by
+`$PYTHON_EXE layout/sab.py --png doc/sab_layout.png` at commit 373a854; the layout script has
+not changed since.
 
 ## Real-number model
 
@@ -129,6 +214,20 @@ the reset's offset, so the two differ in the first windows after release.
 ## What is not met
 
 Rows that miss their limit, with their best figure and the attempts made, stand in
-`signoff/pending`.
+`signoff/pending`. In short, from the CI run of 8d709e1 (extracted core):
 
-PENDING
+| Row | Limit | Figure | What it means for you |
+|---|---|---|---|
+| boxcar, 128 cycles | <= 3 % | 4.38 to 5.99 % (ss_cold) | The first window after reset carries the reset's offset (Power-up and reset). The windows after it are within about 1.8 %. |
+| k1 after trim | 1.577 to 1.743 | 1.722 to 1.869 (ss_hot) | At ss_hot the trim search stops at code 0, the end of its range. The model at ss_hot, with the filter measured there, reads 75.2 dB SNDR. |
+| loop_pole_radius | <= 0.5 | 0.414 to 0.551 (ss_hot) | The same filter at ss_hot. |
+| loop_ntf_peak | <= 3.5 | 2.62 to 3.74 (ff_cold) | The same at ff_cold, from the OTA's bandwidth above typical. |
+| ugb_tracking | +-10 % of tt | -8.0 to +11.5 % (ff_cold) | The cause of the two rows above. |
+| trim_code | 1 to 14 | 0 to 14 (ss_hot) | At ss_hot the trim uses the end of its range. |
+
+The budgets of the design plan that are missed (the sign-off's CPU time and the longest run)
+concern the design's verification, not the IP's use. The findings listed there (the
+quantizer sum's settling, the ladder's centre, the comparators' preamplifier lag and common
+mode, the network's balance, the gain after a clean reset, the loop filter's and the bias
+loop's margins and the coefficients at the crossings of the corners, and the sine's gain at
+ss_cold) are known effects not acted on yet.

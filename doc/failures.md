@@ -959,6 +959,9 @@ core) gives code 6, k1 = 1.736 and k2 = 0.739.
   they moved boxcar at ss_cold (Time step collapse traced to the comparator latch); with the
   averaging on every modulator figure is new anyway, and doc/cpu_time.md gives the effect of
   the options with the logic in.
+- Later attempts: input bridges of 100 ps, output edges of 500 ps and a logic delay of 0.6 ns
+  left the count within 2 % of 3,728 points over 20 cycles (doc/cpu_time.md, Where the logic's
+  time points come from). What doubles the points inside the clock edges was not found.
 
 ## Supply ramp of the noise deck at ss_cold under mismatch
 
@@ -1011,3 +1014,12 @@ core) gives code 6, k1 = 1.736 and k2 = 0.739.
 - Cause: benches/ and tools/ both hold a coeff module, and benches/ stood first on the path, so
   the trim search imported the bench.
 - Fix: tools/ ahead of benches/ in benches/model.py and benches/mod_boxcar.py.
+
+## Stretch rows in the results table
+
+- Failed: the results table of the CI run of 8d709e1 gave sfdr and dr as "not run (stretch)",
+  although the model bench printed both at every corner and sample, above their bounds.
+- Cause: the sign-off judges a stretch row only in a note, so it has no item in the report's
+  spec check, and the table took a row without an item for one that did not run.
+- Fix: tools/results_table.py judges a stretch row from its own figures against its bounds
+  (met, not met or no figure), with a test that puts the failing figure first and last.
