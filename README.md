@@ -54,8 +54,10 @@ from its bench at every corner and two mismatch samples.
 
 Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`. The longest run is mod_sine at 34.1 minutes (time-out
-115), and the whole run is over the aim of 150 CPU-minutes; on a 2-core machine it would take
-94 to about 128 minutes, so it may not end inside CI's 120. Both stand in `signoff/pending` (cpu_budget, sine_timeout), with
+115; 41.2 minutes in the CI run of 0fba98e, which printed the same figures in 49 min 15 s and
+235.2 CPU-minutes while the machine ran slower), and the whole run is over the aim of 150
+CPU-minutes; on a 2-core machine it would take 94 to about 128 minutes (118 to 159 at the
+slower run's pace), so it may not end inside CI's 120. Both stand in `signoff/pending` (cpu_budget, sine_timeout), with
 the attempts in doc/cpu_time.md.
 
 | Row | Limit | Schematic, bb07b3a | CI run of 8d709e1 (worst corner) | Status |

@@ -51,13 +51,18 @@ EMPTY an empty folder, a read-only copy of shared/ beside the clone). The CPU ti
 |---|---|---|---|---|
 | 0c70be4 (2026-12-24) | 47 min 52 s | 225.5 (224.1 + 1.3) | 2,682 s, 154 s | none for the first 31 minutes, then up to three single-threaded runs (the power bench, a model run, short decks) beside mod_sine |
 | 8d709e1 (2026-12-24) | 41 min 14 s | 188.2 (187.0 + 1.2) | 2,271 s, 170 s | none but four model runs of 3.5 minutes beside its last 20 minutes |
+| 0fba98e (2026-12-24) | 49 min 15 s | 235.2 (233.7 + 1.4) | 2,730 s, 184 s | none |
 
-Both exited 0, with SIGNOFF OPEN limberbiquad (26 of 32 specification items met, every miss
+All three exited 0, with SIGNOFF OPEN limberbiquad (26 of 32 specification items met, every miss
 in `signoff/pending`, 3 of 3 planted faults caught) and SIGNOFF PASS sab. Between the two, the
 model bench's noise deck ramps its supply in 1 mV steps first, which removed 7.3 minutes of
 failed ramps from the model run at ss_cold, sample 1 (doc/failures.md, Supply ramp of the noise
-deck at ss_cold under mismatch). The spans of each run in the second CI run, listed with the
-loop under "Where the time went" below:
+deck at ss_cold under mismatch). The third run differs from the second only in documents and
+in the results table's script; it printed every figure of the second again, but each of its
+runs took about a quarter longer (mod_sine 41.2 minutes, mod_boxcar 26.0 to 29.6, the model
+runs 4.1 to 5.2), with nothing else of this project's on the machine; why the machine ran that
+much slower was not found. The spans of each run in the second CI run, listed with the loop
+under "Where the time went" below:
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
@@ -103,7 +108,8 @@ Time-outs against the longest run of the second CI run:
 | every other bench | 2.0 min or less | 30 min (default) | 15 or more |
 
 In the first CI run, with the power bench, a model run and short decks beside it, mod_sine took
-40.3 minutes, and its time-out was 2.9 times that.
+40.3 minutes, and in the third, alone, 41.2 minutes: its time-out is 2.9 and 2.8 times those,
+and the whole third run, at 235.2 CPU-minutes, would need about 118 to 159 minutes on 2 cores.
 
 ### Where the logic's time points come from
 
