@@ -52,8 +52,9 @@ EMPTY an empty folder, a read-only copy of shared/ beside the clone). The CPU ti
 | 0c70be4 (2026-12-24) | 47 min 52 s | 225.5 (224.1 + 1.3) | 2,682 s, 154 s | none for the first 31 minutes, then up to three single-threaded runs (the power bench, a model run, short decks) beside mod_sine |
 | 8d709e1 (2026-12-24) | 41 min 14 s | 188.2 (187.0 + 1.2) | 2,271 s, 170 s | none but four model runs of 3.5 minutes beside its last 20 minutes |
 | 0fba98e (2026-12-24) | 49 min 15 s | 235.2 (233.7 + 1.4) | 2,730 s, 184 s | none |
+| da9e6a6 (2026-12-24) | 52 min 14 s | 244.3 (242.8 + 1.5) | 2,904 s, 182 s | none |
 
-All three exited 0, with SIGNOFF OPEN limberbiquad (26 of 32 specification items met, every miss
+All four exited 0, with SIGNOFF OPEN limberbiquad (26 of 32 specification items met, every miss
 in `signoff/pending`, 3 of 3 planted faults caught) and SIGNOFF PASS sab. Between the two, the
 model bench's noise deck ramps its supply in 1 mV steps first, which removed 7.3 minutes of
 failed ramps from the model run at ss_cold, sample 1 (doc/failures.md, Supply ramp of the noise
@@ -108,7 +109,9 @@ Time-outs against the longest run of the second CI run:
 | every other bench | 2.0 min or less | 30 min (default) | 15 or more |
 
 In the first CI run, with the power bench, a model run and short decks beside it, mod_sine took
-40.3 minutes, and in the third, alone, 41.2 minutes: its time-out is 2.9 and 2.8 times those,
+40.3 minutes, in the third, alone, 41.2 minutes, and in the fourth (da9e6a6, documents only
+changed) 43.1 minutes, with mod_boxcar at 28.8 minutes at the most (3.1 times under its 90) and
+the model runs at 5.4: mod_sine's time-out is 2.9, 2.8 and 2.7 times those,
 and the whole third run, at 235.2 CPU-minutes, would need about 118 to 159 minutes on 2 cores.
 
 ### Where the logic's time points come from
