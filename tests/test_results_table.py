@@ -58,6 +58,18 @@ class Table(unittest.TestCase):
         self.assertIn("| pending |", window)
         self.assertIn("schematic", window)
 
+    def test_boxcar_percent_names_its_peak(self):
+        print("results_table: boxcar percentages are of the 0.5 V differential peak, others are not")
+        boxcar = CONFIG + '[[spec]]\nname = "boxcar"\nfigure = "mod_boxcar.err_pct"\nmax = 3\nunit = "%"\n'
+        with tempfile.TemporaryDirectory() as folder:
+            config, run = project(folder, values=VALUES + "boxcar,tt,4.76,%,x\n")
+            config.write_text(boxcar)
+            lines = results_table.table(config, run, "Modulator")
+        row = next(line for line in lines if line.startswith("| boxcar "))
+        window = next(line for line in lines if line.startswith("| window "))
+        self.assertIn("| <= 3 % of the 0.5 V peak | 4.76 |", row)
+        self.assertIn("| -1 to 1 % | 0.13 |", window)
+
     def test_stretch_row_judged_from_its_figures(self):
         print("results_table: a stretch row is met only when every figure is inside its bound")
         stretch = CONFIG + '[[spec]]\nname = "sfdr"\nfigure = "model.sfdr_db"\nmin = 82\nunit = "dB"\nstretch = true\n'

@@ -29,6 +29,10 @@ SOURCES = {
     "dwa_flow": "routed logic, OpenROAD",
 }
 
+# tools/boxcar.py normalises the input to its 0.5 V differential peak, so these rows' percent
+# is of that peak, twice the percent of the 1 Vpp range.
+PEAK_PERCENT = ("model_agree", "boxcar", "sine_tt")
+
 
 class TableError(Exception):
     pass
@@ -56,6 +60,8 @@ def limits(config):
             bounds.append(f"<= {spec['max']:g}")
         text = bounds[0] if len(bounds) == 1 else f"{spec['min']:g} to {spec['max']:g}"
         bounds = (spec.get("min", -float("inf")), spec.get("max", float("inf")))
+        if unit == "%" and spec["name"] in PEAK_PERCENT:
+            unit = "% of the 0.5 V peak"
         rows[spec["name"]] = (bench, f"{text} {unit}".strip(), bounds if spec.get("stretch") else None)
     return rows
 

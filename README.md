@@ -82,12 +82,12 @@ the attempts in doc/cpu_time.md.
 | comp_delay | <= 3 ns | 0.28 to 0.82 ns (ss_hot) | | met |
 | flash_offset, tt, two samples | <= 7 mV | 2.18 and 3.92 mV | | met |
 | startup (extracted network, schematic OTA) | <= 10 us | | 1.40 to 2.09 us (ss_cold) | met |
-| boxcar, 128 cycles (mod_boxcar) | <= 3 % | | 4.38 to 5.99 % (ss_cold) | not met |
+| boxcar, 128 cycles (mod_boxcar) | <= 3 % of the 0.5 V peak | | 4.38 to 5.99 % (ss_cold) | not met |
 | gain_error (mod_boxcar) | +-1 % | | -0.67 to -0.06 % (ss_cold) | met |
-| sine_tt (mod_sine) | <= 3 % | | 1.59 % | met |
+| sine_tt (mod_sine) | <= 3 % of the 0.5 V peak | | 1.59 % | met |
 | gain_error_sine (mod_sine) | +-1 % | | +0.97 % | met |
 | power at tt (mod_sine) | <= 4 mW | | 1.99 mW | met |
-| model_agree, rms of the model's boxcars against the transistors' (mod_boxcar) | <= 1 % | | 0.60 to 0.82 % (ss_cold) | met |
+| model_agree, rms of the model's boxcars against the transistors' (mod_boxcar) | <= 1 % of the 0.5 V peak | | 0.60 to 0.82 % (ss_cold) | met |
 | full_scale, DAC against 250 mV (dac_levels) | +-1 % | -0.78 to +0.69 % (ss_cold) | | met |
 | sndr, -3 dBFS at 100 kHz (model, two samples a corner) | >= 72 dB | | 75.21 to 77.54 dB (ss_hot, sample 2) | met |
 | sfdr (model, stretch) | >= 82 dB | | 85.69 to 90.57 dB (ss_hot, sample 2) | met |

@@ -32,7 +32,7 @@ the band.
 | clk | in | 40 MHz clock. The comparators decide on its rising edge, and the DAC takes the code on its falling edge, half a cycle later. |
 | rst_n | in | reset, active low. It empties the loop filter and clears the averaging pointer. |
 | vref | in | 0.4 V reference. DAC, ELD DAC and flash ladder currents are ratios of vref over an rppd resistor. |
-| t3..t0 | in | loop-filter trim code (t3 is the MSB), static |
+| t3..t0 | in | loop-filter trim code (t3 is the MSB), static while converting |
 | dwa_en | in | 1 turns data-weighted averaging on, 0 passes the code to the DAC unrotated |
 | dout[14:0] | out | thermometer code of the flash, dout0 the lowest threshold. Take it on the falling edge of clk. |
 | vcmi | out | input common mode |
@@ -49,9 +49,10 @@ corners, row startup), then for at least two clock cycles with the clock running
 is low the biquad's outputs and virtual grounds are shorted, the DAC holds a pattern of 8 of
 its 15 elements, and the averaging pointer is 0. Conversion starts at the first rising edge
 after release. Note that the reset as built leaves the OTA's outputs apart, so the first
-32-cycle window after release carries an error of up to 6 % of full scale (5.99 % at
-ss_cold). The windows that start after it read 1.00 to 1.85 %, worst at ss_cold (mod_boxcar's
-records in the CI run of 8d709e1, measured again by `tools/boxcar.py` from cycle 34 on).
+32-cycle window after release carries an error of up to 6 % of the 0.5 V differential peak
+(5.99 % at ss_cold, 30 mV). The windows that start after it read 1.00 to 1.85 % of the same
+peak, worst at ss_cold (mod_boxcar's records in the CI run of 8d709e1, measured again by
+`tools/boxcar.py` from cycle 34 on).
 
 ### Trim
 
@@ -60,7 +61,9 @@ C1, C2 and the OTA's Miller capacitors are switched by one 4-bit code, t3..t0, f
 `tools/trim.py` chooses it from the loaded filter's small-signal pulse response: the code whose
 1/s and 1/s^2 coefficients come closest to 1.66 and 0.75. On the design it chose 6 at tt,
 0 at ss_hot, 1 at ss_cold and 14 at ff_cold. On the chip the code has to come from a
-measurement of the filter at production test, which is not part of this IP.
+measurement of the filter, which is not part of this IP. The code also depends on
+temperature. A code chosen at one temperature does not keep k1 and k2 within 5 % over the
+whole range, so the chip has to choose it again at its operating temperature.
 
 ### Averaging
 
@@ -113,16 +116,18 @@ in [results.md](results.md), generated from the CI run named there.
 
 The main figures below come from the CI run of commit 8d709e1 (`.ci/run` on a clean
 clone, 2026-12-24). Ranges cover tt, ss_hot (ss, 1.08 V, 125 C), ss_cold (ss, 1.08 V, -40 C) and
-ff_cold (ff, 1.32 V, -40 C), with rppd and cap_cmim at their corners.
+ff_cold (ff, 1.32 V, -40 C), with rppd and cap_cmim at their corners. The boxcar, sine and
+model-agreement percentages are percent of the 0.5 V differential peak of the input, as
+`tools/boxcar.py` normalises it, so 1 % is 5 mV, twice the percent of the 1 Vpp range.
 
 | Quantity | Limit | Figure (worst where named) | Source |
 |---|---|---|---|
 | SNDR, -3 dBFS at 100 kHz, 625 kHz band | >= 72 dB | 75.2 to 77.5 dB (ss_hot, sample 2) | model, two mismatch samples a corner |
 | SFDR, same tone | >= 82 dB (stretch) | 85.7 to 90.6 dB | model |
 | dynamic range | >= 78 dB (stretch) | 80.1 to 82.4 dB | model |
-| model against transistors, rms of the boxcars | <= 1 % | 0.60 to 0.82 % (ss_cold) | extracted, 128 cycles |
-| boxcar error, 128 cycles | <= 3 % | 4.38 to 5.99 % (ss_cold), not met | extracted |
-| sine error at tt, 232 cycles | <= 3 % | 1.58 % | extracted |
+| model against transistors, rms of the boxcars, % of the 0.5 V peak | <= 1 % | 0.60 to 0.82 % (ss_cold) | extracted, 128 cycles |
+| boxcar error, 128 cycles, % of the 0.5 V peak | <= 3 % | 4.38 to 5.99 % (ss_cold), not met | extracted |
+| sine error at tt, 232 cycles, % of the 0.5 V peak | <= 3 % | 1.58 % | extracted |
 | gain error | +-1 % | -0.67 to -0.06 % (ss_cold) over the boxcar runs; +0.97 % at tt over the sine | extracted |
 | in-band input noise at ss_hot | <= 40 uV | 35.3 uV, an estimate from .noise | extracted |
 | analog power at tt | <= 4 mW | 1.99 mW while converting the sine | extracted |
@@ -145,18 +150,18 @@ ngspice's .noise with the DAC held static, because ngspice has no periodic noise
 `make power` splits the supply current of the sine run at tt by block: each block takes its
 supplies through a 0 V source of its own (benches/power.spice, 60 cycles of the -3 dBFS sine
 from its negative peak, the last 40 averaged; trim code 6; extracted core). Run of 2026-12-24,
-`time signoff sim benches/power.toml power --corner tt --samples 0`, 5.0 CPU-minutes, in the
-work tree of 8d709e1 before it was committed (its circuits equal those of 0c70be4).
+`time signoff sim benches/power.toml power --corner tt --samples 0`, 5.2 CPU-minutes, on the
+circuits of b6b02fb.
 
 | Block | vdda | vddd | Power at 1.2 V |
 |---|---|---|---|
 | loop filter: OTA with its common-mode loop | 1,101.4 uA | | 1.322 mW |
-| bias: constant-gm cell, references, vcmo and vcmi | 177.4 uA | | 0.213 mW |
+| bias: constant-gm cell, references, vcmo and vcmi | 157.9 uA | | 0.189 mW |
 | flash: 15 comparators and the ladder | 51.6 uA | 167.7 uA | 0.263 mW |
 | DAC and ELD DAC: 15 elements, their flip-flops and references | 122.7 uA | 4.1 uA | 0.152 mW |
 | clock buffers | | 22.7 uA | 0.027 mW |
 | reset inverter | | under 0.1 nA | 0 |
-| total | 1,453.0 uA | 194.6 uA | 1.977 mW |
+| total | 1,433.6 uA | 194.5 uA | 1.954 mW |
 
 In that run each DAC element takes its select straight from its comparator, as with dwa_en at
 0, because the averaging logic runs as events and draws no current in ngspice. With averaging
@@ -218,7 +223,7 @@ Rows that miss their limit, with their best figure and the attempts made, stand 
 
 | Row | Limit | Figure | What it means for you |
 |---|---|---|---|
-| boxcar, 128 cycles | <= 3 % | 4.38 to 5.99 % (ss_cold) | The first window after reset carries the reset's offset (Power-up and reset). The windows after it are within about 1.8 %. |
+| boxcar, 128 cycles, % of the 0.5 V differential peak | <= 3 % | 4.38 to 5.99 % (ss_cold) | The first window after reset carries the reset's offset (Power-up and reset). The windows after it are within about 1.8 % of the same peak. |
 | k1 after trim | 1.577 to 1.743 | 1.722 to 1.869 (ss_hot) | At ss_hot the trim search stops at code 0, the end of its range. The model at ss_hot, with the filter measured there, reads 75.2 dB SNDR. |
 | loop_pole_radius | <= 0.5 | 0.414 to 0.551 (ss_hot) | The same filter at ss_hot. |
 | loop_ntf_peak | <= 3.5 | 2.62 to 3.74 (ff_cold) | The same at ff_cold, from the OTA's bandwidth above typical. |
@@ -228,6 +233,6 @@ Rows that miss their limit, with their best figure and the attempts made, stand 
 The budgets of the design plan that are missed (the sign-off's CPU time and the longest run)
 concern the design's verification, not the IP's use. The findings listed there (the
 quantizer sum's settling, the ladder's centre, the comparators' preamplifier lag and common
-mode, the network's balance, the gain after a clean reset, the loop filter's and the bias
-loop's margins and the coefficients at the crossings of the corners, and the sine's gain at
-ss_cold) are known effects not acted on yet.
+mode, the network's balance, the gain after a clean reset, the loop filter's margin, UGB
+tracking, pole radius, NTF peak and coefficients at the crossings of the corners, and the
+sine's gain at ss_cold) are known effects not acted on yet.

@@ -562,14 +562,17 @@ every corner.
 - Cause: amid follows vdda, and the NMOS mirror load has a gds near 8 uS at 20 uA at any
   length, so the drain imbalance against adiode set the offset.
 - Fix: a low-voltage cascode mirror (MA3C, MA4C, RA) and pair cascodes (MA1C, MA2C) with their
-  gates on adiode. bias_dc gives -0.06 to +0.06 % at tt, -0.12 to +0.23 % at ss_hot, -0.15 to
-  0.00 % at ss_cold and -0.03 to +0.06 % at ff_cold over 1.08 to 1.32 V (schematic).
+  gates on adiode. With the amplifier at half its tail current (Reference loop phase margin,
+  below) bias_dc gives -0.05 to +0.06 % at tt, +0.08 to +0.32 % at ss_hot, -0.12 to -0.01 %
+  at ss_cold and -0.03 to +0.05 % at ff_cold over 1.08 to 1.32 V (schematic, design of
+  b6b02fb).
 - Attempts that did not work, all bias_dc and bias_loop, schematic:
   - The cascode mirror alone left 0.3 to 0.7 % across the supply, from the pair's own drain
     imbalance.
   - Copies 1.5 or 2 times wider (for amid headroom) ran MA1 out of VSD at 1.32 V, up to
     +0.5 % at ss_hot and ff_cold.
-  - A 192u/8u pair cut bias_pm to 48.6 deg at ff_cold through the pole at vr.
+  - A 192u/8u pair cut bias_pm to 48.6 deg at ff_cold through the pole at vr (voltage
+    injection alone, which reads the margin high; see Reference loop phase margin).
   - A W/L = 6 pair put the tail at 1.03 V at ss_hot, with MA0 out of saturation at 1.08 V.
   - Moderately inverted mirror devices (W/L 3 and 6) starved MA3C at ss_hot, down to -1 %.
   - An rhigh RA changed nothing at ss_hot.
@@ -593,10 +596,40 @@ every corner.
   ramp belongs to the bench script.
 - Failed again: with that amplifier the startup transient stopped at ss_cold ("timestep too
   small", node vref, startup bench, schematic). The committed bias block is therefore the
-  cascoded amplifier at its first size (MA0 864u, CC 35 x 35 um). startup then settles in 1.40
-  to 2.08 us at the four corners and bias_pm is 56.0 to 83.9 deg (schematic). With the
+  cascoded amplifier at its first size (MA0 864u, CC 35 x 35 um). startup then settled in 1.40
+  to 2.08 us at the four corners. The bias_pm of 56.0 to 83.9 deg printed then came from a
+  voltage injection alone; read with both injections that amplifier gives 43.2 to 53.1 deg
+  (Reference loop phase margin, below). With the
   1.3-times amplifier and the degenerated DAC the noise bench gave 34.21 uV at ss_hot; the
   figure of the committed size is the CI run's in the README.
+
+## Reference loop phase margin
+
+- Failed: bias_loop read the reference loop's gain as -v(vr)/v(fb) from a voltage injection
+  alone and printed 56.0 to 83.9 deg. Read from a voltage and a current injection at the same
+  break, with the DAC and the flash as the bias block's loads, the design of 542d9de gives
+  47.9 (tt), 53.1 (ss_hot), 48.7 (ss_cold) and 43.2 deg (ff_cold) against 45 deg, and 44.3
+  and 38.5 deg at the crossings ss_cold_high and ff_wcs (`signoff sim
+  signoff/limberbiquad.toml bias_loop --corner CORNER`, and benches/crossings.toml for the
+  crossings, schematic).
+- Cause: the loop breaks between vr, where R_REF sets 10 kOhm, and MA2's gate, about 1.7 pF.
+  Near the 2.1 to 2.7 MHz crossover the two impedances are of the same order, so the voltage
+  injection alone gave too little phase. The pole of R_REF against that gate (near 9 MHz) and
+  MR0's source pole took about 47 deg at ff_cold's crossing. amid carries about 18 pF of the
+  copies' gates beside CC's 1.8 pF, so the crossover follows the pair's gm far more than CC.
+- Fix: the tail at 20 uA (MA0 two MP1 widths) with RA at 15.4 kOhm, which keeps the mirror's
+  0.15 V. The crossover falls to 1.05 to 1.72 MHz, and bias_pm reads 61.2 (tt), 64.3 (ss_hot),
+  61.8 (ss_cold) and 57.7 deg (ff_cold), and 58.5, 63.0, 67.1 and 55.2 deg at ss_cold_high,
+  ff_hot_low, ss_bcs and ff_wcs (same commands, design of b6b02fb). On the same design noise
+  at ss_hot reads 35.86 uV (35.31 before, `signoff sim signoff/limberbiquad.toml noise
+  --corner ss_hot`, extracted core), and startup 1.84, 1.41, 1.66 and 1.41 us at the
+  crossings.
+- Attempts that did not work, bias_loop and startup, schematic:
+  - CC at 2 x 70 x 70 um (14.7 pF) gave 54.9 to 67.5 deg at the eight corners and crossings,
+    with the DC point unchanged and 35.23 uV of noise at ss_hot. The start-up bench's supply
+    ramp then stopped at 0.45 V at ss_bcs ("timestep too small", node vref).
+  - CC at 2 x 60 x 60 um stopped the same ramp at ss_cold (0.63 V), and one 100 x 100 um
+    plate, above the 8 pF that one cap_cmim is drawn to, at ss_cold_high (0.52 V).
 
 ## Supply ramp stopped at ss_cold
 
