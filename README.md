@@ -42,8 +42,8 @@ drawn cells carry their layout keys, so every command bench that lists them (ota
 trim, coeff, mod_boxcar, mod_sine) simulates the extracted core with the other blocks as
 schematics. After a sign-off run, `build/signoff/NAME/report.json` holds every figure.
 
-Figures come from the CI run of commit 8d709e1 (`.ci/run` on a clean clone, 2026-12-24,
-empty HOME, 8 cores): 41 min 14 s of wall time and 188.2 (187.0 + 1.2) CPU-minutes, exit 0, last lines
+Figures come from the CI run of commit 6a33130 (`.ci/run` on a clean clone, 2026-12-25,
+empty HOME, 8 cores): 52 min 11 s of wall time and 239.7 (238.2 + 1.5) CPU-minutes, exit 0, last lines
 SIGNOFF OPEN limberbiquad (26 of 32 specification items met, every miss in `signoff/pending`,
 3 of 3 planted faults caught) and SIGNOFF PASS sab. Each range covers tt, ss_hot, ss_cold and
 ff_cold; the drawn cells are extracted in every bench that lists them. The schematic column of
@@ -53,14 +53,13 @@ The averaging logic is co-simulated in mod_sine and mod_boxcar, and the model's 
 from its bench at every corner and two mismatch samples.
 
 Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that
-failed stands in `signoff/pending`. The longest run is mod_sine at 34.1 minutes (time-out
-115; 41.2 minutes in the CI run of 0fba98e, which printed the same figures in 49 min 15 s and
-235.2 CPU-minutes while the machine ran slower), and the whole run is over the aim of 150
-CPU-minutes; on a 2-core machine it would take 94 to about 128 minutes (118 to 159 at the
-slower run's pace), so it may not end inside CI's 120. Both stand in `signoff/pending` (cpu_budget, sine_timeout), with
+failed stands in `signoff/pending`. The longest run is mod_sine at 42.4 minutes (time-out
+115; 34.1 minutes in the CI run of 8d709e1, when the same machine ran faster), and the whole
+run is over the aim of 150 CPU-minutes; on a 2-core machine it would take about 120 to 162
+minutes at this run's pace (94 to 128 at that of 8d709e1), so it may not end inside CI's 120. Both stand in `signoff/pending` (cpu_budget, sine_timeout), with
 the attempts in doc/cpu_time.md.
 
-| Row | Limit | Schematic, bb07b3a | CI run of 8d709e1 (worst corner) | Status |
+| Row | Limit | Schematic, bb07b3a | CI run of 6a33130 (worst corner) | Status |
 |---|---|---|---|---|
 | ota_ugb (ota_loop) | >= 60 MHz | 97.9 to 118.7 MHz | 97.4 to 118.1 MHz (ss_hot) | met |
 | ota_pm (ota_loop) | >= 55 deg | 77.3 to 78.9 deg | 77.1 to 77.9 deg (ss_cold) | met |
@@ -71,32 +70,33 @@ the attempts in doc/cpu_time.md.
 | lf_c0, tt | >= 0.3 | 0.37 | 0.41 | met |
 | ugb_tracking, against 105.9 MHz | +-10 % | -7.5 to +12.1 % | -8.0 to +11.5 % (ff_cold) | not met |
 | trim_code | 1 to 14 | 1 to 15 | 0 to 14 (ss_hot) | not met |
-| k1 after trim (coeff) | 1.577 to 1.743 | | 1.722 to 1.869 (ss_hot) | not met |
+| k1 after trim (coeff) | 1.577 to 1.743 | | 1.722 to 1.872 (ss_hot) | not met |
 | k2 after trim (coeff) | 0.7125 to 0.7875 | | 0.732 to 0.762 (tt) | met |
-| loop_pole_radius (coeff) | <= 0.5 | | 0.414 to 0.551 (ss_hot) | not met |
-| loop_ntf_peak (coeff) | <= 3.5 | | 2.62 to 3.74 (ff_cold) | not met |
+| loop_pole_radius (coeff) | <= 0.5 | | 0.414 to 0.549 (ss_hot) | not met |
+| loop_ntf_peak (coeff) | <= 3.5 | | 2.62 to 3.73 (ff_cold) | not met |
 | loop_pole_radius_mismatch, tt, two samples (trim) | <= 0.5 | | 0.428 and 0.430 | met |
 | loop_ntf_peak_mismatch, tt, two samples (trim) | <= 3.5 | | 2.63 and 2.77 | met |
-| noise at ss_hot, estimate from .noise | <= 40 uV | | 35.31 uV | met |
-| bias_pm | >= 45 deg | 56.0 to 83.9 deg (ff_cold) | | met |
+| noise at ss_hot, estimate from .noise | <= 40 uV | | 35.86 uV | met |
+| bias_pm (bias_loop, schematic) | >= 45 deg | | 57.7 to 64.3 deg (ff_cold) | met |
 | comp_delay | <= 3 ns | 0.28 to 0.82 ns (ss_hot) | | met |
 | flash_offset, tt, two samples | <= 7 mV | 2.18 and 3.92 mV | | met |
-| startup (extracted network, schematic OTA) | <= 10 us | | 1.40 to 2.09 us (ss_cold) | met |
-| boxcar, 128 cycles (mod_boxcar) | <= 3 % of the 0.5 V peak | | 4.38 to 5.99 % (ss_cold) | not met |
-| gain_error (mod_boxcar) | +-1 % | | -0.67 to -0.06 % (ss_cold) | met |
-| sine_tt (mod_sine) | <= 3 % of the 0.5 V peak | | 1.59 % | met |
-| gain_error_sine (mod_sine) | +-1 % | | +0.97 % | met |
-| power at tt (mod_sine) | <= 4 mW | | 1.99 mW | met |
-| model_agree, rms of the model's boxcars against the transistors' (mod_boxcar) | <= 1 % of the 0.5 V peak | | 0.60 to 0.82 % (ss_cold) | met |
-| full_scale, DAC against 250 mV (dac_levels) | +-1 % | -0.78 to +0.69 % (ss_cold) | | met |
-| sndr, -3 dBFS at 100 kHz (model, two samples a corner) | >= 72 dB | | 75.21 to 77.54 dB (ss_hot, sample 2) | met |
-| sfdr (model, stretch) | >= 82 dB | | 85.69 to 90.57 dB (ss_hot, sample 2) | met |
-| dr (model, stretch) | >= 78 dB | | 80.14 to 82.45 dB (ss_hot, sample 2) | met |
+| startup (extracted network, schematic OTA) | <= 10 us | | 1.37 to 2.24 us (ss_cold) | met |
+| boxcar, 128 cycles (mod_boxcar) | <= 3 % of the 0.5 V peak | | 4.31 to 5.99 % (ss_cold) | not met |
+| gain_error (mod_boxcar) | +-1 % | | -0.67 to -0.08 % (ss_cold) | met |
+| sine_tt (mod_sine) | <= 3 % of the 0.5 V peak | | 1.58 % | met |
+| gain_error_sine (mod_sine) | +-1 % | | +0.96 % | met |
+| power at tt (mod_sine) | <= 4 mW | | 1.97 mW | met |
+| model_agree, rms of the model's boxcars against the transistors' (mod_boxcar) | <= 1 % of the 0.5 V peak | | 0.62 to 0.81 % (ss_cold) | met |
+| full_scale, DAC against 250 mV (dac_levels) | +-1 % | | -0.75 to +0.68 % (ss_cold) | met |
+| sndr, -3 dBFS at 100 kHz (model, two samples a corner) | >= 72 dB | | 74.90 to 77.67 dB (ss_hot, sample 2) | met |
+| sfdr (model, stretch) | >= 82 dB | | 84.38 to 90.23 dB (ss_hot, sample 2) | met |
+| dr (model, stretch) | >= 78 dB | | 80.17 to 82.50 dB (ss_hot, sample 2) | met |
 | dwa_bench, dwa_reset (dwa_tb in Icarus) | 0 failures, 0 unknown | 0, 0 | | met |
 | dwa_setup, dwa_hold, dwa_route (routed logic, slow and fast corners, 5 % derate) | >= 0 ns, >= 0 ns, 0 | 4.30 ns, 0.51 ns, 0 | | met |
 
-The bias_pm, comp_delay and flash_offset benches do not include the drawn cells, so those are
-schematic figures. The boxcar's worst window is the first after the reset, and the gain that
+The bias_pm, comp_delay, flash_offset and full_scale benches do not include the drawn cells, so
+those are schematic figures. The boxcar, sine and model-agreement percentages are of the 0.5 V
+differential peak of the input, to which `tools/boxcar.py` normalises, so 1 % is 5 mV. The boxcar's worst window is the first after the reset, and the gain that
 mod_boxcar fits is pulled by the same windows: with a reset that left them clean it read +0.71
 to +1.02 % (doc/failures.md, Boxcar error from the reset; `signoff/pending`, gain_after_reset).
 

@@ -44,15 +44,15 @@ The output code is the number of ones n in dout, and the normalised code is 2n/1
 
 ### Power-up and reset
 
-Hold rst_n low while the supplies ramp and the bias settles (2.1 us at the most over the
+Hold rst_n low while the supplies ramp and the bias settles (2.3 us at the most over the
 corners, row startup), then for at least two clock cycles with the clock running. While rst_n
 is low the biquad's outputs and virtual grounds are shorted, the DAC holds a pattern of 8 of
 its 15 elements, and the averaging pointer is 0. Conversion starts at the first rising edge
 after release. Note that the reset as built leaves the OTA's outputs apart, so the first
 32-cycle window after release carries an error of up to 6 % of the 0.5 V differential peak
-(5.99 % at ss_cold, 30 mV). The windows that start after it read 1.00 to 1.85 % of the same
-peak, worst at ss_cold (mod_boxcar's records in the CI run of 8d709e1, measured again by
-`tools/boxcar.py` from cycle 34 on).
+(5.99 % at ss_cold, 30 mV). The windows that start after it read 0.94 to 1.86 % of the same
+peak, worst at ss_cold (mod_boxcar's records in the CI run of 6a33130, measured again by
+`tools/boxcar.py --skip-cycles 34`).
 
 ### Trim
 
@@ -104,8 +104,8 @@ Both runs are `signoff sim signoff/limberbiquad.toml mod_sine --corner CORNER` o
 copy whose circuits and decks equal those of commit 69af532 but for two lines that print the
 supply split (2026-12-24, extracted core, averaging on). Against the half cycle's budget of
 3 ns for the decision, 0.5 ns for the latch and wire, 6 ns for the averaging and 0.5 ns for
-the DAC latch's set-up, more than 8 ns are left at both corners. The CI run of 8d709e1
-printed the same three figures at tt.
+the DAC latch's set-up, more than 8 ns are left at both corners. The CI run of 6a33130
+printed 0.60, 3.32 and 9.16 ns at tt.
 
 ## Performance
 
@@ -114,30 +114,30 @@ and the biquad network) as extracted from its layout, with the other blocks as s
 The full table of every row at every corner and mismatch sample, with its limit and status, is
 in [results.md](results.md), generated from the CI run named there.
 
-The main figures below come from the CI run of commit 8d709e1 (`.ci/run` on a clean
-clone, 2026-12-24). Ranges cover tt, ss_hot (ss, 1.08 V, 125 C), ss_cold (ss, 1.08 V, -40 C) and
+The main figures below come from the CI run of commit 6a33130 (`.ci/run` on a clean
+clone, 2026-12-25). Ranges cover tt, ss_hot (ss, 1.08 V, 125 C), ss_cold (ss, 1.08 V, -40 C) and
 ff_cold (ff, 1.32 V, -40 C), with rppd and cap_cmim at their corners. The boxcar, sine and
 model-agreement percentages are percent of the 0.5 V differential peak of the input, as
 `tools/boxcar.py` normalises it, so 1 % is 5 mV, twice the percent of the 1 Vpp range.
 
 | Quantity | Limit | Figure (worst where named) | Source |
 |---|---|---|---|
-| SNDR, -3 dBFS at 100 kHz, 625 kHz band | >= 72 dB | 75.2 to 77.5 dB (ss_hot, sample 2) | model, two mismatch samples a corner |
-| SFDR, same tone | >= 82 dB (stretch) | 85.7 to 90.6 dB | model |
-| dynamic range | >= 78 dB (stretch) | 80.1 to 82.4 dB | model |
-| model against transistors, rms of the boxcars, % of the 0.5 V peak | <= 1 % | 0.60 to 0.82 % (ss_cold) | extracted, 128 cycles |
-| boxcar error, 128 cycles, % of the 0.5 V peak | <= 3 % | 4.38 to 5.99 % (ss_cold), not met | extracted |
+| SNDR, -3 dBFS at 100 kHz, 625 kHz band | >= 72 dB | 74.9 to 77.7 dB (ss_hot, sample 2) | model, two mismatch samples a corner |
+| SFDR, same tone | >= 82 dB (stretch) | 84.4 to 90.2 dB | model |
+| dynamic range | >= 78 dB (stretch) | 80.2 to 82.5 dB | model |
+| model against transistors, rms of the boxcars, % of the 0.5 V peak | <= 1 % | 0.62 to 0.81 % (ss_cold) | extracted, 128 cycles |
+| boxcar error, 128 cycles, % of the 0.5 V peak | <= 3 % | 4.31 to 5.99 % (ss_cold), not met | extracted |
 | sine error at tt, 232 cycles, % of the 0.5 V peak | <= 3 % | 1.58 % | extracted |
-| gain error | +-1 % | -0.67 to -0.06 % (ss_cold) over the boxcar runs; +0.97 % at tt over the sine | extracted |
-| in-band input noise at ss_hot | <= 40 uV | 35.3 uV, an estimate from .noise | extracted |
-| analog power at tt | <= 4 mW | 1.99 mW while converting the sine | extracted |
+| gain error | +-1 % | -0.67 to -0.08 % (ss_cold) over the boxcar runs; +0.96 % at tt over the sine | extracted |
+| in-band input noise at ss_hot | <= 40 uV | 35.9 uV, an estimate from .noise | extracted |
+| analog power at tt | <= 4 mW | 1.97 mW while converting the sine | extracted |
 | OTA unity-gain bandwidth, loaded | >= 60 MHz | 97.4 to 118.1 MHz (ss_hot) | extracted |
 | OTA phase margin, loaded | >= 55 deg | 77.1 to 77.9 deg (ss_cold) | extracted |
-| k1 after trim | 1.577 to 1.743 | 1.722 to 1.869 (ss_hot), not met | extracted |
+| k1 after trim | 1.577 to 1.743 | 1.722 to 1.872 (ss_hot), not met | extracted |
 | k2 after trim | 0.7125 to 0.7875 | 0.732 to 0.762 | extracted |
-| start-up from a 1 us supply ramp | <= 10 us | 1.40 to 2.09 us (ss_cold) | extracted network, schematic OTA |
+| start-up from a 1 us supply ramp | <= 10 us | 1.37 to 2.24 us (ss_cold) | extracted network, schematic OTA |
 | comparator decision at 1 mV | <= 3 ns | 0.28 to 0.82 ns (ss_hot) | schematic |
-| DAC full scale against 250 mV | +-1 % | -0.78 to +0.69 % (ss_cold) | schematic |
+| DAC full scale against 250 mV | +-1 % | -0.75 to +0.68 % (ss_cold) | schematic |
 | averaging logic: setup and hold slack, violations | >= 0, >= 0, 0 | 4.30 ns, 0.51 ns, 0 | routed logic |
 
 The model's parameters at each corner and sample come from that run's own block benches on
@@ -165,7 +165,7 @@ circuits of b6b02fb.
 
 In that run each DAC element takes its select straight from its comparator, as with dwa_en at
 0, because the averaging logic runs as events and draws no current in ngspice. With averaging
-on, mod_sine reads 1.989 mW in the same CI run (1.743 mW from vdda, 0.246 mW from vddd): the
+on, mod_sine reads 1.966 mW in the CI run of 6a33130 (1.720 mW from vdda, 0.246 mW from vddd): the
 DAC's flip-flops switch more often when the selection rotates. The averaging logic's own power
 comes from OpenROAD's report_power on the routed logic at 40 MHz, with the tool's default
 switching activity (no activity from a simulation): 0.098 mW at the slow corner and 0.150 mW
@@ -184,13 +184,13 @@ at the fast one (dwa_flow, CI run of 8d709e1). With it the IP takes about 2.1 mW
 ![Layout of the drawn core](sab_layout.png)
 
 The spectrum and the amplitude sweep are the model's at the corner and sample with the lowest
-SNDR, from its run folder in the CI run of 8d709e1 (model bench, parameters from that
+SNDR, from its run folder in the CI run of 6a33130 (model bench, parameters from that
 corner's block benches on the extracted core). The loop gain is ota_loop's AC run at tt in the
 same CI run (extracted core). The boxcars are mod_boxcar's transistor run at tt (extracted core,
 averaging co-simulated) and the model's run on the same input with the same parameters, same CI
 run. `make datasheet` draws the four from a sign-off run folder; for the amplitude curve it runs the
 model again in that folder at eleven amplitudes, which puts the dynamic range at 80.3 dB
-against the 80.14 dB that the model bench reads from its four. The layout picture was drawn by
+against the 80.17 dB that the model bench reads from its four. The layout picture was drawn by
 `$PYTHON_EXE layout/sab.py --png doc/sab_layout.png` at commit 373a854; the layout script has
 not changed since.
 
@@ -219,14 +219,14 @@ the reset's offset, so the two differ in the first windows after release.
 ## What is not met
 
 Rows that miss their limit, with their best figure and the attempts made, stand in
-`signoff/pending`. In short, from the CI run of 8d709e1 (extracted core):
+`signoff/pending`. In short, from the CI run of 6a33130 (extracted core):
 
 | Row | Limit | Figure | What it means for you |
 |---|---|---|---|
-| boxcar, 128 cycles, % of the 0.5 V differential peak | <= 3 % | 4.38 to 5.99 % (ss_cold) | The first window after reset carries the reset's offset (Power-up and reset). The windows after it are within about 1.8 % of the same peak. |
-| k1 after trim | 1.577 to 1.743 | 1.722 to 1.869 (ss_hot) | At ss_hot the trim search stops at code 0, the end of its range. The model at ss_hot, with the filter measured there, reads 75.2 dB SNDR. |
-| loop_pole_radius | <= 0.5 | 0.414 to 0.551 (ss_hot) | The same filter at ss_hot. |
-| loop_ntf_peak | <= 3.5 | 2.62 to 3.74 (ff_cold) | The same at ff_cold, from the OTA's bandwidth above typical. |
+| boxcar, 128 cycles, % of the 0.5 V differential peak | <= 3 % | 4.31 to 5.99 % (ss_cold) | The first window after reset carries the reset's offset (Power-up and reset). The windows after it are within about 1.9 % of the same peak. |
+| k1 after trim | 1.577 to 1.743 | 1.722 to 1.872 (ss_hot) | At ss_hot the trim search stops at code 0, the end of its range. The model at ss_hot, with the filter measured there, reads 74.9 dB SNDR. |
+| loop_pole_radius | <= 0.5 | 0.414 to 0.549 (ss_hot) | The same filter at ss_hot. |
+| loop_ntf_peak | <= 3.5 | 2.62 to 3.73 (ff_cold) | The same at ff_cold, from the OTA's bandwidth above typical. |
 | ugb_tracking | +-10 % of tt | -8.0 to +11.5 % (ff_cold) | The cause of the two rows above. |
 | trim_code | 1 to 14 | 0 to 14 (ss_hot) | At ss_hot the trim uses the end of its range. |
 
