@@ -54,8 +54,9 @@ EMPTY an empty folder, a read-only copy of shared/ beside the clone). The CPU ti
 | 0fba98e (2026-12-24) | 49 min 15 s | 235.2 (233.7 + 1.4) | 2,730 s, 184 s | none |
 | da9e6a6 (2026-12-24) | 52 min 14 s | 244.3 (242.8 + 1.5) | 2,904 s, 182 s | none |
 | 6a33130 (2026-12-25) | 52 min 11 s | 239.7 (238.2 + 1.5) | 2,827 s, 257 s | none |
+| 7c87795 (2026-12-25) | 57 min 1 s | 269.7 (268.1 + 1.6) | 3,087 s, 283 s | none |
 
-All five exited 0, with SIGNOFF OPEN limberbiquad (26 of 32 specification items met, every miss
+All six exited 0, with SIGNOFF OPEN limberbiquad (26 of 32 specification items met, every miss
 in `signoff/pending`, 3 of 3 planted faults caught) and SIGNOFF PASS sab. Between the two, the
 model bench's noise deck ramps its supply in 1 mV steps first, which removed 7.3 minutes of
 failed ramps from the model run at ss_cold, sample 1 (doc/failures.md, Supply ramp of the noise
@@ -66,7 +67,9 @@ runs 4.1 to 5.2), with nothing else of this project's on the machine; why the ma
 much slower was not found. The fifth run carries the reference amplifier at half its tail
 current and a bias_loop with the DAC and the flash as loads and two AC runs, which took 11 to
 19 s a corner (0.9 minutes in all, against under 0.1 before). Its mod_sine took 42.4 minutes and
-its mod_boxcar runs 24.0 to 29.1, at the third and fourth runs' pace. The spans of each run in
+its mod_boxcar runs 24.0 to 29.1, at the third and fourth runs' pace. The sixth run differs
+from the fifth only in documents and printed the same figures, with mod_sine at 46.5 minutes
+and mod_boxcar at 27.8 to 33.7. The spans of each run in
 the second CI run, listed with the loop under "Where the time went" below:
 
 | Bench | Runs | Longest run | All runs |
