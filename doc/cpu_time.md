@@ -69,7 +69,10 @@ current and a bias_loop with the DAC and the flash as loads and two AC runs, whi
 19 s a corner (0.9 minutes in all, against under 0.1 before). Its mod_sine took 42.4 minutes and
 its mod_boxcar runs 24.0 to 29.1, at the third and fourth runs' pace. The sixth run differs
 from the fifth only in documents and printed the same figures, with mod_sine at 46.5 minutes
-and mod_boxcar at 27.8 to 33.7. The spans of each run in
+and mod_boxcar at 27.8 to 33.7. mod_boxcar's time-out was therefore raised from 90 to 105
+minutes, three times 33.7 and more, inside CI's 120. mod_sine's 115 minutes are 2.5 times its
+run and stand in `signoff/pending` (sine_timeout). coeff's longest run, 9.0 minutes at
+ss_cold, is under a third of the default 30. The spans of each run in
 the second CI run, listed with the loop under "Where the time went" below:
 
 | Bench | Runs | Longest run | All runs |

@@ -45,13 +45,13 @@ The output code is the number of ones n in dout, and the normalised code is 2n/1
 ### Power-up and reset
 
 Hold rst_n low while the supplies ramp and the bias settles (2.3 us at the most over the
-corners, row startup), then for at least two clock cycles with the clock running. While rst_n
+corners, row startup in the CI run of 6a33130, extracted network and schematic OTA), then for at least two clock cycles with the clock running. While rst_n
 is low the biquad's outputs and virtual grounds are shorted, the DAC holds a pattern of 8 of
 its 15 elements, and the averaging pointer is 0. Conversion starts at the first rising edge
 after release. Note that the reset as built leaves the OTA's outputs apart, so the first
 32-cycle window after release carries an error of up to 6 % of the 0.5 V differential peak
 (5.99 % at ss_cold, 30 mV). The windows that start after it read 0.94 to 1.86 % of the same
-peak, worst at ss_cold (mod_boxcar's records in the CI run of 6a33130, measured again by
+peak, worst at ss_cold (mod_boxcar's records in the CI run of 6a33130, extracted core, measured again by
 `tools/boxcar.py --skip-cycles 34`).
 
 ### Trim

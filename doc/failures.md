@@ -623,7 +623,7 @@ every corner.
   ff_hot_low, ss_bcs and ff_wcs (same commands, design of b6b02fb). On the same design noise
   at ss_hot reads 35.86 uV (35.31 before, `signoff sim signoff/limberbiquad.toml noise
   --corner ss_hot`, extracted core), and startup 1.84, 1.41, 1.66 and 1.41 us at the
-  crossings.
+  crossings (benches/crossings.toml, schematic).
 - Attempts that did not work, bias_loop and startup, schematic:
   - CC at 2 x 70 x 70 um (14.7 pF) gave 54.9 to 67.5 deg at the eight corners and crossings,
     with the DC point unchanged and 35.23 uV of noise at ss_hot. The start-up bench's supply
